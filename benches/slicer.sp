@@ -1,0 +1,88 @@
+Horvik slicer, whole circuit with its controller
+* ------------------------------------------------------------------------------
+* slicer.sp : power-up, calibration, residual bisection and a 5 mV pattern
+* ------------------------------------------------------------------------------
+
+.include ../spice/horvik_analog.spice
+
+.param vcm=0.6 lsb=0.05m
+
+* ------------------------------------------------------------------------------
+* Supply, clock and reset
+* ------------------------------------------------------------------------------
+
+VSUPPLY VDD  0 PWL(0 0 10u {vdd})
+VCLK    CLKS 0 PULSE(0 {vdd} 10u 5n 5n 4.995u 10u)
+RCLK    CLKS CLK   1k
+VRST    RSTS 0 PWL(0 0 22.5u 0 22.505u {vdd})
+RRST    RSTS RST_N 1k
+CRST    RST_N 0 5f
+
+* ------------------------------------------------------------------------------
+* Detector: common mode through 20 kOhm, inputs through 100 kOhm
+* ------------------------------------------------------------------------------
+
+VVCM VCMS 0 {vcm}
+RVCM VCMS VCM 20k
+BDIFF VDIFF 0 V = {lsb} * (v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5)
++ + 64*v(d6) + 128*v(d7) + 256*v(d8) + 512*v(d9) - 1024*v(d10))
+BINP INPS 0 V = {vcm} + v(VDIFF)/2
+BINN INNS 0 V = {vcm} - v(VDIFF)/2
+RINP INPS INP 100k
+RINN INNS INN 100k
+
+* ------------------------------------------------------------------------------
+* Macro
+* ------------------------------------------------------------------------------
+
+XDUT INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DOUT VDD 0 horvik_analog
+CDOUT DOUT 0 20f
+
+* ------------------------------------------------------------------------------
+* Controller and stimulus in Icarus
+* ------------------------------------------------------------------------------
+
+ALOGIC [clk_d rst_d dout_d]
++ [cal_d half_d code5_d code4_d code3_d code2_d code1_d code0_d
++  trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d phase1_d phase0_d
++  d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d] logic
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/horvik_slicer_logic.vvp"]
+
+* pins into the logic
+AIN [CLK RST_N DOUT] [clk_d rst_d dout_d] pin_in
+.model pin_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=0.2n fall_delay=0.2n
+
+* controller outputs into the blocks' own input inverters
+ACTL [cal_d half_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0] cell_out
+.model cell_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.3n t_fall=0.3n
+
+* readback pins, 10 fF each
+AOUT [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d]
++ [TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_DONE] cell_out
+CTRIM5 TRIM5 0 10f
+CTRIM4 TRIM4 0 10f
+CTRIM3 TRIM3 0 10f
+CTRIM2 TRIM2 0 10f
+CTRIM1 TRIM1 0 10f
+CTRIM0 TRIM0 0 10f
+CDONE  CAL_DONE 0 10f
+
+* stimulus bits, 1 us edges
+APHASE [phase1_d phase0_d] [PHASE1 PHASE0] cell_out
+CPHASE1 PHASE1 0 10f
+CPHASE0 PHASE0 0 10f
+ASTIM [d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
++ [d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] stim_out
+.model stim_out dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1u t_fall=1u
+
+.save v(clk) v(rst_n) v(dout) v(cal_done) v(phase1) v(phase0) v(inp) v(inn) i(vsupply) i(vvcm)
++ v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
+.tran 100n 880u
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata slicer_waves.txt v(clk) v(rst_n) v(dout) v(cal_done) v(phase1) v(phase0) v(inp) v(inn) i(vsupply) i(vvcm) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.endc

@@ -1,0 +1,175 @@
+Horvik trim range and step, analog top at fixed codes
+* ------------------------------------------------------------------------------
+* trim.sp : trim range by transient bisection, step by DC code sweep
+* ------------------------------------------------------------------------------
+
+.include ../spice/horvik_analog.spice
+
+.param vcm=0.6 vin=0
+.param c5=1 c4=0 c3=0 c2=0 c1=0 c0=0
+
+* supplies and controls, CAL and HALF low
+VSUPPLY VDD   0 {vdd}
+VCAL    CAL   0 0
+VHALF   HALF  0 0
+VCODE5  CODE5 0 {vdd*c5}
+VCODE4  CODE4 0 {vdd*c4}
+VCODE3  CODE3 0 {vdd*c3}
+VCODE2  CODE2 0 {vdd*c2}
+VCODE1  CODE1 0 {vdd*c1}
+VCODE0  CODE0 0 {vdd*c0}
+
+* clock, 5 ns edges through 1 kOhm, rising at 2.5 us and 12.5 us
+VCLK CLKS 0 PULSE(0 {vdd} 2.5u 5n 5n 4.995u 10u)
+RCLK CLKS CLK 1k
+
+* detector, common mode through 20 kOhm and inputs through 100 kOhm
+VVCM VCMS 0 {vcm}
+RVCM VCMS VCM 20k
+VINP INPS 0 {vcm + vin/2}
+VINN INNS 0 {vcm - vin/2}
+RINP INPS INP 100k
+RINN INNS INN 100k
+
+XDUT INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DOUT VDD 0 horvik_analog
+CDOUT DOUT 0 20f
+
+* Near the trip point the slow corner stops on 'timestep too small' at a clock
+* edge. A 1 TOhm shunt on every node cures it and moves no current above 1 pA.
+.option rshunt=1e12
+.tran 20n 18u 0 20n
+.save v(dout) v(vdd) v(xdut.refp) v(xdut.refn)
+
+.control
+
+* ------------------------------------------------------------------------------
+* Trip points at codes 000000, 100000 and 111111
+* ------------------------------------------------------------------------------
+
+* Vectors that outlive a run are made here, in the constant plot.
+let trips = vector(3) * 0
+let crossed = vector(3) * 0
+let dv = vector(64) * 0
+let index = 0
+let code = 0
+let bits = 0
+let bit5 = 0
+let bit4 = 0
+let bit3 = 0
+let bit2 = 0
+let bit1 = 0
+let bit0 = 0
+let below = 0
+let above = 0
+let ups = 0
+let trial = 0
+let last = 0
+
+* twelve decisions over +/-100 mV leave 0.05 mV
+foreach code 0 32 63
+  let bits = $code
+  let bit5 = floor(bits / 32)
+  let bit4 = floor(bits / 16) - 2 * floor(bits / 32)
+  let bit3 = floor(bits / 8) - 2 * floor(bits / 16)
+  let bit2 = floor(bits / 4) - 2 * floor(bits / 8)
+  let bit1 = floor(bits / 2) - 2 * floor(bits / 4)
+  let bit0 = bits - 2 * floor(bits / 2)
+  alterparam c5 = $&bit5
+  alterparam c4 = $&bit4
+  alterparam c3 = $&bit3
+  alterparam c2 = $&bit2
+  alterparam c1 = $&bit1
+  alterparam c0 = $&bit0
+  let below = -0.1
+  let above = 0.1
+  let ups = 0
+  repeat 12
+    let trial = (below + above) / 2
+    alterparam vin = $&trial
+    reset
+    run
+    let last = length(v(dout)) - 1
+    if v(dout)[last] > v(vdd)[last] / 2
+      let above = trial
+      let ups = ups + 1
+    else
+      let below = trial
+    end
+  end
+  let trips[index] = (below + above) / 2
+  if ups > 0
+    if ups < 12
+      let crossed[index] = 1
+    end
+  end
+  let index = index + 1
+end
+
+* ------------------------------------------------------------------------------
+* REFP - REFN over the 64 codes
+* ------------------------------------------------------------------------------
+
+* operating points see the clock at its initial 0 V, so the comparator is precharged
+
+let code = 0
+while code < 64
+  let bit5 = floor(code / 32)
+  let bit4 = floor(code / 16) - 2 * floor(code / 32)
+  let bit3 = floor(code / 8) - 2 * floor(code / 16)
+  let bit2 = floor(code / 4) - 2 * floor(code / 8)
+  let bit1 = floor(code / 2) - 2 * floor(code / 4)
+  let bit0 = code - 2 * floor(code / 2)
+  alterparam c5 = $&bit5
+  alterparam c4 = $&bit4
+  alterparam c3 = $&bit3
+  alterparam c2 = $&bit2
+  alterparam c1 = $&bit1
+  alterparam c0 = $&bit0
+  reset
+  op
+  let dv[code] = v(xdut.refp) - v(xdut.refn)
+  destroy
+  let code = code + 1
+end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+
+let gain = (trips[2] - trips[0]) / (dv[63] - dv[0])
+let largest = 0
+let smallest = 1
+let code = 0
+while code < 63
+  let step = dv[code + 1] - dv[code]
+  if step > largest
+    let largest = step
+  end
+  if step < smallest
+    let smallest = step
+  end
+  let code = code + 1
+end
+
+if crossed[0] * crossed[1] * crossed[2] > 0
+  let range_neg_mv = (trips[1] - trips[0]) * 1000
+  let range_pos_mv = (trips[2] - trips[1]) * 1000
+  let lsb_mv = largest * gain * 1000
+  let step_min_mv = smallest * gain * 1000
+  let step_mid_mv = (dv[32] - dv[31]) * gain * 1000
+  let trip_mid_mv = trips[1] * 1000
+  echo "range_neg_mv = $&range_neg_mv"
+  echo "range_pos_mv = $&range_pos_mv"
+  echo "lsb_mv = $&lsb_mv"
+  echo "gain = $&gain"
+  echo "step_min_mv = $&step_min_mv"
+  echo "step_mid_mv = $&step_mid_mv"
+  echo "trip_mid_mv = $&trip_mid_mv"
+else
+  echo "range_neg_mv = failed"
+  echo "range_pos_mv = failed"
+  echo "lsb_mv = failed"
+end
+.endc
+
+.end

@@ -1,0 +1,113 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst : architecture review findings and their coverage
+.. ------------------------------------------------------------------------------
+
+=======================================
+Horvik design review of the architecture
+=======================================
+
+1 Findings
+==========
+
+The architecture was reviewed against the specification before any block was designed. Each
+finding below was shown with a concrete failing case, and the architecture was fixed before the
+first circuit was drawn. The last column names the test or run that covers the finding now, or the
+later part that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A die whose trip point at mid code is -10 mV. With the search on the two's-complement
+       TRIM, the sign bit is kept and the search ends at -1 with about -10 mV left.
+     - serious
+     - The search runs on CODE, offset binary with 100000 at mid scale. TRIM is its
+       two's-complement readback.
+     - Controller test in Icarus with a behavioural comparator whose trip is at -10, +10, -40
+       and +40 mV (final codes and saturation), run by ``make test``. Residual row over
+       mismatch samples in ``signoff run``.
+   * - R2
+     - After release the latch still holds the last search decision, so a ramp that starts at
+       -3 mV reads a 3 mV residual for a good die, and a signed residual of -1 mV passes a lone
+       maximum.
+     - serious
+     - Residual by bisection after CAL_DONE with DOUT read at the falling edge. The magnitude
+       is residual_mv and the signed value is printed beside it.
+     - Tests of the residual measurement (known trip, DOUT high before the bisection, no
+       crossing, which must fail), run by ``make test``.
+   * - R3
+     - Previous bit 0 at tt or slow. SB and RB fall together to about half of VDD before they
+       split, where a NAND2 input switches, so DOUT glitches for the whole regeneration.
+     - serious
+     - Two inverters per side between the comparator and the NAND SR latch, the first
+       switching near 0.3 VDD. DOUT is read at a strobe and the delay is taken at the last
+       crossing.
+     - Count of cycles with more than one DOUT transition (double_transitions) in the slicer
+       bench at tt, and the delay bench in both directions.
+   * - R4
+     - All corners. A beta multiplier whose NMOS pair shares its bulk with VSS gives
+       UT ln(K) / R, so 1.45 MOhm gave 37 nA and a range of 24 to 26 mV.
+     - serious
+     - R_B of about 1.08 MOhm for 50 nA, bulk shared, so the slope factor drops out of the step.
+     - Trim rows at every corner, and the bias current printed by the startup bench.
+   * - R5
+     - With the slope factor in the step, 0 C gave a range of 30.07 mV and 70 C a step of
+       1.41 mV.
+     - serious
+     - Step recentred to 1.18 mV at 27 C. The reference-to-input gain G is measured rather
+       than taken from the widths.
+     - Trim rows at every corner, with G measured in the trim bench itself.
+   * - R6
+     - Latch pairs small enough for 100 fJ per decision give 13 to 21 mV of offset from M5 and
+       M6 alone.
+     - serious
+     - Comparator budget of up to 2.5 pJ per decision. The balanced method includes every pair
+       and the real output load. Clock buffer sized for about 0.4 pF, delay budget 12.5 ns.
+     - Offset and delay benches, and the per-pair table of the balanced method.
+   * - R7
+     - A 1.6 ms slicer run of 5 to 8 core-minutes made the whole sign-off 250 to 300
+       core-minutes, over 120 minutes on 2 cores.
+     - serious
+     - Release at 22.5 us, residual by bisection, a 16-bit pattern, about 0.88 ms a run.
+     - Core time of one slicer run at the slow corner, recorded in the README.
+   * - R8
+     - Weak-inversion unit sinks of 10 um2 give a 3-sigma step error of 0.95 mV at the major
+       carry.
+     - moderate
+     - About 45 um2 of gate a unit, with the units in a common-centroid array with dummies.
+     - Monte Carlo of the largest DAC step at the fast corner (later make target), and the
+       residual row.
+   * - R9
+     - The model's offset taken with CAL low, where the half cell sits half a step away from
+       the search's trip point, lands one code off on about half the samples.
+     - moderate
+     - HALF is a net of its own, held on its calibration side by the model bench.
+     - Row model_code, with the model bench (not built yet).
+   * - R10
+     - RST_N released on a clock edge makes the first synchroniser count depend on the event
+       order of the bridges, so cal_cycles reads 58 or 59.
+     - moderate
+     - Release at 22.5 us, on no edge. The controller test sweeps the release across one
+       period and asserts RST_N during the search and after CAL_DONE.
+     - Controller test in Icarus, and row cal_cycles.
+   * - R11
+     - The controller runs in Icarus, so its current never reaches the supply that the bench
+       averages.
+     - moderate
+     - The controller stops its clock after CAL_DONE. Its current will be added from its
+       synthesized netlist on the standard cells. VCM current is printed beside the power.
+     - Row power (analog blocks only until the controller netlist exists, which the pending
+       list says).
+   * - R12
+     - Slow corner at VCM of 0.5 V. The reference pair's overdrive falls to about its drain
+       voltage and the range to about 28.6 mV.
+     - moderate
+     - The length of M1 to M4 keeps the reference pair's overdrive above twice its drain
+       voltage at ss, 0 C and VCM of 0.5 V.
+     - Trim bench at VCM of 0.5 V at slow, a crossing run outside CI.

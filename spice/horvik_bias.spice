@@ -1,0 +1,58 @@
+* ------------------------------------------------------------------------------
+* horvik_bias.spice : beta-multiplier bias with start-up and VBN
+* ------------------------------------------------------------------------------
+
+.subckt horvik_bias VBN VDD VSS
+
+* ------------------------------------------------------------------------------
+* Beta-multiplier core, K = 8
+* ------------------------------------------------------------------------------
+
+* The weak-inversion current of these NMOS rises about 5 % per 100 mV of drain
+* voltage, so XM1 and XM2 are given equal drain voltages. XMC2 is K times XMC1
+* and so lifts B2 by UT ln K above NG, which is the voltage across XRB.
+* XM1 sits near moderate inversion to keep NG above 4 UT at ff and 70 C. That
+* raises NS about 16 % above UT ln K at every corner, and XRB is sized for it.
+XM1  NG  NG  VSS VSS sg13_lv_nmos w=2u   l=8u  ng=1       $ IC near 0.4
+XM2  B2  NG  NS  VSS sg13_lv_nmos w=2u   l=8u  ng=1 m=8   $ K = 8, bulk on VSS so n drops out
+XMC1 A   A   NG  VSS sg13_lv_nmos w=2u   l=2u  ng=1       $ diode cascode, saturated at every corner
+XMC2 PD  A   B2  VSS sg13_lv_nmos w=2u   l=2u  ng=1 m=8   $ K times XMC1, holds B2 at NG + UT ln K
+XRB  NS  VSS VSS rhigh w=0.5u l=17.8u b=20                 $ R_B, 21 segments, 1.25 MOhm for 50 nA at 27 C
+
+* PMOS mirror, moderate inversion and long for a low output conductance
+XM3  PD  PD  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ 60 um2, 0.3 mV sigma(Vt)
+XM4  A   PD  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+
+* X is held low by XCX while VDD ramps, so XMS injects into NG until XM7 copies
+* the running core current and charges X to VDD. Nothing flows after that.
+XMS  NG  X   VDD VDD sg13_lv_pmos w=0.3u l=2u  ng=1       $ a few uA while X is low
+XM7  X   PD  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ same as XM3, releases X within a few us
+XCX  X   VSS cap_cmim w=10u l=10u                          $ 150 fF, far above the gate load of XMS
+
+* ------------------------------------------------------------------------------
+* DAC gate voltage
+* ------------------------------------------------------------------------------
+
+XM5  VBN PD  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ 50 nA copy for the DAC
+XM6  VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=90u ng=1 m=20  $ 20 DAC units, so a unit sinks 2.5 nA
+
+* VBN carries about 25 pF of unit gates, which 50 nA alone charges in over 100 us.
+* XMB adds ten times the core current through XMG until XMD, four units, sinks
+* more than XM8 supplies, about 40 mV below the final VBN. XMG then opens and
+* the branch draws only the XM8 current.
+XM8  Y   PD  VDD VDD sg13_lv_pmos w=0.3u l=60u ng=1       $ about 3 nA
+XMD  Y   VBN VSS VSS sg13_lv_nmos w=0.5u l=90u ng=1 m=4   $ four units
+XMB  BB  PD  VDD VDD sg13_lv_pmos w=0.5u l=7.5u ng=1 m=10 $ ten core currents, same W/L as XM3
+XMG  BB  Y   VBN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1     $ boost switch, small gate so Y is quick
+
+* wire loads
+XCW1 NG  VSS cparasitic c=3f
+XCW2 PD  VSS cparasitic c=3f
+XCW3 NS  VSS cparasitic c=2f
+XCW4 A   VSS cparasitic c=2f
+
+.ends horvik_bias

@@ -1,0 +1,141 @@
+// -----------------------------------------------------------------------------
+// horvik_slicer_logic.sv : controller and stimulus for the whole-circuit bench
+// -----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+// ngspice runs this module through d_cosim with Icarus (simulation="ivlng").
+// The shim builds one digital vector of the input ports and one of the output
+// ports, each in declaration order, and lays every bus on it MSB first:
+//
+//   inputs   0 clk      1 rst_n     2 dout
+//   outputs  0 cal      1 half      2-7 code[5:0]     8-13 trim[5:0]
+//            14 cal_done            15-16 phase[1:0]  17-27 diff_code[10:0]
+//
+// so the instance lists code5 before code0 and d10 before d0. The inputs start
+// at 0 before the first bridge event, and this module must stay the only root
+// of its image, because the shim takes the first top-level module it finds.
+//
+// An adc_bridge sends X while its input lies between in_low and in_high, so a
+// slow CLK edge arrives as 1 -> X -> 0, two falling edges. Each input is
+// therefore held at its last known level, which also gives the bridges the
+// hysteresis of their two thresholds.
+
+module horvik_slicer_logic (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        dout,
+  output logic        cal,
+  output logic        half,
+  output logic [5:0]  code,
+  output logic [5:0]  trim,
+  output logic        cal_done,
+  output logic [1:0]  phase,
+  output logic [10:0] diff_code
+);
+
+  // -----------------------------------------------------------------------------
+  // Stimulus constants, diff_code LSB 0.05 mV
+  // -----------------------------------------------------------------------------
+
+  localparam logic [1:0]  IDLE        = 2'd0;
+  localparam logic [1:0]  BISECT      = 2'd1;
+  localparam logic [1:0]  PATTERN     = 2'd2;
+  localparam logic [1:0]  FINISHED    = 2'd3;
+
+  localparam int          DECISIONS   = 10;
+  localparam logic [10:0] FIRST_STEP  = 11'd256;
+  localparam logic [15:0] BITS        = 16'b1011_0010_0111_0001;
+  localparam logic [10:0] HIGH_LEVEL  = 11'd100;
+  localparam logic [10:0] LOW_LEVEL   = -11'sd100;
+
+  // -----------------------------------------------------------------------------
+  // Inputs held through the bridge's unknown band
+  // -----------------------------------------------------------------------------
+
+  // The shim writes the first input values before any process waits on them,
+  // so these blocks must also run once at time zero.
+  logic clk_level;
+  logic rst_n_level;
+  logic dout_level;
+
+  always_latch if (!$isunknown(clk))   clk_level   = clk;
+  always_latch if (!$isunknown(rst_n)) rst_n_level = rst_n;
+  always_latch if (!$isunknown(dout))  dout_level  = dout;
+
+  // -----------------------------------------------------------------------------
+  // Controller
+  // -----------------------------------------------------------------------------
+
+  horvik_ctrl controller (
+    .clk      (clk_level),
+    .rst_n    (rst_n_level),
+    .dout     (dout_level),
+    .cal      (cal),
+    .half     (half),
+    .cal_done (cal_done),
+    .code     (code),
+    .trim     (trim)
+  );
+
+  // -----------------------------------------------------------------------------
+  // Bisection and pattern
+  // -----------------------------------------------------------------------------
+
+  // Every value is set at a falling edge, decided at the next rising edge and
+  // read at the falling edge after it, where the following value is set. The
+  // stimulus runs on the raw CLK, because the controller stops its own clock.
+  logic [3:0]  decision;
+  logic [3:0]  bit_number;
+  logic [10:0] step;
+
+  assign step = FIRST_STEP >> decision;
+
+  always_ff @(negedge clk_level or negedge rst_n_level)
+    if (!rst_n_level) begin
+      phase      <= IDLE;
+      diff_code  <= '0;
+      decision   <= '0;
+      bit_number <= '0;
+    end else begin
+      case (phase)
+
+        // first falling edge that sees CAL_DONE
+        IDLE:
+          if (cal_done) begin
+            phase     <= BISECT;
+            diff_code <= '0;
+            decision  <= '0;
+          end
+
+        // ten decisions, moves of 256 down to 1 codes, none after the last
+        BISECT: begin
+          decision <= decision + 4'd1;
+          if (decision == DECISIONS - 1) begin
+            phase      <= PATTERN;
+            bit_number <= '0;
+            diff_code  <= BITS[15] ? HIGH_LEVEL : LOW_LEVEL;
+          end else if (dout_level) begin
+            diff_code <= diff_code - step;
+          end else begin
+            diff_code <= diff_code + step;
+          end
+        end
+
+        // one bit a period, first bit BITS[15]
+        PATTERN: begin
+          bit_number <= bit_number + 4'd1;
+          if (bit_number == 4'd15) begin
+            phase     <= FINISHED;
+            diff_code <= '0;
+          end else begin
+            diff_code <= BITS[4'd14 - bit_number] ? HIGH_LEVEL : LOW_LEVEL;
+          end
+        end
+
+        default: ;
+
+      endcase
+    end
+
+endmodule

@@ -1,0 +1,174 @@
+// -----------------------------------------------------------------------------
+// horvik_slicer_logic_tb.sv : slicer bench logic around an ideal comparator
+// -----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module horvik_slicer_logic_tb;
+
+  // -----------------------------------------------------------------------------
+  // Bench constants, the clock of the whole-circuit deck
+  // -----------------------------------------------------------------------------
+
+  localparam real PERIOD_NS   = 10000.0;
+  localparam real FIRST_RISE  = 10000.0;
+  localparam real RELEASE_NS  = 22500.0;
+  localparam real RUN_NS      = 880000.0;
+  localparam real LSB_MV      = 0.05;
+  localparam real STEP_MV     = 1.18;
+  localparam real DECISION_NS = 20.0;
+  localparam int  PATTERN_LEN = 16;
+
+  logic        clk;
+  logic        rst_n;
+  logic        dout;
+  logic        cal;
+  logic        half;
+  logic        cal_done;
+  logic [5:0]  code;
+  logic [5:0]  trim;
+  logic [1:0]  phase;
+  logic [10:0] diff_code;
+
+  horvik_slicer_logic dut (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .dout      (dout),
+    .cal       (cal),
+    .half      (half),
+    .code      (code),
+    .trim      (trim),
+    .cal_done  (cal_done),
+    .phase     (phase),
+    .diff_code (diff_code)
+  );
+
+  initial begin
+    clk = 1'b0;
+    #(FIRST_RISE);
+    forever begin
+      clk = 1'b1;
+      #(PERIOD_NS / 2.0) clk = 1'b0;
+      #(PERIOD_NS / 2.0);
+    end
+  end
+
+  // -----------------------------------------------------------------------------
+  // Checks
+  // -----------------------------------------------------------------------------
+
+  int    passed = 0;
+  int    failed = 0;
+  string case_name;
+
+  task automatic check(input bit condition, input string what);
+    if (condition) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL %s: %s (t = %0.1f us)", case_name, what, $realtime / 1000.0);
+    end
+  endtask
+
+  // -----------------------------------------------------------------------------
+  // Ideal comparator, decides at the rising edge
+  // -----------------------------------------------------------------------------
+
+  real vos_mv;
+
+  function automatic real trip_mv(input logic [5:0] trial, input logic half_cell);
+    return vos_mv + (real'(trial) - 32.0) * STEP_MV - (half_cell ? 0.5 * STEP_MV : 0.0);
+  endfunction
+
+  function automatic real input_mv();
+    return cal ? 0.0 : real'($signed(diff_code)) * LSB_MV;
+  endfunction
+
+  always @(posedge clk)
+    dout <= #(DECISION_NS) (input_mv() > trip_mv(code, half));
+
+  // -----------------------------------------------------------------------------
+  // Reads at falling edges, before the stimulus moves on
+  // -----------------------------------------------------------------------------
+
+  int  bisection_reads;
+  int  pattern_reads;
+  int  pattern_errors;
+  int  below_code;
+  int  above_code;
+  real phase_start_us [4];
+  int  level_errors;
+  real origin_ns;
+
+  always @(negedge clk) begin
+    int value;
+
+    value = $signed(diff_code);
+    if (phase == 2'd1) begin
+      bisection_reads++;
+      if (dout) above_code = (value < above_code) ? value : above_code;
+      else      below_code = (value > below_code) ? value : below_code;
+    end else if (phase == 2'd2) begin
+      pattern_reads++;
+      if (value != 100 && value != -100) level_errors++;
+      if (dout != (value > 0)) pattern_errors++;
+    end
+  end
+
+  always @(phase)
+    if (rst_n) phase_start_us[phase] = ($realtime - origin_ns) / 1000.0;
+
+  // -----------------------------------------------------------------------------
+  // Cases
+  // -----------------------------------------------------------------------------
+
+  task automatic run_case(input real offset_mv);
+    real operating_mv;
+
+    case_name       = $sformatf("vos %0.2f mV", offset_mv);
+    vos_mv          = offset_mv;
+    rst_n           = 1'b0;
+    bisection_reads = 0;
+    pattern_reads   = 0;
+    pattern_errors  = 0;
+    level_errors    = 0;
+    below_code      = -2048;
+    above_code      = 2048;
+    foreach (phase_start_us[index]) phase_start_us[index] = -1.0;
+
+    // release 2.5 us after a rising edge, times kept as in the deck
+    @(posedge clk);
+    #(PERIOD_NS / 4.0);
+    origin_ns = $realtime - RELEASE_NS;
+    rst_n     = 1'b1;
+    #(RUN_NS - RELEASE_NS);
+
+    operating_mv = trip_mv(code, half);
+    check(phase == 2'd3 && diff_code == 11'd0, "stimulus finished with zero input");
+    check(phase_start_us[1] == 615.0, $sformatf("bisection starts at %0.1f us", phase_start_us[1]));
+    check(phase_start_us[2] == 715.0, $sformatf("pattern starts at %0.1f us", phase_start_us[2]));
+    check(phase_start_us[3] == 875.0, $sformatf("pattern ends at %0.1f us", phase_start_us[3]));
+    check(bisection_reads == 10, $sformatf("%0d bisection reads", bisection_reads));
+    check(above_code - below_code == 1, $sformatf("bracket %0d to %0d codes", below_code, above_code));
+    check(real'(below_code) * LSB_MV <= operating_mv && real'(above_code) * LSB_MV >= operating_mv,
+          $sformatf("bracket holds the trip %0.3f mV", operating_mv));
+    check(pattern_reads == PATTERN_LEN && level_errors == 0, "16 pattern bits of +/-100 codes");
+    check(pattern_errors == 0, $sformatf("%0d pattern errors", pattern_errors));
+  endtask
+
+  initial begin
+    rst_n  = 1'b0;
+    dout   = 1'b0;
+    vos_mv = 0.0;
+
+    run_case(-10.0);
+    run_case(7.77);
+    run_case(0.0);
+    run_case(-0.31);
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "slicer logic bench failed");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,158 @@
+# ------------------------------------------------------------------------------
+# test_balanced.py : balanced-method solver and pair offsets
+# ------------------------------------------------------------------------------
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "sizing"))
+import balanced  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Hand-solved case
+# ------------------------------------------------------------------------------
+
+# Square law with n = 1, kp = 100 uA/V2, all lengths 1 um, VDD 1.2 V and
+# inputs and references at 0.6 V. The widths are chosen so that the balanced
+# state is SB = 0.6 V, M5 drain = 0.55 V, M5 source = 25 mV at 9 uA:
+#   M10  9 uA = K/2 (1.2 - 0.6 - 0.3)^2             K = 200 uA/V2
+#   M7   9 uA = K/2 ((1 - 0.55)^2 - (1 - 0.6)^2)     K = 423.53 uA/V2
+#   M5   9 uA = K/2 (0.6 - 0.2 - 0.025)^2            K = 128 uA/V2
+#   M1   4.5 uA = K/2 (0.4^2 - 0.375^2)              K = 464.52 uA/V2
+# Input gm of M1 = K (0.4 - 0.375) = 11.613 uS.
+WIDTHS = {"M1": 4.6451613, "M2": 4.6451613, "M3": 4.6451613, "M4": 4.6451613,
+          "M5": 1.28, "M6": 1.28, "M7": 4.2352941, "M8": 4.2352941,
+          "M9": 1.0, "M12": 1.0, "M10": 2.0, "M11": 2.0}
+
+
+def hand_fit(avt=4.0, abeta=0.0, bbeta=0.0):
+    kind = {"avt": avt, "abeta": abeta, "bbeta": bbeta}
+    return {"nmos": {"lengths": {"1": {"vt0": 0.2, "n": 1.0, "kp": 1e-4}}, **kind},
+            "pmos": {"lengths": {"1": {"vt0": 0.3, "n": 1.0, "kp": 1e-4}}, **kind}}
+
+
+def hand_design():
+    return {name: {"w": width, "l": 1.0} for name, width in WIDTHS.items()}
+
+
+def test_balanced_state_matches_hand_solution():
+    devices = balanced.build(hand_fit(), hand_design())
+    state = balanced.balanced_state(devices, 1.2, 0.6, 0.6)
+    assert state["vout"] == pytest.approx(0.600, abs=1e-4)
+    assert state["vd"] == pytest.approx(0.550, abs=1e-4)
+    assert state["vs"] == pytest.approx(0.025, abs=1e-5)
+    assert state["current"] == pytest.approx(9e-6, rel=1e-3)
+
+
+def test_pair_offsets_match_hand_values():
+    result = balanced.evaluate(hand_fit(), hand_design(), vdd=1.2, vin=0.6, vref=0.6)
+    pairs = result["pairs"]
+    # M1/M4: unity gain, sqrt(2) 4 mV / sqrt(4.645) = 2.625 mV
+    assert pairs["M1/M4"]["sigma"] == pytest.approx(2.6247e-3, rel=1e-3)
+    # M5/M6: 48 uS x sqrt(2) 4 mV / sqrt(1.28) / 11.613 uS = 20.667 mV
+    assert pairs["M5/M6"]["sigma"] == pytest.approx(20.667e-3, rel=1e-3)
+    assert result["worst"] == "M5/M6"
+
+
+def test_pair_with_zero_threshold_term():
+    # M5/M6 with beta alone: 9 uA x sqrt(2) 1 % / sqrt(1.28) / 11.613 uS = 9.6875 mV
+    result = balanced.evaluate(hand_fit(avt=0.0, abeta=1.0), hand_design(), vdd=1.2, vin=0.6, vref=0.6)
+    pair = result["pairs"]["M5/M6"]
+    assert pair["threshold"] == 0.0
+    assert pair["beta"] == pytest.approx(9.6875e-3, rel=1e-3)
+    assert pair["sigma"] == pytest.approx(pair["beta"])
+
+
+def test_pair_with_zero_beta_term():
+    result = balanced.evaluate(hand_fit(avt=4.0), hand_design(), vdd=1.2, vin=0.6, vref=0.6)
+    for pair in result["pairs"].values():
+        assert pair["beta"] == 0.0
+        assert pair["sigma"] == pytest.approx(pair["threshold"])
+
+
+def test_threshold_and_beta_parts_add_in_quadrature():
+    both = balanced.evaluate(hand_fit(avt=4.0, abeta=1.0), hand_design(), vdd=1.2, vin=0.6, vref=0.6)
+    pair = both["pairs"]["M5/M6"]
+    assert pair["sigma"] == pytest.approx(math.hypot(20.667e-3, 9.6875e-3), rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Total and worst pair
+# ------------------------------------------------------------------------------
+
+
+def test_total_and_worst_do_not_depend_on_order():
+    forward = {"M1/M4": 2e-3, "M5/M6": 5e-3, "M7/M8": 4e-3}
+    backward = dict(reversed(list(forward.items())))
+    assert balanced.total_offset(forward) == balanced.total_offset(backward)
+    total, worst = balanced.total_offset(forward)
+    assert total == pytest.approx(math.sqrt(4 + 25 + 16) * 1e-3)
+    assert worst == "M5/M6"
+
+
+def test_worst_found_in_either_position():
+    assert balanced.total_offset({"a": 3.0, "b": 4.0}) == (5.0, "b")
+    assert balanced.total_offset({"b": 4.0, "a": 3.0}) == (5.0, "b")
+    assert balanced.total_offset({"a": 4.0, "b": 3.0}) == (5.0, "a")
+
+
+def test_total_rejects_bad_contributions():
+    with pytest.raises(ValueError):
+        balanced.total_offset({})
+    with pytest.raises(ValueError):
+        balanced.total_offset({"a": float("nan")})
+    with pytest.raises(ValueError):
+        balanced.total_offset({"a": -1.0})
+
+
+# ------------------------------------------------------------------------------
+# Missing or garbled inputs
+# ------------------------------------------------------------------------------
+
+
+def test_missing_device_fails():
+    design = hand_design()
+    del design["M7"]
+    with pytest.raises(KeyError):
+        balanced.evaluate(hand_fit(), design)
+
+
+def test_missing_fit_key_fails(tmp_path):
+    fit = hand_fit()
+    del fit["pmos"]["avt"]
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(fit))
+    with pytest.raises(KeyError):
+        balanced.load_fit(path)
+
+
+def test_missing_fit_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        balanced.load_fit(tmp_path / "absent.json")
+
+
+def test_length_outside_fit_fails():
+    design = hand_design()
+    design["M5"]["l"] = 3.0
+    with pytest.raises(ValueError):
+        balanced.build(hand_fit(), design)
+
+
+def test_netlist_without_a_device_fails(tmp_path):
+    netlist = tmp_path / "comparator.spice"
+    lines = [f"X{name} a b c d sg13_lv_nmos w={width}u l=1u ng=1" for name, width in WIDTHS.items() if name != "M3"]
+    netlist.write_text("\n".join(lines) + "\n")
+    with pytest.raises(KeyError):
+        balanced.read_netlist(netlist)
+
+
+def test_netlist_sizes_are_read(tmp_path):
+    netlist = tmp_path / "comparator.spice"
+    lines = [f"X{name} a b c d sg13_lv_nmos w={width}u l=1u ng=1   $ reason" for name, width in WIDTHS.items()]
+    netlist.write_text("\n".join(lines) + "\n")
+    design = balanced.read_netlist(netlist)
+    assert design["M5"] == {"w": 1.28, "l": 1.0}
