@@ -8,7 +8,7 @@ CONFIG  := signoff/horvik.toml
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all rtl control reset test slicer offset trim startup delay signoff clean
+.PHONY: all rtl control reset test fit table slicer offset trim startup delay dac_mc slow_time signoff clean
 
 all: rtl
 
@@ -47,6 +47,16 @@ reset: $(BUILD)/rtl/horvik_ctrl_reset_tb.vvp
 	vvp -n $<
 
 # ------------------------------------------------------------------------------
+# Balanced method: kit fit by pair benches, then the per-pair table
+# ------------------------------------------------------------------------------
+
+fit:
+	$(PYTHON) sizing/fit.py
+
+table:
+	$(PYTHON) sizing/balanced.py --table sizing/pair_table.md
+
+# ------------------------------------------------------------------------------
 # Unit tests
 # ------------------------------------------------------------------------------
 
@@ -58,7 +68,19 @@ test: rtl
 # ------------------------------------------------------------------------------
 
 slicer offset trim startup delay: rtl
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# ------------------------------------------------------------------------------
+# Longer runs outside CI, results recorded in doc/
+# ------------------------------------------------------------------------------
+
+# largest DAC step over 20 mismatch samples at the fast corner
+dac_mc:
+	signoff sim $(CONFIG) dac_step --corner fast --samples 20 -j 2
+
+# core time of one slicer run at the slow corner
+slow_time: rtl
+	/usr/bin/time -f "slicer slow: %U s user, %e s wall" signoff sim $(CONFIG) slicer --corner slow --samples 0
 
 # ------------------------------------------------------------------------------
 # Whole sign-off

@@ -15,7 +15,7 @@ XM2 XS REFN 0 0 sg13_lv_nmos w={wref} l={lref} ng={ngref}
 XM3 XR REFP 0 0 sg13_lv_nmos w={wref} l={lref} ng={ngref}
 XM4 XR CINN 0 0 sg13_lv_nmos w={win}  l={lin}  ng={ngin}
 
-* drains held at the balanced-state voltage
+* drains held at the XS plateau of the decision
 Vxs   XS   0 {vds}
 Vxr   XR   0 {vds}
 

@@ -6,22 +6,22 @@
 
 * Every device is in saturation at VDS = VDD and is read at VGS of 0.55 V and 0.85 V.
 * Each instance draws its own mismatch, so one run holds the whole sample.
-.subckt none G D W=1u L=1u
+.subckt nunit G D W=1u L=1u
 Vmeter D DI 0
 XM DI G 0 0 sg13_lv_nmos w={W} l={L} ng=1
-.ends none
+.ends nunit
 
 .subckt nten G D W=1u L=1u
-X0 G D none W={W} L={L}
-X1 G D none W={W} L={L}
-X2 G D none W={W} L={L}
-X3 G D none W={W} L={L}
-X4 G D none W={W} L={L}
-X5 G D none W={W} L={L}
-X6 G D none W={W} L={L}
-X7 G D none W={W} L={L}
-X8 G D none W={W} L={L}
-X9 G D none W={W} L={L}
+X0 G D nunit W={W} L={L}
+X1 G D nunit W={W} L={L}
+X2 G D nunit W={W} L={L}
+X3 G D nunit W={W} L={L}
+X4 G D nunit W={W} L={L}
+X5 G D nunit W={W} L={L}
+X6 G D nunit W={W} L={L}
+X7 G D nunit W={W} L={L}
+X8 G D nunit W={W} L={L}
+X9 G D nunit W={W} L={L}
 .ends nten
 
 .subckt nhundred G D W=1u L=1u

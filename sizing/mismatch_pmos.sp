@@ -6,22 +6,22 @@
 
 * Every device is in saturation with its drain at ground and is read at VSG of 0.65 V and 0.95 V.
 * Each instance draws its own mismatch, so one run holds the whole sample.
-.subckt pone G D B W=1u L=1u
+.subckt punit G D B W=1u L=1u
 Vmeter DI D 0
 XM DI G B B sg13_lv_pmos w={W} l={L} ng=1
-.ends pone
+.ends punit
 
 .subckt pten G D B W=1u L=1u
-X0 G D B pone W={W} L={L}
-X1 G D B pone W={W} L={L}
-X2 G D B pone W={W} L={L}
-X3 G D B pone W={W} L={L}
-X4 G D B pone W={W} L={L}
-X5 G D B pone W={W} L={L}
-X6 G D B pone W={W} L={L}
-X7 G D B pone W={W} L={L}
-X8 G D B pone W={W} L={L}
-X9 G D B pone W={W} L={L}
+X0 G D B punit W={W} L={L}
+X1 G D B punit W={W} L={L}
+X2 G D B punit W={W} L={L}
+X3 G D B punit W={W} L={L}
+X4 G D B punit W={W} L={L}
+X5 G D B punit W={W} L={L}
+X6 G D B punit W={W} L={L}
+X7 G D B punit W={W} L={L}
+X8 G D B punit W={W} L={L}
+X9 G D B punit W={W} L={L}
 .ends pten
 
 .subckt phundred G D B W=1u L=1u

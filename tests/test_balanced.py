@@ -156,3 +156,21 @@ def test_netlist_sizes_are_read(tmp_path):
     netlist.write_text("\n".join(lines) + "\n")
     design = balanced.read_netlist(netlist)
     assert design["M5"] == {"w": 1.28, "l": 1.0}
+
+
+# ------------------------------------------------------------------------------
+# Constant-area sizing
+# ------------------------------------------------------------------------------
+
+
+def test_optimise_keeps_area_and_lowers_total():
+    fit = hand_fit(avt=4.0, abeta=1.0)
+    design = hand_design()
+    bias = {"vdd": 1.2, "vin": 0.6, "vref": 0.6}
+    start = balanced.evaluate(fit, design, **bias)
+    sized, best = balanced.optimise(fit, design, tau_max=1.0, rounds=40, **bias)
+    area = sum(balanced.group_area(design, group) for group in balanced.GROUPS)
+    assert sum(balanced.group_area(sized, group) for group in balanced.GROUPS) == pytest.approx(area, rel=1e-9)
+    assert best["total"] < start["total"]
+    for name in balanced.DEVICES:
+        assert sized[name]["l"] == design[name]["l"]
