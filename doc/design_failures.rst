@@ -1,0 +1,91 @@
+.. ------------------------------------------------------------------------------
+.. design_failures.rst : design failures met and how each was fixed
+.. ------------------------------------------------------------------------------
+
+========================
+Horvik design failures
+========================
+
+Each note gives what failed, its cause and the fix. Figures come from schematic runs of the
+bench named in the note.
+
+1 Comparator and latch
+======================
+
+1.1 First-cut offset over its target
+   Inputs of 8/1, M5 and M6 of 16/1 and M7 of 16/0.5 gave 7.66 mV of offset sigma over 30
+   seeds of the comparator alone, against the 6 mV target. M5 and M6 had an offset gain of 4.6
+   per mV of threshold. M5 was shortened to 0.5 um, the inputs narrowed to 4/2 and M7 widened to
+   32/0.5, which gave 3.77 mV. A longer M5 (16/2) gave 14 mV and a longer M7 gave 7.1 mV.
+
+1.2 Balanced method points the wrong way for M5
+   The balanced method, solved at the DC balanced state, puts 92 % of the offset variance in
+   M5 and M6 and steered towards a longer M5. Per-pair Monte Carlo showed the opposite (M5 and
+   M6 give 3.0 mV, not 23 mV). The decision forms while the common mode falls from VDD, where
+   the inner-node capacitance and the strength of M5 set the gain, and a DC state holds
+   neither. The first-cut sizes were therefore set by per-pair Monte Carlo, and the method is
+   kept as derived, with its disagreement listed as unmet.
+
+1.3 Output load balance
+   Widening M5 by 1 % moved the trip point by 29 mV on the first cut, because the gate load on
+   RB changed. SB and RB must carry equal loads, in the schematic and in the layout.
+
+2 Bias and trim DAC
+===================
+
+2.1 Drain dependence of weak-inversion sinks
+   The kit's NMOS current rises about 5 % per 100 mV of drain voltage even at L = 15 um. A plain
+   mirror with unit drains at 0.58 V and the diode at 0.08 V drew 250 nA from VCM at tt and
+   600 nA at fast instead of 158 nA. The steering switches now cascode the units and their gate
+   level VC comes from a replica, so every unit drain sits at VBN like the bias diode.
+
+2.2 Beta-multiplier offset
+   The source node sat at 70 mV instead of 54 mV because M1 and M2 had unequal drain voltages.
+   Diode cascodes in the K ratio equalise them, and R_B is sized for the remaining 16 % excess
+   over UT ln K.
+
+2.3 Switch drivers at the fast corner
+   PMOS inverters supplied from VC never turned on at ff, where VC is 0.17 V. NMOS pass gates
+   select VC or VSS instead.
+
+2.4 VC collapse at ff and 70 C
+   Off pass devices of L = 0.5 um and more leaked 1.5 to 3 nA each, more than the 2.5 nA that
+   feeds VC. Stacked 0.13 um pass devices and a 5 nA replica fixed it.
+
+2.5 Slow VBN start-up
+   About 25 pF of unit gates on 50 nA took over 100 us to charge. A source-follower boost
+   overshot VBN to 0.7 V and drew 4.8 uA from VCM. A bounded boost of ten times the core
+   current, switched off by a unit-size sensor, replaced it.
+
+2.6 Units drawn as one device with m
+   The kit draws one width error a device, so a group written as one device with m shared one
+   draw of 0.8 % across the whole group. Each unit is now its own instance, which lowered the
+   sigma of the major-carry step from 0.29 mV to 0.12 mV at fast.
+
+3 Controller and co-simulation
+==============================
+
+3.1 Double clock edges through the bridge
+   CAL_DONE rose at 315 us instead of 605 us in the first co-simulation. The adc_bridge sends X
+   while CLK is between its thresholds, so each falling edge reached the flops as two. The
+   slicer logic top holds each input at its last known level.
+
+3.2 First input values missed
+   The co-simulation writes the first input values before any process waits on them, so a
+   block sensitive to DOUT never saw it high, and the search ended at 000000. The input holders
+   are latches, which also run once at time zero.
+
+4 Benches and solver
+====================
+
+4.1 Timestep too small at clock edges
+   With the gear method and reltol = 1e-4, the slicer stopped at a clock edge (450 us at tt,
+   280 us on one mismatch sample) and the trim bench at 17.5 us at slow, with 'timestep too
+   small'. The trapezoidal method ran the slicer but stopped the trim bench at slow as well.
+   Raising the transient iteration limit to 100 (itl4) with gear ran all of them, so every
+   bench now runs with method=gear, reltol=1e-4 and itl4=100.
+
+4.2 Lost control-language vectors
+   Vectors made after one transient belong to that run's plot and were lost after the next
+   run, which voided a delay figure and the trim figures. Vectors that outlive a run are now
+   made before the first run.
