@@ -62,6 +62,18 @@ bench named in the note.
    draw of 0.8 % across the whole group. Each unit is now its own instance, which lowered the
    sigma of the major-carry step from 0.29 mV to 0.12 mV at fast.
 
+2.7 Leakage on the cascode level VC
+   With 20 mismatch samples at fast, the step from 3 to 4 units gave 1.08 mV at code 3 and
+   1.72 mV at code 59. Each switch-gate net had one off 0.15u x 0.13u shunt, which leaks about
+   0.15 nA at ff and 70 C, and the code decided which of them loaded VC, a weak-inversion node.
+   VC moved by up to 24 mV and shifted every unit drain. Every shunt is now a stacked pair and VC
+   is fed by four units, which holds VC within about 2 mV.
+
+2.8 Longer pass devices leak more
+   Pass devices of 0.15u x 1u collapsed VC to 27 mV at fast, because an off device of that
+   length leaks 2.8 nA at ff and 70 C against 0.14 nA at 0.13 um, and its gate leaks too. The
+   pass devices stay at 0.13 um.
+
 3 Controller and co-simulation
 ==============================
 
@@ -81,11 +93,20 @@ bench named in the note.
 4.1 Timestep too small at clock edges
    With the gear method and reltol = 1e-4, the slicer stopped at a clock edge (450 us at tt,
    280 us on one mismatch sample) and the trim bench at 17.5 us at slow, with 'timestep too
-   small'. The trapezoidal method ran the slicer but stopped the trim bench at slow as well.
-   Raising the transient iteration limit to 100 (itl4) with gear ran all of them, so every
+   small'. Raising the transient iteration limit to 100 (itl4) cured the trim bench, and every
    bench now runs with method=gear, reltol=1e-4 and itl4=100.
 
-4.2 Lost control-language vectors
+4.2 Outputs of the co-simulation in the past
+   The whole sign-off run still lost 6 of 18 slicer runs with mismatch to 'timestep too small'
+   at a clock edge, most of them with 'cause unrecorded' and all at whole nanoseconds. The
+   Icarus side of d_cosim advances in whole time units rounded down from the SPICE time of an
+   input event, so an output made in the same unit lands before the analog step that caused it,
+   and d_cosim then forces a breakpoint just after that step. The outputs of the slicer logic
+   now follow their flops by 1 ns, and the slicer bench holds its step to 20 ns. Changing
+   solver options alone (trapezoidal, KLU, first-order gear, rshunt, tighter abstol, looser
+   reltol, more iterations) only moved the failure to another edge.
+
+4.3 Lost control-language vectors
    Vectors made after one transient belong to that run's plot and were lost after the next
    run, which voided a delay figure and the trim figures. Vectors that outlive a run are now
    made before the first run.

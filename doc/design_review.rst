@@ -111,3 +111,49 @@ later part that will.
      - The length of M1 to M4 keeps the reference pair's overdrive above twice its drain
        voltage at ss, 0 C and VCM of 0.5 V.
      - Trim bench at VCM of 0.5 V at slow, a crossing run outside CI.
+
+2 Second review of the plan
+===========================
+
+A second reading of the plan against the specification found two more cases. Both hold for the
+plan, and each was checked with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The trim step is proportional to absolute temperature, while threshold mismatch is not.
+       A part calibrated at 0 C keeps its code as it warms, so an 18 mV offset trimmed at 0 C
+       leaves about 18 x (1.373 / 1.070 - 1) = 5.1 mV at 70 C, beyond 2.5 mV. Every row
+       calibrates and measures at one temperature, so none of them sees it.
+     - serious
+     - Open. A complementary current from a weak-inversion gate voltage over a second rhigh
+       would flatten the step, at about ten times the present resistor area and with the
+       threshold's process spread (about 8 %) in the step. It is listed as unmet.
+     - DAC step at 0, 27 and 70 C (bench dac_step at tt with the temperature set, schematic):
+       1.070, 1.182 and 1.373 mV. A run that calibrates at 0 C and measures at 70 C with the
+       same code and seed is not built yet.
+   * - S2
+     - The largest step at 70 C is 1.35 mV nominal, and the binary major carry adds a 3-sigma
+       error of about 0.45 mV, so some parts exceed 1.6 mV. Row trim_lsb has no mismatch
+       samples and does not see it. Twenty samples at fast gave a largest step of 1.41 to
+       1.75 mV with the binary groups.
+     - moderate
+     - The 8, 16 and 32 groups became seven equal groups of 8 units switched in thermometer
+       order, decoded from CODE[5:3] inside the DAC. The same run also showed that leakage of
+       single off shunts on the switch-gate nets moved the cascode level VC by up to 24 mV with
+       the code, so every shunt is now a stacked pair and VC is fed by four units. The largest
+       step over the same 20 samples is now 1.41 to 1.51 mV.
+     - ``make dac_mc`` (bench dac_step at fast, 20 samples, schematic), recorded in the README,
+       and the trim rows at every corner in ``signoff run``.
+
+The thermometer decoder changes the DAC's architecture, so the change was read once more as a
+review would. Code 100000 still turns on t0 to t3, so mid scale and the sign chain are unchanged,
+and the total current from VCM stays 63.5 units. The slicer bench at tt, which calibrates through
+the decoder, still finishes in 58 cycles with no bit error (README, section 1).

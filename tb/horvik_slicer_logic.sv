@@ -64,6 +64,31 @@ module horvik_slicer_logic (
   always_latch if (!$isunknown(dout))  dout_level  = dout;
 
   // -----------------------------------------------------------------------------
+  // Outputs one clock-to-output delay after the edge
+  // -----------------------------------------------------------------------------
+
+  // The shim advances Icarus in whole time units, rounded down from the SPICE
+  // time of an input event, so an output made in the same unit would land before
+  // the analog step that caused it. d_cosim then forces a breakpoint just after
+  // that step, and at a clock edge the run can stop with 'timestep too small'.
+  // Every output therefore follows its flop by 1 ns, a clock-to-output delay.
+  logic        cal_now;
+  logic        half_now;
+  logic        cal_done_now;
+  logic [5:0]  code_now;
+  logic [5:0]  trim_now;
+  logic [1:0]  phase_now;
+  logic [10:0] diff_code_now;
+
+  assign #1 cal       = cal_now;
+  assign #1 half      = half_now;
+  assign #1 cal_done  = cal_done_now;
+  assign #1 code      = code_now;
+  assign #1 trim      = trim_now;
+  assign #1 phase     = phase_now;
+  assign #1 diff_code = diff_code_now;
+
+  // -----------------------------------------------------------------------------
   // Controller
   // -----------------------------------------------------------------------------
 
@@ -71,11 +96,11 @@ module horvik_slicer_logic (
     .clk      (clk_level),
     .rst_n    (rst_n_level),
     .dout     (dout_level),
-    .cal      (cal),
-    .half     (half),
-    .cal_done (cal_done),
-    .code     (code),
-    .trim     (trim)
+    .cal      (cal_now),
+    .half     (half_now),
+    .cal_done (cal_done_now),
+    .code     (code_now),
+    .trim     (trim_now)
   );
 
   // -----------------------------------------------------------------------------
@@ -93,18 +118,18 @@ module horvik_slicer_logic (
 
   always_ff @(negedge clk_level or negedge rst_n_level)
     if (!rst_n_level) begin
-      phase      <= IDLE;
-      diff_code  <= '0;
+      phase_now      <= IDLE;
+      diff_code_now  <= '0;
       decision   <= '0;
       bit_number <= '0;
     end else begin
-      case (phase)
+      case (phase_now)
 
         // first falling edge that sees CAL_DONE
         IDLE:
-          if (cal_done) begin
-            phase     <= BISECT;
-            diff_code <= '0;
+          if (cal_done_now) begin
+            phase_now     <= BISECT;
+            diff_code_now <= '0;
             decision  <= '0;
           end
 
@@ -112,13 +137,13 @@ module horvik_slicer_logic (
         BISECT: begin
           decision <= decision + 4'd1;
           if (decision == DECISIONS - 1) begin
-            phase      <= PATTERN;
+            phase_now      <= PATTERN;
             bit_number <= '0;
-            diff_code  <= BITS[15] ? HIGH_LEVEL : LOW_LEVEL;
+            diff_code_now  <= BITS[15] ? HIGH_LEVEL : LOW_LEVEL;
           end else if (dout_level) begin
-            diff_code <= diff_code - step;
+            diff_code_now <= diff_code_now - step;
           end else begin
-            diff_code <= diff_code + step;
+            diff_code_now <= diff_code_now + step;
           end
         end
 
@@ -126,10 +151,10 @@ module horvik_slicer_logic (
         PATTERN: begin
           bit_number <= bit_number + 4'd1;
           if (bit_number == 4'd15) begin
-            phase     <= FINISHED;
-            diff_code <= '0;
+            phase_now     <= FINISHED;
+            diff_code_now <= '0;
           end else begin
-            diff_code <= BITS[4'd14 - bit_number] ? HIGH_LEVEL : LOW_LEVEL;
+            diff_code_now <= BITS[4'd14 - bit_number] ? HIGH_LEVEL : LOW_LEVEL;
           end
         end
 

@@ -120,7 +120,7 @@ def test_slicer_logic_passes(tmp_path):
 
 
 def test_slicer_logic_catches_swapped_bisection(tmp_path):
-    broken = mutant(tmp_path, SLICER_LOGIC, "diff_code <= diff_code - step;", "diff_code <= diff_code + step;")
+    broken = mutant(tmp_path, SLICER_LOGIC, "diff_code_now <= diff_code_now - step;", "diff_code_now <= diff_code_now + step;")
     code, output = simulate([CONTROLLER, broken, ROOT / "tb" / "horvik_slicer_logic_tb.sv"],
                             "horvik_slicer_logic_tb", tmp_path)
     assert summary(output)[1] > 0
