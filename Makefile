@@ -8,9 +8,17 @@ CONFIG  := signoff/horvik.toml
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all rtl control reset test fit table slicer offset trim startup delay dac_mc slow_time signoff clean
+.PHONY: all setup rtl control reset test fit table slicer offset trim startup delay dac_mc slow_time signoff clean
 
 all: rtl
+
+# Python packages that the measurements and tests import
+setup: $(BUILD)/.setup
+
+$(BUILD)/.setup:
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q numpy pytest
+	@touch $@
 
 # ------------------------------------------------------------------------------
 # Controller and co-simulation images
@@ -60,14 +68,14 @@ table:
 # Unit tests
 # ------------------------------------------------------------------------------
 
-test: rtl
+test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------------------
 # One bench at one corner while designing
 # ------------------------------------------------------------------------------
 
-slicer offset trim startup delay: rtl
+slicer offset trim startup delay: setup rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # ------------------------------------------------------------------------------
@@ -78,15 +86,15 @@ slicer offset trim startup delay: rtl
 dac_mc:
 	signoff sim $(CONFIG) dac_step --corner fast --samples 20 -j 2
 
-# core time of one slicer run at the slow corner
-slow_time: rtl
+# core time of one slicer run at the slow corner, without mismatch
+slow_time: setup rtl
 	/usr/bin/time -f "slicer slow: %U s user, %e s wall" signoff sim $(CONFIG) slicer --corner slow --samples 0
 
 # ------------------------------------------------------------------------------
 # Whole sign-off
 # ------------------------------------------------------------------------------
 
-signoff: rtl
+signoff: setup rtl
 	signoff run $(CONFIG)
 
 clean:
