@@ -81,8 +81,8 @@ later part that will.
        carry.
      - moderate
      - About 45 um2 of gate a unit, with the units in a common-centroid array with dummies.
-     - Monte Carlo of the largest DAC step at the fast corner (later make target), and the
-       residual row.
+     - ``make dac_mc``, the largest DAC step over 20 mismatch samples at the fast corner
+       (1.41 to 1.51 mV, schematic), and the residual row.
    * - R9
      - The model's offset taken with CAL low, where the half cell sits half a step away from
        the search's trip point, lands one code off on about half the samples.
@@ -110,7 +110,9 @@ later part that will.
      - moderate
      - The length of M1 to M4 keeps the reference pair's overdrive above twice its drain
        voltage at ss, 0 C and VCM of 0.5 V.
-     - Trim bench at VCM of 0.5 V at slow, a crossing run outside CI.
+     - A transient of the comparator alone at ss, 0 C and VCM of 0.5 V, made while sizing,
+       gave an overdrive 2.34 times the drain voltage. The trim bench at VCM of 0.5 V at slow
+       is a crossing run not made yet, which the pending list says.
 
 2 Second review of the plan
 ===========================

@@ -82,8 +82,9 @@ sample 5, measured as `/usr/bin/time -f %U ngspice -b run.sp` on the deck that `
 wrote for it, alone on the machine). Inside a whole `signoff run`, with eight runs at once, each
 slow run took 336 to 367 s. `make slow_time` measures the same for the slow corner without
 mismatch, and in the last try that run stopped at 120 us on the numerical failure that the
-pending list names. The whole `signoff run signoff/horvik.toml` took 25 minutes on 8 cores
-(178 core-minutes), so about 90 minutes on 2 cores.
+pending list names. The whole of `.ci/run` on a fresh clone, whose `signoff run signoff/horvik.toml`
+ended SIGNOFF OPEN, took 27 minutes on 8 cores (189 core-minutes), so about 95 minutes on 2
+cores, within the 120 minutes that CI allows but over the 30 minutes that it aims at there.
 
 ## 2 Running it
 
