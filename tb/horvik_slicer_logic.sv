@@ -118,10 +118,10 @@ module horvik_slicer_logic (
 
   always_ff @(negedge clk_level or negedge rst_n_level)
     if (!rst_n_level) begin
-      phase_now      <= IDLE;
-      diff_code_now  <= '0;
-      decision   <= '0;
-      bit_number <= '0;
+      phase_now     <= IDLE;
+      diff_code_now <= '0;
+      decision      <= '0;
+      bit_number    <= '0;
     end else begin
       case (phase_now)
 
@@ -130,16 +130,16 @@ module horvik_slicer_logic (
           if (cal_done_now) begin
             phase_now     <= BISECT;
             diff_code_now <= '0;
-            decision  <= '0;
+            decision      <= '0;
           end
 
         // ten decisions, moves of 256 down to 1 codes, none after the last
         BISECT: begin
           decision <= decision + 4'd1;
           if (decision == DECISIONS - 1) begin
-            phase_now      <= PATTERN;
-            bit_number <= '0;
-            diff_code_now  <= BITS[15] ? HIGH_LEVEL : LOW_LEVEL;
+            phase_now     <= PATTERN;
+            bit_number    <= '0;
+            diff_code_now <= BITS[15] ? HIGH_LEVEL : LOW_LEVEL;
           end else if (dout_level) begin
             diff_code_now <= diff_code_now - step;
           end else begin

@@ -70,6 +70,11 @@ module horvik_slicer_logic_tb;
     end
   endtask
 
+  // phase changes follow the falling edge by the logic's 1 ns output delay
+  function automatic bit starts_at(input real actual_us, input real edge_us);
+    return actual_us - (edge_us + 0.001) < 1e-6 && (edge_us + 0.001) - actual_us < 1e-6;
+  endfunction
+
   // -----------------------------------------------------------------------------
   // Ideal comparator, decides at the rising edge
   // -----------------------------------------------------------------------------
@@ -145,9 +150,9 @@ module horvik_slicer_logic_tb;
 
     operating_mv = trip_mv(code, half);
     check(phase == 2'd3 && diff_code == 11'd0, "stimulus finished with zero input");
-    check(phase_start_us[1] - 615.001 < 1e-6 && 615.001 - phase_start_us[1] < 1e-6, $sformatf("bisection starts at %0.3f us", phase_start_us[1]));
-    check(phase_start_us[2] - 715.001 < 1e-6 && 715.001 - phase_start_us[2] < 1e-6, $sformatf("pattern starts at %0.3f us", phase_start_us[2]));
-    check(phase_start_us[3] - 875.001 < 1e-6 && 875.001 - phase_start_us[3] < 1e-6, $sformatf("pattern ends at %0.3f us", phase_start_us[3]));
+    check(starts_at(phase_start_us[1], 615.0), $sformatf("bisection starts at %0.3f us", phase_start_us[1]));
+    check(starts_at(phase_start_us[2], 715.0), $sformatf("pattern starts at %0.3f us", phase_start_us[2]));
+    check(starts_at(phase_start_us[3], 875.0), $sformatf("pattern ends at %0.3f us", phase_start_us[3]));
     check(bisection_reads == 10, $sformatf("%0d bisection reads", bisection_reads));
     check(above_code - below_code == 1, $sformatf("bracket %0d to %0d codes", below_code, above_code));
     check(real'(below_code) * LSB_MV <= operating_mv && real'(above_code) * LSB_MV >= operating_mv,
