@@ -8,7 +8,7 @@ CONFIG  := signoff/horvik.toml
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all setup rtl control reset test fit table slicer offset trim startup delay dac_mc slow_time signoff clean
+.PHONY: all setup rtl control reset test fit table slicer offset trim startup delay dac_mc crossings slow_time signoff clean
 
 all: rtl
 
@@ -85,6 +85,17 @@ slicer offset trim startup delay: setup rtl
 # largest DAC step over 20 mismatch samples at the fast corner
 dac_mc:
 	signoff sim $(CONFIG) dac_step --corner fast --samples 20 -j 2
+
+# each block's shortest bench at the crossings of benches/crossings.toml, and the
+# trim range at the ends of the VCM range
+CROSSINGS := ss_hot,ff_cold_low,ff_cold,tt_wcs,tt_bcs,ss_bcs,ff_wcs
+
+crossings: setup rtl
+	@mkdir -p $(BUILD)/crossings
+	set -o pipefail; signoff sim benches/crossings.toml startup dac_step delay --corner $(CROSSINGS) --samples 0 -j 4 \
+	  --out $(BUILD)/crossings/blocks 2>&1 | tee $(BUILD)/crossings/blocks.txt
+	set -o pipefail; signoff sim benches/crossings.toml trim --corner slow,fast --at vcm=0.5,0.75 --samples 0 -j 4 \
+	  --out $(BUILD)/crossings/vcm 2>&1 | tee $(BUILD)/crossings/vcm.txt
 
 # core time of one slicer run at the slow corner, without mismatch
 slow_time: setup rtl
