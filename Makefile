@@ -8,7 +8,7 @@ CONFIG  := signoff/horvik.toml
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all setup rtl control reset test fit table slicer offset trim startup delay dac_mc slow_time signoff clean
+.PHONY: all setup rtl control reset test fit table layout rules pictures slicer offset trim startup delay dac_mc slow_time signoff clean
 
 all: rtl
 
@@ -63,6 +63,19 @@ fit:
 
 table:
 	$(PYTHON) sizing/balanced.py --table sizing/pair_table.md
+
+# ------------------------------------------------------------------------------
+# Layout of the core: comparator, SR latch, input switches
+# ------------------------------------------------------------------------------
+
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CORE_CELLS     := horvik_comparator horvik_sr_latch horvik_input_switch
+CORE_GDS       := $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(CORE_CELLS)))
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS) &: layout/horvik_layout.py
+	$(KLAYOUT_PYTHON) layout/horvik_layout.py $(BUILD)/gds
 
 # ------------------------------------------------------------------------------
 # Unit tests

@@ -22,10 +22,4 @@ XMP5 VCM  CALN CINP VDD sg13_lv_pmos w=2u l=0.5u ng=1
 XMN6 VCM  CALP CINN VSS sg13_lv_nmos w=1u l=0.5u ng=1
 XMP6 VCM  CALN CINN VDD sg13_lv_pmos w=2u l=0.5u ng=1
 
-* wire loads
-XCW1 CINP VSS cparasitic c=3f                            $ switch to comparator gate, about 20 um
-XCW2 CINN VSS cparasitic c=3f
-XCW3 CALP VSS cparasitic c=2f
-XCW4 CALN VSS cparasitic c=2f
-
 .ends horvik_input_switch

@@ -32,8 +32,4 @@ XMPD1 QN   Q    VDD VDD sg13_lv_pmos w=1.0u  l=0.13u ng=1   $ 2x for equal edges
 XMND2 DOUT QN   VSS VSS sg13_lv_nmos w=1.5u  l=0.13u ng=1   $ taper of 3, under 0.3 ns into 20 fF
 XMPD2 DOUT QN   VDD VDD sg13_lv_pmos w=3.0u  l=0.13u ng=2   $ 2x for equal edges
 
-* wire loads
-XCQ   Q    VSS  cparasitic c=2f                            $ latch cross wiring
-XCQB  QB   VSS  cparasitic c=2f                            $ latch cross wiring
-
 .ends horvik_sr_latch
