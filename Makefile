@@ -77,12 +77,16 @@ layout: $(CORE_GDS)
 $(CORE_GDS) &: layout/horvik_layout.py
 	$(KLAYOUT_PYTHON) layout/horvik_layout.py $(BUILD)/gds
 
+# LU.b and wide-line spacing on the built GDS
+rules: $(CORE_GDS)
+	$(KLAYOUT_PYTHON) layout/rules.py $(CORE_GDS)
+
 # ------------------------------------------------------------------------------
 # Unit tests
 # ------------------------------------------------------------------------------
 
 test: setup rtl
-	$(PYTHON) -m pytest -q tests
+	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------------------
 # One bench at one corner while designing
