@@ -77,6 +77,10 @@ layout: $(CORE_GDS)
 $(CORE_GDS) &: layout/horvik_layout.py
 	$(KLAYOUT_PYTHON) layout/horvik_layout.py $(BUILD)/gds
 
+# views of the built layouts for the datasheet
+pictures: $(CORE_GDS)
+	$(KLAYOUT_PYTHON) layout/pictures.py $(BUILD)/gds doc
+
 # LU.b and wide-line spacing on the built GDS
 rules: $(CORE_GDS)
 	$(KLAYOUT_PYTHON) layout/rules.py $(CORE_GDS)
