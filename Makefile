@@ -81,9 +81,14 @@ $(CORE_GDS) &: layout/horvik_layout.py
 pictures: $(CORE_GDS)
 	$(KLAYOUT_PYTHON) layout/pictures.py $(BUILD)/gds doc
 
-# LU.b and wide-line spacing on the built GDS
+# LU.b and wide-line spacing on the built GDS, all blocks or RULES_CELLS,
+# checked against the subcircuits of NETLIST when it is given
+RULES_CELLS ?= $(CORE_CELLS)
+NETLIST     ?=
+
 rules: $(CORE_GDS)
-	$(KLAYOUT_PYTHON) layout/rules.py $(CORE_GDS)
+	$(KLAYOUT_PYTHON) layout/rules.py $(if $(NETLIST),--netlist $(NETLIST)) \
+	    $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(RULES_CELLS)))
 
 # ------------------------------------------------------------------------------
 # Unit tests

@@ -34,8 +34,7 @@ TAP_GAP    = 600      # activ to activ beside a tap
 CENTRE_GAP = 1200     # keeps every terminal clear of the pair crossovers
 PITCH      = 550      # track pitch in a channel
 CROSS      = 500      # offset of a crossover's bridge from the axis
-SPINE_GAP  = 1000     # first spine from the widest row
-SPINE_STEP = 600
+SPINE_STEP = 600      # least pitch of the Metal3 spines
 
 RAIL = {"nmos": "VSS", "pmos": "VDD"}
 
@@ -168,6 +167,7 @@ class Block:
         self.channels = []    # (base y, direction)
         self.label_spot = {}
         self.crossings = {}
+        self.mirrored_nets = set()
 
     def mirror_net(self, net):
         return self.swap.get(net, net)
@@ -247,6 +247,8 @@ class Block:
 
             for x0, unit in placed:
                 self.place(unit, x0, base, gate_channel, sd_channel)
+                if style == "mirror":
+                    self.mirrored_nets |= {n for n in (unit[3], unit[4], unit[5]) if n}
 
             if kind == "pmos":
                 left = placed[0][0]
@@ -294,27 +296,8 @@ class Block:
                 channels_of.setdefault(net, set()).add(channel)
         spined = sorted(n for n, c in channels_of.items() if len(c) > 1)
 
-        # spines: an A net on the left, its B net on the right, others on both
-        xs = [x for _, _, x, _ in self.terminals]
-        order = [a for a, _ in self.circuit["pairs"] if a in spined] + \
-                [n for n in spined if n not in self.swap]
-        left_spine, right_spine = {}, {}
-        edge = max(-min(xs), max(xs)) + SPINE_GAP
-        for i, net in enumerate(order):
-            offset = edge + i * SPINE_STEP
-            if net in self.swap:
-                left_spine[net] = -offset
-                if self.swap[net] in spined:
-                    right_spine[self.swap[net]] = offset
-            else:
-                left_spine[net] = -offset
-                right_spine[net] = offset
-        for a, b in self.circuit["pairs"]:
-            if b in spined and b not in right_spine:
-                right_spine[b] = edge + len(order) * SPINE_STEP
-                order.append(b)
-
-        spine_tracks = {}
+        # slot order: pairs first, each on two adjacent slots
+        layout_of = {}
         for channel in sorted(by_channel):
             items = by_channel[channel]
             base, direction = self.channels[channel]
@@ -322,8 +305,6 @@ class Block:
             for net, _, _ in items:
                 if net not in nets:
                     nets.append(net)
-
-            # slot order: pairs first, each on two adjacent slots
             slots, done = [], set()
             for net in nets:
                 if net in done:
@@ -331,16 +312,40 @@ class Block:
                 partner = self.swap.get(net)
                 if partner in nets:
                     a = net if (net, partner) in self.circuit["pairs"] else partner
-                    slots.append((a, self.swap[a]))
+                    b = self.swap[a]
+                    if all(x < 0 for n, x, _ in items if n == a) and \
+                       all(x > 0 for n, x, _ in items if n == b):
+                        # A only on the left and B only on the right: one slot, no crossing
+                        slots.append((a, b, "split"))
+                    else:
+                        slots.append((a, b))
                     done |= {a, partner}
                 else:
                     slots.append((net,))
                     done.add(net)
             track_y, k = {}, 0
             for entry in slots:
+                if len(entry) == 3:
+                    track_y[entry[0]] = track_y[entry[1]] = base + direction * PITCH * k
+                    k += 1
+                    continue
                 for net in entry:
                     track_y[net] = base + direction * PITCH * k
                     k += 1
+            layout_of[channel] = (slots, track_y)
+
+        # Both spines of a pair meet its lower slot, A on the left, B on the right.
+        spine_tracks = {}
+        for channel, (slots, track_y) in layout_of.items():
+            for entry in slots:
+                for net in entry[:2]:
+                    spine_tracks.setdefault(net, []).append(track_y[entry[0]])
+        left_spine, right_spine = self.place_spines(spined, spine_tracks)
+
+        for channel in sorted(by_channel):
+            items = by_channel[channel]
+            direction = self.channels[channel][1]
+            slots, track_y = layout_of[channel]
 
             # strips and vias
             for net, x, y in items:
@@ -350,6 +355,16 @@ class Block:
             for entry in slots:
                 if len(entry) == 2:
                     self.crossover(entry, items, track_y, left_spine, right_spine)
+                elif len(entry) == 3:
+                    a, b = entry[:2]
+                    ax = [x for n, x, _ in items if n == a]
+                    bx = [x for n, x, _ in items if n == b]
+                    if a in left_spine:
+                        ax.append(left_spine[a])
+                    if b in right_spine:
+                        bx.append(right_spine[b])
+                    self.track(track_y[a], min(ax) - 200, max(ax) + 200)
+                    self.track(track_y[b], min(bx) - 200, max(bx) + 200)
                 else:
                     net = entry[0]
                     ends = [x for n, x, _ in items if n == net]
@@ -358,9 +373,6 @@ class Block:
                     if net in right_spine:
                         ends.append(right_spine[net])
                     self.track(track_y[net], min(ends) - 200, max(ends) + 200)
-                for net in entry:
-                    # both spines of a pair meet its lower slot, A on the left, B on the right
-                    spine_tracks.setdefault(net, []).append(track_y[entry[0]])
 
         for net, x in list(left_spine.items()) + list(right_spine.items()):
             ys = spine_tracks[net]
@@ -369,6 +381,63 @@ class Block:
                 self.via2(x, y)
 
         self.labels()
+
+    # Spines run on Metal3 over the rows, near the middle of their net's
+    # terminals, clear of the crossovers and of each other. Pairs and nets of
+    # mirrored rows get mirrored spines.
+    def place_spines(self, spined, spine_tracks):
+        taken = []
+        left_spine, right_spine = {}, {}
+
+        def free(x, ys):
+            if abs(x) < 1000:
+                return False
+            low, high = min(ys) - 600, max(ys) + 600
+            return all(abs(x - other) >= SPINE_STEP or high < other_low or low > other_high
+                       for other, other_low, other_high in taken)
+
+        def find(target, ys, mirrored):
+            for step in range(200):
+                offset = (step + 1) // 2 * SPINE_STEP * (1 if step % 2 else -1)
+                x = snap(target + offset)
+                if free(x, ys) and (not mirrored or (free(-x, ys) and x != -x)):
+                    return x
+            raise SystemExit("%s: no room for a spine" % self.top.name)
+
+        def middle(values):
+            values = sorted(values)
+            return values[len(values) // 2] if values else -2000
+
+        xs = {}
+        for _, net, x, _ in self.terminals:
+            xs.setdefault(net, []).append(x)
+
+        for a, b in self.circuit["pairs"]:
+            if a not in spined and b not in spined:
+                continue
+            ys = spine_tracks.get(a, []) + spine_tracks.get(b, [])
+            target = middle([x for x in xs.get(a, []) if x < 0] +
+                            [-x for x in xs.get(b, []) if x > 0])
+            x = find(min(target, -1000), ys, True)
+            taken.extend([(x, min(ys), max(ys)), (-x, min(ys), max(ys))])
+            if a in spined:
+                left_spine[a] = x
+            if b in spined:
+                right_spine[b] = -x
+
+        for net in spined:
+            if net in self.swap:
+                continue
+            ys = spine_tracks[net]
+            if net in self.mirrored_nets:
+                x = find(min(-1000, -middle([abs(x) for x in xs[net]])), ys, True)
+                taken.extend([(x, min(ys), max(ys)), (-x, min(ys), max(ys))])
+                left_spine[net], right_spine[net] = x, -x
+            else:
+                x = find(middle(xs[net]), ys, False)
+                taken.append((x, min(ys), max(ys)))
+                left_spine[net] = x
+        return left_spine, right_spine
 
     def strip(self, net, x, y, channel, slots, track_y, direction):
         ty = track_y[net]

@@ -2,7 +2,7 @@
 # rules.py : LU.b and wide-line spacing measured on a GDS
 # ------------------------------------------------------------------------------
 #
-# Usage: $PYTHON_EXE layout/rules.py CELL.gds [CELL.gds ...]
+# Usage: $PYTHON_EXE layout/rules.py [--netlist CELLS.spice] CELL.gds [CELL.gds ...]
 # Prints name = value figures over all files; exits 1 on a file it can't read.
 
 import math
@@ -162,10 +162,35 @@ def wide_spacing(layout, top, spec, wide_um, run_um, space_um):
 # Report
 # ------------------------------------------------------------------------------
 
-def main(paths):
-    if not paths:
-        raise SystemExit("usage: rules.py CELL.gds [CELL.gds ...]")
-    designs = [(path, *load(path)) for path in paths]
+def subcircuits(path):
+    if not os.path.isfile(path):
+        raise SystemExit("rules: no such netlist: %s" % path)
+    names = set()
+    with open(path) as netlist:
+        for line in netlist:
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".subckt":
+                names.add(words[1])
+    return names
+
+
+def main(arguments):
+    netlist = None
+    if arguments[:1] == ["--netlist"]:
+        if len(arguments) < 2:
+            raise SystemExit("rules: --netlist needs a file")
+        netlist, arguments = arguments[1], arguments[2:]
+    if not arguments:
+        raise SystemExit("usage: rules.py [--netlist CELLS.spice] CELL.gds [CELL.gds ...]")
+    designs = [(path, *load(path)) for path in arguments]
+
+    # The GDS measured must be the layout of a cell in the netlist that is signed off.
+    if netlist is not None:
+        names = subcircuits(netlist)
+        for path, _, top in designs:
+            if top.name not in names:
+                raise SystemExit("rules: %s holds %s, which %s does not define"
+                                 % (path, top.name, netlist))
 
     lu_worst, lu_violations, space_violations, any_nplus = 0.0, 0, 0, False
     smallest = {}

@@ -129,3 +129,15 @@ def test_missing_gds_fails():
 
 def test_garbled_gds_fails():
     assert run("garbled").returncode != 0
+
+
+def test_gds_must_be_a_cell_of_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt case A B\n.ends case\n")
+    gds = str(CASES / "layout_lub_15.gds")
+    script = str(ROOT / "layout" / "rules.py")
+    good = subprocess.run([PYTHON, script, "--netlist", str(netlist), gds], capture_output=True)
+    assert good.returncode == 0
+    netlist.write_text(".subckt other A B\n.ends other\n")
+    bad = subprocess.run([PYTHON, script, "--netlist", str(netlist), gds], capture_output=True)
+    assert bad.returncode != 0
