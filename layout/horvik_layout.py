@@ -344,12 +344,11 @@ class Block:
 
         for channel in sorted(by_channel):
             items = by_channel[channel]
-            direction = self.channels[channel][1]
             slots, track_y = layout_of[channel]
 
             # strips and vias
             for net, x, y in items:
-                self.strip(net, x, y, channel, slots, track_y, direction)
+                self.strip(net, x, y, slots, track_y)
 
             # tracks
             for entry in slots:
@@ -400,7 +399,9 @@ class Block:
             for step in range(200):
                 offset = (step + 1) // 2 * SPINE_STEP * (1 if step % 2 else -1)
                 x = snap(target + offset)
-                if free(x, ys) and (not mirrored or (free(-x, ys) and x != -x)):
+                if mirrored and x >= 0:
+                    continue
+                if free(x, ys) and (not mirrored or free(-x, ys)):
                     return x
             raise SystemExit("%s: no room for a spine" % self.top.name)
 
@@ -439,7 +440,7 @@ class Block:
                 left_spine[net] = x
         return left_spine, right_spine
 
-    def strip(self, net, x, y, channel, slots, track_y, direction):
+    def strip(self, net, x, y, slots, track_y):
         ty = track_y[net]
         # A net's slot depends on the half for a crossing pair
         for entry in slots:
