@@ -10,7 +10,7 @@ BUILD   := build
 
 .PHONY: all setup rtl control reset test fit table layout rules pictures slicer offset trim startup delay dac_mc slow_time signoff clean
 
-all: rtl
+all: rtl layout
 
 # Python packages that the measurements and tests import
 setup: $(BUILD)/.setup
@@ -94,7 +94,8 @@ rules: $(CORE_GDS)
 # Unit tests
 # ------------------------------------------------------------------------------
 
-test: setup rtl
+# The GDS is built here too, because sign-off follows the tests.
+test: setup rtl layout
 	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------------------
