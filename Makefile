@@ -8,9 +8,9 @@ CONFIG  := signoff/horvik.toml
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all setup rtl control reset test fit table slicer offset trim startup delay dac_mc crossings slow_time signoff clean
+.PHONY: all setup rtl control reset test fit table layout rules pictures slicer offset trim startup delay dac_mc crossings slow_time signoff clean
 
-all: rtl
+all: rtl layout
 
 # Python packages that the measurements and tests import
 setup: $(BUILD)/.setup
@@ -65,11 +65,38 @@ table:
 	$(PYTHON) sizing/balanced.py --table sizing/pair_table.md
 
 # ------------------------------------------------------------------------------
+# Layout of the core: comparator, SR latch, input switches
+# ------------------------------------------------------------------------------
+
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CORE_CELLS     := horvik_comparator horvik_sr_latch horvik_input_switch
+CORE_GDS       := $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(CORE_CELLS)))
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS) &: layout/horvik_layout.py
+	$(KLAYOUT_PYTHON) layout/horvik_layout.py $(BUILD)/gds
+
+# views of the built layouts for the datasheet
+pictures: $(CORE_GDS)
+	$(KLAYOUT_PYTHON) layout/pictures.py $(BUILD)/gds doc
+
+# LU.b and wide-line spacing on the built GDS, all blocks or RULES_CELLS,
+# checked against the subcircuits of NETLIST when it is given
+RULES_CELLS ?= $(CORE_CELLS)
+NETLIST     ?=
+
+rules: $(CORE_GDS)
+	$(KLAYOUT_PYTHON) layout/rules.py $(if $(NETLIST),--netlist $(NETLIST)) \
+	    $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(RULES_CELLS)))
+
+# ------------------------------------------------------------------------------
 # Unit tests
 # ------------------------------------------------------------------------------
 
-test: setup rtl
-	$(PYTHON) -m pytest -q tests
+# The GDS is built here too, because sign-off follows the tests.
+test: setup rtl layout
+	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------------------
 # One bench at one corner while designing
