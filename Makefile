@@ -8,7 +8,7 @@ CONFIG  := signoff/horvik.toml
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all setup rtl control reset test fit table slicer offset trim startup delay dac_mc slow_time signoff clean
+.PHONY: all setup rtl control reset test fit table slicer offset trim startup delay drift drift_mc dac_temp dac_mc slow_time signoff clean
 
 all: rtl
 
@@ -75,12 +75,20 @@ test: setup rtl
 # One bench at one corner while designing
 # ------------------------------------------------------------------------------
 
-slicer offset trim startup delay: setup rtl
+slicer offset trim startup delay drift: setup rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# residual at 70 C after a trim at 0 C, the three seeds of its row
+drift_mc: setup
+	signoff sim $(CONFIG) drift --corner $(CORNER) --samples 3 -j 2
 
 # ------------------------------------------------------------------------------
 # Longer runs outside CI, results recorded in doc/
 # ------------------------------------------------------------------------------
+
+# DAC step at both ends of the temperature range and at 27 C
+dac_temp:
+	signoff sim $(CONFIG) dac_step --corner $(CORNER) --at temp=0,27,70 --samples 0 -j 2
 
 # largest DAC step over 20 mismatch samples at the fast corner
 dac_mc:

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* horvik_bias.spice : beta-multiplier bias with start-up and VBN
+* horvik_bias.spice : PTAT and CTAT bias with start-ups and VBN
 * ------------------------------------------------------------------------------
 
 .subckt horvik_bias VBN VDD VSS
@@ -34,11 +34,33 @@ XM7  X   PD  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ same as XM3, release
 XCX  X   VSS cap_cmim w=10u l=10u                          $ 150 fF, far above the gate load of XMS
 
 * ------------------------------------------------------------------------------
+* CTAT loop
+* ------------------------------------------------------------------------------
+
+* The gate-source voltage of XN1 sits across XRC and XN2 closes the loop, so
+* the loop current falls with temperature while the core current rises. Both
+* resistors are the same rhigh as the DAC loads, so the sum through XM5 and XM9
+* gives a trim step that is flat from 0 C to 70 C. The length of XRC sets the
+* balance and was found by simulation at all three corners, because XN1 sits
+* near moderate inversion.
+XN1  D1  G1  VSS VSS sg13_lv_nmos w=2u   l=8u  ng=1       $ 0.18 V and -0.8 mV/K at 30 nA, 16 um2
+XN2  PC  D1  G1  VSS sg13_lv_nmos w=2u   l=2u  ng=1       $ closes the loop, saturated at every corner
+XRC  G1  VSS VSS rhigh w=0.5u l=17.8u b=90                $ R_C, 91 segments as in XRB, 6 MOhm for 30 nA
+XP1  PC  PC  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ same as XM3
+XP2  D1  PC  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1
+
+* start-up, as for the core
+XSC  D1  XC  VDD VDD sg13_lv_pmos w=0.3u l=2u  ng=1       $ lifts the gate of XN2 while XC is low
+XP3  XC  PC  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ charges XC once the loop runs
+XCC  XC  VSS cap_cmim w=10u l=10u                          $ 150 fF
+
+* ------------------------------------------------------------------------------
 * DAC gate voltage
 * ------------------------------------------------------------------------------
 
-XM5  VBN PD  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ 50 nA copy for the DAC
-XM6  VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=90u ng=1 m=20  $ 20 DAC units, so a unit sinks 2.5 nA
+XM5  VBN PD  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ PTAT share
+XM9  VBN PC  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ CTAT share
+XM6  VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=90u ng=1 m=32  $ 32 DAC units for 80 nA, so a unit sinks 2.5 nA
 
 * VBN carries about 25 pF of unit gates, which 50 nA alone charges in over 100 us.
 * XMB adds ten times the core current through XMG until XMD, four units, sinks
@@ -54,5 +76,7 @@ XCW1 NG  VSS cparasitic c=3f
 XCW2 PD  VSS cparasitic c=3f
 XCW3 NS  VSS cparasitic c=2f
 XCW4 A   VSS cparasitic c=2f
+XCW5 G1  VSS cparasitic c=2f
+XCW6 PC  VSS cparasitic c=3f
 
 .ends horvik_bias

@@ -1,0 +1,305 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# drift.py : trip drift from 0 C to 70 C, and residual after a cold trim
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+COLD = 0
+HOT = 70
+LOW_CODE = 0
+MID_CODE = 32
+HIGH_CODE = 63
+RESOLUTION = 0.05e-3
+GAIN_GUESS = 0.96
+WIDENINGS = 4
+
+
+class SimulationError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Searches
+# ------------------------------------------------------------------------------
+
+def bisect(decide, low, high, resolution=RESOLUTION):
+    """Trip point inside [low, high] from decisions, with the bracket state.
+
+    decide(vin) is True when DOUT is high, that is vin above the trip point.
+    The result is (trip, decisions, side), where side is 0 for a bracketed
+    trip, +1 if every decision was low and -1 if every decision was high.
+    """
+    below, above = low, high
+    highs = lows = 0
+    while above - below > resolution:
+        trial = (below + above) / 2
+        if decide(trial):
+            above = trial
+            highs += 1
+        else:
+            below = trial
+            lows += 1
+    side = 0
+    if highs == 0:
+        side = 1
+    elif lows == 0:
+        side = -1
+    return (below + above) / 2, highs + lows, side
+
+
+def find_trip(decide, guess, half_width, resolution=RESOLUTION):
+    """Bisect around a guess, moving the window while the trip lies outside."""
+    decisions = 0
+    for _ in range(WIDENINGS + 1):
+        low, high = guess - half_width, guess + half_width
+        trip, count, side = bisect(decide, low, high, resolution)
+        decisions += count
+        if side == 0:
+            return trip, decisions
+        guess = (high if side > 0 else low) + side * 2 * half_width
+        half_width *= 3
+    raise SimulationError(f"no trip point found near {guess * 1e3:.2f} mV")
+
+
+def sar(decide_code, bits=6):
+    """Code found from the MSB down, one decision a bit, a high keeps the bit."""
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if decide_code(trial):
+            code = trial
+    return code
+
+
+def span_change(trips):
+    """Larger change of trip(k) - trip(mid) from COLD to HOT, for both ends.
+
+    trips maps (temperature, code) to a trip point in volts.
+    """
+    changes = []
+    for code in (LOW_CODE, HIGH_CODE):
+        cold = trips[(COLD, code)] - trips[(COLD, MID_CODE)]
+        hot = trips[(HOT, code)] - trips[(HOT, MID_CODE)]
+        changes.append(hot - cold)
+    return max(abs(change) for change in changes), changes
+
+
+# ------------------------------------------------------------------------------
+# ngspice output
+# ------------------------------------------------------------------------------
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def read_figures(text, names):
+    """Figures printed as name = number, each exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise SimulationError(f"{match.group(1)} printed twice")
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise SimulationError(f"{match.group(1)} is not a number: {match.group(2)}")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError("missing " + ", ".join(missing))
+    return found
+
+
+def read_decision(text, stop_time):
+    """DOUT at the end of a one-edge transient, True when high."""
+    figures = read_figures(text, ["end_time", "dout", "vdd_end"])
+    if figures["end_time"] < stop_time * 0.999:
+        raise SimulationError(f"transient stopped at {figures['end_time']:.4g} s")
+    level = figures["dout"] / figures["vdd_end"]
+    if 0.2 < level < 0.8:
+        raise SimulationError(f"DOUT undecided at {level:.2f} VDD")
+    return level >= 0.8
+
+
+def read_references(text):
+    """REFP - REFN at the low, mid and high codes from operating points."""
+    figures = read_figures(text, ["dv_low", "dv_mid", "dv_high"])
+    return {LOW_CODE: figures["dv_low"], MID_CODE: figures["dv_mid"],
+            HIGH_CODE: figures["dv_high"]}
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+STOP = 400e-9
+
+CIRCUIT = """\
+.param vcm=0.6
+VSUPPLY VDD   0 {{vdd}}
+VCAL    CAL   0 {{vdd*{cal}}}
+VHALF   HALF  0 {{vdd*{half}}}
+VCODE5  CODE5 0 {{vdd*{b5}}}
+VCODE4  CODE4 0 {{vdd*{b4}}}
+VCODE3  CODE3 0 {{vdd*{b3}}}
+VCODE2  CODE2 0 {{vdd*{b2}}}
+VCODE1  CODE1 0 {{vdd*{b1}}}
+VCODE0  CODE0 0 {{vdd*{b0}}}
+
+* clock, 5 ns edges through 1 kOhm, one rising edge
+VCLK CLKS 0 PULSE(0 {{vdd}} 100n 5n 5n 4.995u 10u)
+RCLK CLKS CLK 1k
+
+* detector, common mode through 20 kOhm and inputs through 100 kOhm
+VVCM VCMS 0 {{vcm}}
+RVCM VCMS VCM 20k
+VINP INPS 0 {{vcm + {vin:.9e}/2}}
+VINN INNS 0 {{vcm - {vin:.9e}/2}}
+RINP INPS INP 100k
+RINN INNS INN 100k
+
+XDUT INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DOUT VDD 0 horvik_analog
+CDOUT DOUT 0 20f
+"""
+
+
+def code_bits(code):
+    return {f"b{bit}": (code >> bit) & 1 for bit in range(6)}
+
+
+class Bench:
+    def __init__(self, header, netlist, top, folder, vdd, ngspice="ngspice"):
+        self.vdd = vdd
+        self.header = header
+        self.netlist = netlist
+        self.top = top
+        self.folder = Path(folder)
+        self.ngspice = ngspice
+        self.decisions = 0
+
+    def _deck(self, title, temp, circuit, analysis):
+        return (f"Horvik drift, {title}\n"
+                f".include {self.header}\n.include {self.netlist}\n.include {self.top}\n"
+                f".temp {temp}\n\n{circuit}\n{analysis}\n.end\n")
+
+    def _run(self, name, deck):
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        result = subprocess.run([self.ngspice, "-b", str(path)], cwd=self.folder,
+                                capture_output=True, text=True)
+        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise SimulationError(f"ngspice exited with {result.returncode} on {path.name}")
+        return result.stdout
+
+    def decide(self, temp, code, vin, cal=0, half=0):
+        """One comparator decision on a single rising clock edge."""
+        circuit = CIRCUIT.format(cal=cal, half=half, vin=vin, **code_bits(code))
+        # The same shunt and step as the offset bench, against a stop at the edge.
+        analysis = (".option rshunt=1e12\n"
+                    f".tran 20n {STOP:.3g} 0 10n\n"
+                    ".save v(dout) v(vdd)\n"
+                    ".control\nrun\n"
+                    "let last = length(time) - 1\n"
+                    "let end_time = time[last]\n"
+                    "let dout = v(dout)[last]\n"
+                    "let vdd_end = v(vdd)[last]\n"
+                    "echo \"end_time = $&end_time\"\n"
+                    "echo \"dout = $&dout\"\n"
+                    "echo \"vdd_end = $&vdd_end\"\n"
+                    ".endc")
+        self.decisions += 1
+        output = self._run("decision", self._deck(f"decision {self.decisions}", temp,
+                                                  circuit, analysis))
+        return read_decision(output, STOP)
+
+    def references(self, temp):
+        """REFP - REFN from operating points at the low, mid and high codes."""
+        circuit = CIRCUIT.format(cal=0, half=0, vin=0.0, **code_bits(MID_CODE))
+        lines = [".control"]
+        for name, code in (("dv_low", LOW_CODE), ("dv_mid", MID_CODE), ("dv_high", HIGH_CODE)):
+            for bit, value in code_bits(code).items():
+                lines.append(f"alter vcode{bit[1]} dc = {value * self.vdd:.4f}")
+            lines += ["op", f"let {name} = v(xdut.refp) - v(xdut.refn)",
+                      f"echo \"{name} = $&{name}\"", "destroy"]
+        lines.append(".endc")
+        output = self._run(f"references_{temp}", self._deck(f"references at {temp} C", temp,
+                                                            circuit, "\n".join(lines)))
+        return read_references(output)
+
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def measure_span(bench):
+    """Trip points at the low, mid and high codes at both temperatures."""
+    trips = {}
+    cold = bench.references(COLD)
+    hot = bench.references(HOT)
+
+    def at(temp, code):
+        return lambda vin: bench.decide(temp, code, vin)
+
+    trips[(COLD, MID_CODE)], _ = find_trip(at(COLD, MID_CODE), 0.0, 8e-3)
+    guess = trips[(COLD, MID_CODE)] + GAIN_GUESS * (cold[HIGH_CODE] - cold[MID_CODE])
+    trips[(COLD, HIGH_CODE)], _ = find_trip(at(COLD, HIGH_CODE), guess, 2e-3)
+    gain = ((trips[(COLD, HIGH_CODE)] - trips[(COLD, MID_CODE)])
+            / (cold[HIGH_CODE] - cold[MID_CODE]))
+    guess = trips[(COLD, MID_CODE)] + gain * (cold[LOW_CODE] - cold[MID_CODE])
+    trips[(COLD, LOW_CODE)], _ = find_trip(at(COLD, LOW_CODE), guess, 0.4e-3)
+
+    trips[(HOT, MID_CODE)], _ = find_trip(at(HOT, MID_CODE), trips[(COLD, MID_CODE)], 1.5e-3)
+    for code in (HIGH_CODE, LOW_CODE):
+        guess = trips[(HOT, MID_CODE)] + gain * (hot[code] - hot[MID_CODE])
+        trips[(HOT, code)], _ = find_trip(at(HOT, code), guess, 0.4e-3)
+    return trips, gain, cold, hot
+
+
+def measure_residual(bench):
+    """Trim at COLD as the controller does, then the trip at HOT with that code."""
+    code = sar(lambda trial: bench.decide(COLD, trial, 0.0, cal=1, half=1))
+    trip, _ = find_trip(lambda vin: bench.decide(HOT, code, vin), 0.0, 3e-3)
+    return code, trip
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    bench = Bench(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                  Path.cwd() / "spice" / "horvik_analog.spice", folder,
+                  float(os.environ["SIGNOFF_VDD"]))
+    seeded = os.environ.get("SIGNOFF_SEED", "") != ""
+    try:
+        if seeded:
+            code, trip = measure_residual(bench)
+            print(f"residual_mv = {abs(trip) * 1e3:.4f}")
+            print(f"residual_signed_mv = {trip * 1e3:.4f}")
+            print(f"trim_code = {code}")
+        else:
+            trips, gain, _, _ = measure_span(bench)
+            worst, changes = span_change(trips)
+            print(f"span_change_mv = {worst * 1e3:.4f}")
+            print(f"span_change_low_mv = {changes[0] * 1e3:.4f}")
+            print(f"span_change_high_mv = {changes[1] * 1e3:.4f}")
+            print(f"gain = {gain:.4f}")
+            for (temp, code), trip in sorted(trips.items()):
+                print(f"trip_{temp}c_code{code}_mv = {trip * 1e3:.4f}")
+        print(f"decisions = {bench.decisions}")
+    except SimulationError as error:
+        print(f"drift: {error}", file=sys.stderr)
+        print("span_change_mv = failed" if not seeded else "residual_mv = failed")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
