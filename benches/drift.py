@@ -37,7 +37,8 @@ def bisect(decide, low, high, resolution=RESOLUTION):
     """
     below, above = low, high
     highs = lows = 0
-    while above - below > resolution:
+    steps = max(0, math.ceil(math.log2((high - low) / resolution) - 1e-9))
+    for _ in range(steps):
         trial = (below + above) / 2
         if decide(trial):
             above = trial
@@ -140,7 +141,7 @@ def read_references(text):
 # Decks
 # ------------------------------------------------------------------------------
 
-STOP = 400e-9
+STOP = 250e-9
 
 CIRCUIT = """\
 .param vcm=0.6
@@ -184,6 +185,7 @@ class Bench:
         self.folder = Path(folder)
         self.ngspice = ngspice
         self.decisions = 0
+        self.repeats = 0
 
     def _deck(self, title, temp, circuit, analysis):
         return (f"Horvik drift, {title}\n"
@@ -195,17 +197,32 @@ class Bench:
         path.write_text(deck)
         result = subprocess.run([self.ngspice, "-b", str(path)], cwd=self.folder,
                                 capture_output=True, text=True)
-        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        log = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(log)
         if result.returncode != 0:
-            raise SimulationError(f"ngspice exited with {result.returncode} on {path.name}")
+            stop = "Timestep too small" if "Timestep too small" in log else "an error"
+            raise SimulationError(f"ngspice exited with {result.returncode} on {path.name}, {stop}")
         return result.stdout
 
     def decide(self, temp, code, vin, cal=0, half=0):
         """One comparator decision on a single rising clock edge."""
+        self.decisions += 1
         circuit = CIRCUIT.format(cal=cal, half=half, vin=vin, **code_bits(code))
-        # The same shunt and step as the offset bench, against a stop at the edge.
+        try:
+            return self._decide(temp, circuit, 10e-9)
+        except SimulationError as error:
+            if "Timestep too small" not in str(error):
+                raise
+        # A clock edge can stop a run with 'timestep too small' at node vcm. The
+        # decision is repeated once with half the step, which only moves the
+        # time points, and the repeat is counted.
+        self.repeats += 1
+        return self._decide(temp, circuit, 5e-9)
+
+    def _decide(self, temp, circuit, step):
+        # The same shunt as the offset bench, against a stop at the edge.
         analysis = (".option rshunt=1e12\n"
-                    f".tran 20n {STOP:.3g} 0 10n\n"
+                    f".tran 20n {STOP:.3g} 0 {step:.3g}\n"
                     ".save v(dout) v(vdd)\n"
                     ".control\nrun\n"
                     "let last = length(time) - 1\n"
@@ -216,7 +233,6 @@ class Bench:
                     "echo \"dout = $&dout\"\n"
                     "echo \"vdd_end = $&vdd_end\"\n"
                     ".endc")
-        self.decisions += 1
         output = self._run("decision", self._deck(f"decision {self.decisions}", temp,
                                                   circuit, analysis))
         return read_decision(output, STOP)
@@ -259,9 +275,10 @@ def measure_span(bench):
     trips[(COLD, LOW_CODE)], _ = find_trip(at(COLD, LOW_CODE), guess, 0.4e-3)
 
     trips[(HOT, MID_CODE)], _ = find_trip(at(HOT, MID_CODE), trips[(COLD, MID_CODE)], 1.5e-3)
+    # G itself moves by about 1 % from 0 C to 70 C
     for code in (HIGH_CODE, LOW_CODE):
         guess = trips[(HOT, MID_CODE)] + gain * (hot[code] - hot[MID_CODE])
-        trips[(HOT, code)], _ = find_trip(at(HOT, code), guess, 0.4e-3)
+        trips[(HOT, code)], _ = find_trip(at(HOT, code), guess, 0.8e-3)
     return trips, gain, cold, hot
 
 
@@ -294,6 +311,7 @@ def main():
             for (temp, code), trip in sorted(trips.items()):
                 print(f"trip_{temp}c_code{code}_mv = {trip * 1e3:.4f}")
         print(f"decisions = {bench.decisions}")
+        print(f"repeats = {bench.repeats}")
     except SimulationError as error:
         print(f"drift: {error}", file=sys.stderr)
         print("span_change_mv = failed" if not seeded else "residual_mv = failed")

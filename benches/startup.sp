@@ -26,9 +26,10 @@ XDAC  CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF VBN VCM REFP REFN VDD 0 horvik_tr
 CREFP REFP 0 10f
 CREFN REFN 0 10f
 
-* Both loops are set running for the reference operating point, so that a loop
-* whose start-up fails shows a share near 0 instead of comparing with itself.
-* At time zero the supply is 0 V, and the set values are released there too.
+* The reference operating point starts with both loops running and both
+* start-ups released, so a loop that fails to start after the ramp shows a
+* share near 0 instead of being compared with itself. The same values seed the
+* point at time zero, where the supply is 0 V and every loop current is zero.
 .nodeset v(xbias.pd)={vdd-0.45} v(xbias.ng)=0.3 v(xbias.ns)=0.06
 .nodeset v(xbias.pc)={vdd-0.45} v(xbias.g1)=0.18 v(xbias.d1)=0.35
 .nodeset v(xbias.x)={vdd} v(xbias.xc)={vdd}

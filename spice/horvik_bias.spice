@@ -43,11 +43,11 @@ XCX  X   VSS cap_cmim w=10u l=10u                          $ 150 fF, far above t
 * gives a trim step that is flat from 0 C to 70 C. The length of XRC sets the
 * balance and was found by simulation at all three corners, because XN1 sits
 * near moderate inversion.
-XN1  D1  G1  VSS VSS sg13_lv_nmos w=2u   l=8u  ng=1       $ 0.18 V and -0.8 mV/K at 30 nA, 16 um2
+XN1  D1  G1  VSS VSS sg13_lv_nmos w=2u   l=8u  ng=1       $ 0.16 V and about -0.8 mV/K at 30 nA, 16 um2
 XN2  PC  D1  G1  VSS sg13_lv_nmos w=2u   l=2u  ng=1       $ closes the loop, saturated at every corner
 XRC  G1  VSS VSS rhigh w=0.5u l=17.8u b=90                $ R_C, 91 segments as in XRB, 6 MOhm for 30 nA
 XP1  PC  PC  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ same as XM3
-XP2  D1  PC  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1
+XP2  D1  PC  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ returns the loop current to XN1
 
 * start-up, as for the core
 XSC  D1  XC  VDD VDD sg13_lv_pmos w=0.3u l=2u  ng=1       $ lifts the gate of XN2 while XC is low
@@ -58,8 +58,8 @@ XCC  XC  VSS cap_cmim w=10u l=10u                          $ 150 fF
 * DAC gate voltage
 * ------------------------------------------------------------------------------
 
-XM5  VBN PD  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ PTAT share
-XM9  VBN PC  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ CTAT share
+XM5  VBN PD  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ PTAT share, 50 nA at 27 C
+XM9  VBN PC  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ CTAT share, 30 nA at 27 C
 XM6  VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=90u ng=1 m=32  $ 32 DAC units for 80 nA, so a unit sinks 2.5 nA
 
 * VBN carries about 25 pF of unit gates, which 50 nA alone charges in over 100 us.

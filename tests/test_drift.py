@@ -116,3 +116,34 @@ def test_simulator_exit_fails(tmp_path):
     bench = drift.Bench("header.spice", "cells.spice", "top.spice", tmp_path, 1.2, ngspice="false")
     with pytest.raises(drift.SimulationError):
         bench.decide(0, 32, 0.0)
+
+
+def fake_ngspice(tmp_path, outputs):
+    """A stand-in for ngspice that prints the given outputs in turn."""
+    script = tmp_path / "fake_ngspice"
+    state = tmp_path / "calls"
+    state.write_text("0")
+    lines = ["#!/usr/bin/env python3", "import sys", f"state = {str(state)!r}",
+             "calls = int(open(state).read())", "open(state, 'w').write(str(calls + 1))",
+             f"outputs = {outputs!r}", "text, code = outputs[min(calls, len(outputs) - 1)]",
+             "print(text, file=sys.stderr if code else sys.stdout)", "sys.exit(code)"]
+    script.write_text("\n".join(lines) + "\n")
+    script.chmod(0o755)
+    return str(script)
+
+
+def test_a_stopped_decision_is_repeated_once(tmp_path):
+    high = (CASES / "drift_decision_high.log").read_text().replace("4.000000e-07", "2.5e-07")
+    stopped = (CASES / "drift_decision_stopped.log").read_text()
+    ngspice = fake_ngspice(tmp_path, [(stopped, 1), (high, 0)])
+    bench = drift.Bench("h", "c", "t", tmp_path, 1.32, ngspice=ngspice)
+    assert bench.decide(70, 32, 1e-3) is True
+    assert bench.repeats == 1
+
+
+def test_a_decision_that_stops_twice_fails(tmp_path):
+    stopped = (CASES / "drift_decision_stopped.log").read_text()
+    ngspice = fake_ngspice(tmp_path, [(stopped, 1)])
+    bench = drift.Bench("h", "c", "t", tmp_path, 1.08, ngspice=ngspice)
+    with pytest.raises(drift.SimulationError):
+        bench.decide(0, 32, 1e-3)
