@@ -275,10 +275,10 @@ def measure_span(bench):
     trips[(COLD, LOW_CODE)], _ = find_trip(at(COLD, LOW_CODE), guess, 0.4e-3)
 
     trips[(HOT, MID_CODE)], _ = find_trip(at(HOT, MID_CODE), trips[(COLD, MID_CODE)], 1.5e-3)
-    # G itself moves by about 1 % from 0 C to 70 C
+    # G itself moves by up to 4 % from 0 C to 70 C
     for code in (HIGH_CODE, LOW_CODE):
         guess = trips[(HOT, MID_CODE)] + gain * (hot[code] - hot[MID_CODE])
-        trips[(HOT, code)], _ = find_trip(at(HOT, code), guess, 0.8e-3)
+        trips[(HOT, code)], _ = find_trip(at(HOT, code), guess, 1.6e-3)
     return trips, gain, cold, hot
 
 
