@@ -44,9 +44,9 @@ XCX  X   VSS cap_cmim w=10u l=10u                          $ 150 fF, far above t
 * give a flat step. XRC is kept shorter, so the step falls about 2 % from 0 C
 * to 70 C and offsets the comparator gain G, which rises by up to 4 % over the
 * same range at ss and 1.08 V.
-XN1  D1  G1  VSS VSS sg13_lv_nmos w=2u   l=8u  ng=1       $ 0.16 V and about -0.8 mV/K at 30 nA, 16 um2
+XN1  D1  G1  VSS VSS sg13_lv_nmos w=2u   l=8u  ng=1       $ 0.17 V and -1 mV/K at 37 nA, 16 um2
 XN2  PC  D1  G1  VSS sg13_lv_nmos w=2u   l=2u  ng=1       $ closes the loop, saturated at every corner
-XRC  G1  VSS VSS rhigh w=0.5u l=17.8u b=76                $ R_C, 77 segments as in XRB, about 5 MOhm
+XRC  G1  VSS VSS rhigh w=0.5u l=17.8u b=76                $ R_C, 77 segments as in XRB, 4.6 MOhm at 27 C
 XP1  PC  PC  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ same as XM3
 XP2  D1  PC  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ returns the loop current to XN1
 
@@ -60,8 +60,8 @@ XCC  XC  VSS cap_cmim w=10u l=10u                          $ 150 fF
 * ------------------------------------------------------------------------------
 
 XM5  VBN PD  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ PTAT share, 50 nA at 27 C
-XM9  VBN PC  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ CTAT share, 30 nA at 27 C
-XM6  VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=90u ng=1 m=35  $ 35 DAC units for 84 nA, so a unit sinks 2.4 nA
+XM9  VBN PC  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ CTAT share, 37 nA at 27 C
+XM6  VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=90u ng=1 m=35  $ 35 DAC units for 86 nA, so a unit sinks 2.5 nA
 
 * VBN carries about 25 pF of unit gates, which 50 nA alone charges in over 100 us.
 * XMB adds ten times the core current through XMG until XMD, four units, sinks
