@@ -300,7 +300,7 @@ def main():
             code, trip = measure_residual(bench)
             print(f"residual_mv = {abs(trip) * 1e3:.4f}")
             print(f"residual_signed_mv = {trip * 1e3:.4f}")
-            print(f"trim_code = {code}")
+            print(f"trim_code = {code - MID_CODE}")
         else:
             trips, gain, _, _ = measure_span(bench)
             worst, changes = span_change(trips)
