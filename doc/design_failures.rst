@@ -74,29 +74,70 @@ bench named in the note.
    length leaks 2.8 nA at ff and 70 C against 0.14 nA at 0.13 um, and its gate leaks too. The
    pass devices stay at 0.13 um.
 
-3 Controller and co-simulation
+2.9 A flat DAC step did not give flat trip points
+   With R_C of 91 segments the DAC step stayed within 0.4 % from 0 C to 70 C, but the drift
+   bench found the reference-to-input gain G rising with temperature, by 3.7 % at slow, 1.3 %
+   at tt and 0.2 % at fast. The change of trip(k) - trip(mid) from 0 C to 70 C was then 1.49 mV
+   at slow against 1.2 mV. R_C was cut to 77 segments, so the DAC step falls 1.6 to 2.7 % over
+   the range and offsets G. The spans became 0.21, 0.74 and 0.84 mV at tt, slow and fast.
+
+2.10 A CTAT loop that starts without its start-up
+   The CTAT loop leaves its zero-current state from the supply ramp alone, through the
+   leakage of its PMOS mirror, at every corner. A start-up left unconnected therefore still
+   gave loop shares of 0.99 to 1, so it could not serve as a planted fault. The start-up was
+   kept, because nothing in the kit's models bounds that leakage, and the planted fault wires
+   it to the wrong net instead, which holds the loop dead at slow and fast.
+
+2.11 Start-up operating point at zero supply
+   The start-up bench converged only through the transient fallback at slow. At VDD = 0 the
+   nodes VBN, VC and Z reach only gates and zero-biased weak-inversion diodes, so no DC path
+   is above the solver's tolerance. A 1 TOhm shunt in that bench gives them one. The ramp
+   from 0 V then defines every later state.
+
+3 Layout
+========
+
+3.1 Latch delay after the first routing
+   Every net with several channels first ran across the whole cell to Metal3 spines outside
+   the rows. That put 13 to 24 fF on the latch's inner nets, and the latch delay at slow rose
+   from 1.44 ns (schematic without wire loads) to 4.11 ns extracted, against 3 ns. The spines
+   now run over the rows near each net's terminals, and a pair that stays on its own half
+   shares one track. The delay is 2.08 ns at slow, extracted.
+
+3.2 Unequal SB and RB load from the crossings
+   The first crossings always carried RB over on Metal3, which left the latch's SB and RB
+   wiring at 5.10 and 5.36 fF. At about 29 mV for 1 % of load that is about 2.5 mV of
+   offset. The net on Metal3 now alternates from one channel to the next. The latch is equal
+   and the comparator's outputs differ by 0.10 fF in 33 fF.
+
+3.3 NBL.a at the N-taps of the PMOS row
+   NWell only 0.4 um around the PMOS row let the kit's generated buried layer of the row merge
+   with that of the N-tap cell into a piece 0.84 um wide. The NWell now reaches 1.3 um beyond
+   the row.
+
+4 Controller and co-simulation
 ==============================
 
-3.1 Double clock edges through the bridge
+4.1 Double clock edges through the bridge
    CAL_DONE rose at 315 us instead of 605 us in the first co-simulation. The adc_bridge sends X
    while CLK is between its thresholds, so each falling edge reached the flops as two. The
    slicer logic top holds each input at its last known level.
 
-3.2 First input values missed
+4.2 First input values missed
    The co-simulation writes the first input values before any process waits on them, so a
    block sensitive to DOUT never saw it high, and the search ended at 000000. The input holders
    are latches, which also run once at time zero.
 
-4 Benches and solver
+5 Benches and solver
 ====================
 
-4.1 Timestep too small at clock edges
+5.1 Timestep too small at clock edges
    With the gear method and reltol = 1e-4, the slicer stopped at a clock edge (450 us at tt,
    280 us on one mismatch sample) and the trim bench at 17.5 us at slow, with 'timestep too
    small'. Raising the transient iteration limit to 100 (itl4) cured the trim bench, and every
    bench now runs with method=gear, reltol=1e-4 and itl4=100.
 
-4.2 Outputs of the co-simulation in the past
+5.2 Outputs of the co-simulation in the past
    The whole sign-off run still lost 6 of 18 slicer runs with mismatch to 'timestep too small'
    at a clock edge, most of them with 'cause unrecorded' and all at whole nanoseconds. The
    Icarus side of d_cosim advances in whole time units rounded down from the SPICE time of an
@@ -106,7 +147,7 @@ bench named in the note.
    solver options alone (trapezoidal, KLU, first-order gear, rshunt, tighter abstol, looser
    reltol, more iterations) only moved the failure to another edge.
 
-4.3 Lost control-language vectors
+5.3 Lost control-language vectors
    Vectors made after one transient belong to that run's plot and were lost after the next
    run, which voided a delay figure and the trim figures. Vectors that outlive a run are now
    made before the first run.
