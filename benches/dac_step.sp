@@ -30,7 +30,7 @@ XDAC  CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF VBN VCM REFP REFN VDD 0 horvik_tr
 * REFP - REFN over the 64 codes
 * ------------------------------------------------------------------------------
 
-let dv = vector(64) * 0
+let dv = vector(64) * 0 + 1e30
 let code = 0
 while code < 64
   let bit5 = floor(code / 32)
@@ -49,6 +49,16 @@ while code < 64
   op
   let dv[code] = v(refp) - v(refn)
   destroy
+  let code = code + 1
+end
+
+* an operating point that fails leaves its entry at the mark
+let unsolved = 0
+let code = 0
+while code < 64
+  if dv[code] > 1e29
+    let unsolved = unsolved + 1
+  end
   let code = code + 1
 end
 
@@ -73,10 +83,17 @@ let dac_lsb_mv = largest * 1000
 let dac_step_min_mv = smallest * 1000
 let dac_step_mean_mv = (dv[63] - dv[0]) / 63 * 1000
 let dac_step_mid_mv = (dv[32] - dv[31]) * 1000
-echo "dac_lsb_mv = $&dac_lsb_mv"
-echo "dac_step_min_mv = $&dac_step_min_mv"
-echo "dac_step_mean_mv = $&dac_step_mean_mv"
-echo "dac_step_mid_mv = $&dac_step_mid_mv"
+if unsolved > 0
+  echo "dac_lsb_mv = failed"
+  echo "dac_step_min_mv = failed"
+  echo "dac_step_mean_mv = failed"
+  echo "dac_step_mid_mv = failed"
+else
+  echo "dac_lsb_mv = $&dac_lsb_mv"
+  echo "dac_step_min_mv = $&dac_step_min_mv"
+  echo "dac_step_mean_mv = $&dac_step_mean_mv"
+  echo "dac_step_mid_mv = $&dac_step_mid_mv"
+end
 .endc
 
 .end

@@ -42,6 +42,10 @@ Cdout  DOUT 0 20f
 set noaskquit
 save v(CLK) v(DOUT) v(VDD) v(SB) v(RB) i(Vcomp)
 
+* A failed meas keeps the value of an earlier run, so every measure starts at a
+* mark of 1e30 in the plot of its own run and is checked against it.
+let failures = 0
+
 * bisection of the trip point over +/-40 mV, 0.04 mV resolution
 let low  = -0.04
 let high = 0.04
@@ -52,8 +56,16 @@ while step < 11
   alterparam vpre = $&low
   reset
   run
+  let dtrial = 1e30
+  let vnow = 1e30
   meas tran dtrial find v(DOUT) at=13u
   meas tran vnow find v(VDD) at=13u
+  if dtrial > 1e29
+    let failures = failures + 1
+  end
+  if vnow > 1e29
+    let failures = failures + 1
+  end
   if dtrial > vnow / 2
     let high = middle
   else
@@ -64,15 +76,28 @@ while step < 11
 end
 let trip = (low + high) / 2
 let trip_mv = trip * 1000
-echo "trip_mv = $&trip_mv"
+if failures > 0
+  echo "trip_mv = failed"
+else
+  echo "trip_mv = $&trip_mv"
+end
 
-* rising DOUT, previous decision low
+* ------------------------------------------------------------------------------
+* Rising DOUT, previous decision low
+* ------------------------------------------------------------------------------
+
 let before = trip - 0.02
 let after = trip + 0.001
 alterparam vpre = $&before
 alterparam vtest = $&after
 reset
 run
+let vhalf = 1e30
+let tclk = 1e30
+let tout = 1e30
+let tloser = 1e30
+let dbefore = 1e30
+let qcycle = 1e30
 meas tran vhalf find v(VDD) at=9u
 let vmid = vhalf / 2
 meas tran tclk when v(CLK)=vmid rise=2
@@ -81,23 +106,58 @@ let vtrip = 0.3 * vhalf
 meas tran tloser when v(SB)=vtrip fall=last
 meas tran dbefore find v(DOUT) at=9.9u
 meas tran qcycle integ i(Vcomp) from=5.9u to=13.9u
+let rise_failed = 0
+if vhalf > 1e29
+  let rise_failed = 1
+end
+if tclk > 1e29
+  let rise_failed = 1
+end
+if tout > 1e29
+  let rise_failed = 1
+end
+if dbefore > 1e29
+  let rise_failed = 1
+end
+let latch_rise_failed = rise_failed
+if tloser > 1e29
+  let latch_rise_failed = 1
+end
+let energy_rise_failed = 0
+if qcycle > 1e29
+  let energy_rise_failed = 1
+end
 let delay_rise_ns = (tout - tclk) * 1e9
 let latch_rise_ns = (tout - tloser) * 1e9
 let energy_rise = qcycle * vhalf * 1e12
 if dbefore > vmid
   let delay_rise_ns = 1e3
 end
+
+* kept as strings, because the next run starts a new plot
 set rise = $&delay_rise_ns
 set latch_rise = $&latch_rise_ns
 set energy_rise = $&energy_rise
+set rise_failed = $&rise_failed
+set latch_rise_failed = $&latch_rise_failed
+set energy_rise_failed = $&energy_rise_failed
 
-* falling DOUT, previous decision high
+* ------------------------------------------------------------------------------
+* Falling DOUT, previous decision high
+* ------------------------------------------------------------------------------
+
 let before = trip + 0.02
 let after = trip - 0.001
 alterparam vpre = $&before
 alterparam vtest = $&after
 reset
 run
+let vhalf = 1e30
+let tclk = 1e30
+let tout = 1e30
+let tloser = 1e30
+let dbefore = 1e30
+let qcycle = 1e30
 meas tran vhalf find v(VDD) at=9u
 let vmid = vhalf / 2
 meas tran tclk when v(CLK)=vmid rise=2
@@ -106,6 +166,27 @@ let vtrip = 0.3 * vhalf
 meas tran tloser when v(RB)=vtrip fall=last
 meas tran dbefore find v(DOUT) at=9.9u
 meas tran qcycle integ i(Vcomp) from=5.9u to=13.9u
+let fall_failed = 0
+if vhalf > 1e29
+  let fall_failed = 1
+end
+if tclk > 1e29
+  let fall_failed = 1
+end
+if tout > 1e29
+  let fall_failed = 1
+end
+if dbefore > 1e29
+  let fall_failed = 1
+end
+let latch_fall_failed = fall_failed
+if tloser > 1e29
+  let latch_fall_failed = 1
+end
+let energy_fall_failed = 0
+if qcycle > 1e29
+  let energy_fall_failed = 1
+end
 let delay_fall_ns = (tout - tclk) * 1e9
 let latch_ns = (tout - tloser) * 1e9
 let energy_fall = qcycle * vhalf * 1e12
@@ -113,8 +194,15 @@ if dbefore < vmid
   let delay_fall_ns = 1e3
 end
 
+* ------------------------------------------------------------------------------
+* Figures, the worse of the two directions
+* ------------------------------------------------------------------------------
+
 let delay_rise_ns = $rise
 let latch_rise_ns = $latch_rise
+let rise_failed = $rise_failed
+let latch_rise_failed = $latch_rise_failed
+let energy_rise_failed = $energy_rise_failed
 if latch_rise_ns > latch_ns
   let latch_ns = latch_rise_ns
 end
@@ -127,12 +215,37 @@ if delay_fall_ns > delay_ns
   let delay_ns = delay_fall_ns
 end
 let current_na = energy_pj / vhalf / 10e-6 * 1e-3
-echo "delay_rise_ns = $&delay_rise_ns"
-echo "delay_fall_ns = $&delay_fall_ns"
-echo "delay_ns = $&delay_ns"
-echo "latch_ns = $&latch_ns"
-echo "energy_pj = $&energy_pj"
-echo "current_na = $&current_na"
+
+let any_failed = failures + rise_failed + fall_failed
+let latch_failed = any_failed + latch_rise_failed + latch_fall_failed
+let energy_failed = any_failed + energy_rise_failed + energy_fall_failed
+if failures + rise_failed > 0
+  echo "delay_rise_ns = failed"
+else
+  echo "delay_rise_ns = $&delay_rise_ns"
+end
+if failures + fall_failed > 0
+  echo "delay_fall_ns = failed"
+else
+  echo "delay_fall_ns = $&delay_fall_ns"
+end
+if any_failed > 0
+  echo "delay_ns = failed"
+else
+  echo "delay_ns = $&delay_ns"
+end
+if latch_failed > 0
+  echo "latch_ns = failed"
+else
+  echo "latch_ns = $&latch_ns"
+end
+if energy_failed > 0
+  echo "energy_pj = failed"
+  echo "current_na = failed"
+else
+  echo "energy_pj = $&energy_pj"
+  echo "current_na = $&current_na"
+end
 .endc
 
 .end

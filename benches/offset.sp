@@ -33,10 +33,7 @@ RINN INNS INN 100k
 XDUT INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DOUT VDD 0 horvik_analog
 CDOUT DOUT 0 20f
 
-* A clock edge can stop a run with 'timestep too small'. A 1 TOhm shunt on every
-* node and a 10 ns step make it rarer, and the shunt moves no current above 1 pA.
-.option rshunt=1e12
-.tran 20n 18u 0 10n
+.tran 100n 18u
 
 * ------------------------------------------------------------------------------
 * Bisection, eleven decisions from +/-64 mV down to 0.06 mV
@@ -50,11 +47,15 @@ let step = 0.032
 let decisions = 0
 let crossed = 0
 let ups = 0
+let stopped = 0
 repeat 11
   alterparam vin = $&trial
   reset
   run
-  let last = length(v(dout)) - 1
+  let last = length(time) - 1
+  if time[last] < 17.9e-6
+    let stopped = stopped + 1
+  end
   if v(dout)[last] > v(vdd)[last] / 2
     let above = trial
     let trial = trial - step
@@ -70,6 +71,9 @@ if ups > 0
   if ups < decisions
     let crossed = 1
   end
+end
+if stopped > 0
+  let crossed = 0
 end
 if crossed > 0
   let offset = (below + above) / 2 * 1000

@@ -22,12 +22,16 @@ CRST    RST_N 0 5f
 * Detector: common mode through 20 kOhm, inputs through 100 kOhm
 * ------------------------------------------------------------------------------
 
-VVCM VCMS 0 {vcm}
+* The detector shares the supply, so its common mode ramps with VDD. Held at
+* 0.6 V under a 0 V supply it forward-biases the wells of the PMOS switches and
+* leaves CALN and CALP set by gate leakage alone, and the operating point then
+* converged only through the transient fallback.
+VVCM VCMS 0 PWL(0 0 10u {vcm})
 RVCM VCMS VCM 20k
 BDIFF VDIFF 0 V = {lsb} * (v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5)
 + + 64*v(d6) + 128*v(d7) + 256*v(d8) + 512*v(d9) - 1024*v(d10))
-BINP INPS 0 V = {vcm} + v(VDIFF)/2
-BINN INNS 0 V = {vcm} - v(VDIFF)/2
+BINP INPS 0 V = v(VCMS) + v(VDIFF)/2
+BINN INNS 0 V = v(VCMS) - v(VDIFF)/2
 RINP INPS INP 100k
 RINN INNS INN 100k
 
@@ -78,9 +82,7 @@ ASTIM [d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
 
 .save v(clk) v(rst_n) v(dout) v(cal_done) v(phase1) v(phase0) v(inp) v(inn) i(vsupply) i(vvcm)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
-* A clock edge after a long step can stop the run with "timestep too small",
-* so the step is held to 20 ns.
-.tran 100n 880u 0 20n
+.tran 100n 880u
 
 .control
 set wr_singlescale

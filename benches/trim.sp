@@ -34,11 +34,7 @@ RINN INNS INN 100k
 XDUT INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DOUT VDD 0 horvik_analog
 CDOUT DOUT 0 20f
 
-* Near the trip point a run can stop on 'timestep too small' at a clock edge.
-* A 1 TOhm shunt on every node and a 10 ns step make it rarer, and the shunt
-* moves no current above 1 pA.
-.option rshunt=1e12
-.tran 20n 18u 0 10n
+.tran 100n 18u
 .save v(dout) v(vdd) v(xdut.refp) v(xdut.refn)
 
 .control
@@ -50,7 +46,7 @@ CDOUT DOUT 0 20f
 * Vectors that outlive a run are made here, in the constant plot.
 let trips = vector(3) * 0
 let crossed = vector(3) * 0
-let dv = vector(64) * 0
+let dv = vector(64) * 0 + 1e30
 let index = 0
 let code = 0
 let bits = 0
@@ -65,6 +61,7 @@ let above = 0
 let ups = 0
 let trial = 0
 let last = 0
+let stopped = 0
 
 * twelve decisions over +/-100 mV leave 0.05 mV
 foreach code 0 32 63
@@ -89,7 +86,10 @@ foreach code 0 32 63
     alterparam vin = $&trial
     reset
     run
-    let last = length(v(dout)) - 1
+    let last = length(time) - 1
+    if time[last] < 17.9e-6
+      let stopped = stopped + 1
+    end
     if v(dout)[last] > v(vdd)[last] / 2
       let above = trial
       let ups = ups + 1
@@ -111,7 +111,8 @@ end
 * ------------------------------------------------------------------------------
 
 * operating points see the clock at its initial 0 V, so the comparator is precharged
-
+* The transient plots go first, so a failed operating point finds no stale REFP.
+destroy all
 let code = 0
 while code < 64
   let bit5 = floor(code / 32)
@@ -130,6 +131,16 @@ while code < 64
   op
   let dv[code] = v(xdut.refp) - v(xdut.refn)
   destroy
+  let code = code + 1
+end
+
+* an operating point that fails leaves its entry at the mark
+let unsolved = 0
+let code = 0
+while code < 64
+  if dv[code] > 1e29
+    let unsolved = unsolved + 1
+  end
   let code = code + 1
 end
 
@@ -152,7 +163,11 @@ while code < 63
   let code = code + 1
 end
 
-if crossed[0] * crossed[1] * crossed[2] > 0
+let valid = crossed[0] * crossed[1] * crossed[2]
+if stopped + unsolved > 0
+  let valid = 0
+end
+if valid > 0
   let range_neg_mv = (trips[1] - trips[0]) * 1000
   let range_pos_mv = (trips[2] - trips[1]) * 1000
   let lsb_mv = largest * gain * 1000
@@ -170,6 +185,10 @@ else
   echo "range_neg_mv = failed"
   echo "range_pos_mv = failed"
   echo "lsb_mv = failed"
+  echo "gain = failed"
+  echo "step_min_mv = failed"
+  echo "step_mid_mv = failed"
+  echo "trip_mid_mv = failed"
 end
 .endc
 

@@ -14,6 +14,17 @@ XCLK  CLK CLKI VDD VSS                                  horvik_clock_buffer
 XBIAS VBN VDD VSS                                       horvik_bias
 XDAC  CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF VBN VCM REFP REFN VDD VSS horvik_trim_dac
 
+* decoupling on the comparator gates, MIM placed over the DAC array
+* Every clock edge kicks about 0.1 V of gate charge into these 100 kOhm and
+* 236 kOhm nodes. The shunt gates tie the inputs together in calibration only,
+* so the kick moved the operating trip point with the trim code. One pF holds
+* the kick under 10 mV, and 236 kOhm x 1 pF settles a code change to 0.05 mV
+* in 1.4 us of the 5 us half period.
+XDCP  CINP  VSS cap_cmim w=26u l=26u                    $ 1 pF, 26 um square
+XDCN  CINN  VSS cap_cmim w=26u l=26u
+XDRP  REFP  VSS cap_cmim w=26u l=26u
+XDRN  REFN  VSS cap_cmim w=26u l=26u
+
 * wire loads between blocks, Metal2 at about 0.1 fF/um
 XCW01 CLKI  VSS cparasitic c=8f                         $ clock buffer to comparator, 80 um
 XCW02 CINP  VSS cparasitic c=2f                         $ switch to comparator, 20 um

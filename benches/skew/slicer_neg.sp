@@ -1,0 +1,170 @@
+Horvik slicer, whole circuit with XM4 widened to 4.4u
+* ------------------------------------------------------------------------------
+* slicer_neg.sp : slicer bench, XM4 widened to 4.4u
+* ------------------------------------------------------------------------------
+* Written by make_skew.py from the slicer bench and the product netlists.
+
+.subckt horvik_comparator_neg CLKI CINP CINN REFP REFN SB RB VDD VSS
+
+* triode input and reference pairs
+XM1  XS   CINP VSS VSS sg13_lv_nmos w=4u   l=2u   ng=1   $ input, 8 um2 for 2.5 mV, narrow W keeps XS light
+XM2  XS   REFN VSS VSS sg13_lv_nmos w=4u   l=2u   ng=1   $ reference, same W as XM1 for G = 1
+XM3  XR   REFP VSS VSS sg13_lv_nmos w=4u   l=2u   ng=1   $ reference, mirror of XM2
+XM4  XR   CINN VSS VSS sg13_lv_nmos w=4.4u   l=2u   ng=1   $ input, mirror of XM1
+
+* cross-coupled NMOS
+XM5  DS   RB   XS  VSS sg13_lv_nmos w=8u   l=0.5u ng=2   $ short L halves its offset gain, 8 um2
+XM6  DR   SB   XR  VSS sg13_lv_nmos w=8u   l=0.5u ng=2   $ mirror of XM5
+
+* latch switches
+XM7  SB   CLKI DS  VSS sg13_lv_nmos w=32u  l=0.5u ng=8   $ low on resistance lowers offset, 16 um2
+XM8  RB   CLKI DR  VSS sg13_lv_nmos w=32u  l=0.5u ng=8   $ mirror of XM7
+
+* precharge, off while CLKI is high
+XM9  SB   CLKI VDD VDD sg13_lv_pmos w=2u   l=0.5u ng=1   $ precharge only, 5 us are available
+XM12 RB   CLKI VDD VDD sg13_lv_pmos w=2u   l=0.5u ng=1   $ mirror of XM9
+
+* cross-coupled PMOS
+XM10 SB   RB   VDD VDD sg13_lv_pmos w=16u  l=1u   ng=4   $ 16 um2, wider costs output load
+XM11 RB   SB   VDD VDD sg13_lv_pmos w=16u  l=1u   ng=4   $ mirror of XM10
+
+* wire loads
+XCSB SB   VSS  cparasitic c=10f                           $ output run to the latch
+XCRB RB   VSS  cparasitic c=10f                           $ output run to the latch
+XCCK CLKI VSS  cparasitic c=5f                            $ clock run along XM7 to XM12
+
+.ends horvik_comparator_neg
+
+.subckt horvik_analog_neg INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DOUT VDD VSS
+
+* signal path
+XSW   INP INN VCM CAL CINP CINN VDD VSS                 horvik_input_switch
+XCMP  CLKI CINP CINN REFP REFN SB RB VDD VSS            horvik_comparator_neg
+XLAT  SB RB DOUT VDD VSS                                horvik_sr_latch
+XCLK  CLK CLKI VDD VSS                                  horvik_clock_buffer
+
+* reference and trim
+XBIAS VBN VDD VSS                                       horvik_bias
+XDAC  CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF VBN VCM REFP REFN VDD VSS horvik_trim_dac
+
+* decoupling on the comparator gates, MIM placed over the DAC array
+* Every clock edge kicks about 0.1 V of gate charge into these 100 kOhm and
+* 236 kOhm nodes. The shunt gates tie the inputs together in calibration only,
+* so the kick moved the operating trip point with the trim code. One pF holds
+* the kick under 10 mV, and 236 kOhm x 1 pF settles a code change to 0.05 mV
+* in 1.4 us of the 5 us half period.
+XDCP  CINP  VSS cap_cmim w=26u l=26u                    $ 1 pF, 26 um square
+XDCN  CINN  VSS cap_cmim w=26u l=26u
+XDRP  REFP  VSS cap_cmim w=26u l=26u
+XDRN  REFN  VSS cap_cmim w=26u l=26u
+
+* wire loads between blocks, Metal2 at about 0.1 fF/um
+XCW01 CLKI  VSS cparasitic c=8f                         $ clock buffer to comparator, 80 um
+XCW02 CINP  VSS cparasitic c=2f                         $ switch to comparator, 20 um
+XCW03 CINN  VSS cparasitic c=2f
+XCW04 REFP  VSS cparasitic c=10f                        $ DAC array edge to comparator, 100 um
+XCW05 REFN  VSS cparasitic c=10f
+XCW06 VBN   VSS cparasitic c=6f                         $ bias to DAC, 60 um
+XCW07 VCM   VSS cparasitic c=15f                        $ pin to switches and DAC loads, 150 um
+XCW08 SB    VSS cparasitic c=2f                         $ comparator to latch, 20 um
+XCW09 RB    VSS cparasitic c=2f
+XCW10 DOUT  VSS cparasitic c=5f                         $ latch to pin, 50 um
+XCW11 INP   VSS cparasitic c=5f                         $ pin to switch, 50 um
+XCW12 INN   VSS cparasitic c=5f
+XCW13 CLK   VSS cparasitic c=5f                         $ pin to clock buffer, 50 um
+XCW14 CAL   VSS cparasitic c=5f                         $ controller to switches, 50 um
+XCW15 HALF  VSS cparasitic c=5f                         $ controller to DAC, 50 um
+XCW16 CODE5 VSS cparasitic c=5f
+XCW17 CODE4 VSS cparasitic c=5f
+XCW18 CODE3 VSS cparasitic c=5f
+XCW19 CODE2 VSS cparasitic c=5f
+XCW20 CODE1 VSS cparasitic c=5f
+XCW21 CODE0 VSS cparasitic c=5f
+
+.ends horvik_analog_neg
+
+.param vcm=0.6 lsb=0.05m
+
+* ------------------------------------------------------------------------------
+* Supply, clock and reset
+* ------------------------------------------------------------------------------
+
+VSUPPLY VDD  0 PWL(0 0 10u {vdd})
+VCLK    CLKS 0 PULSE(0 {vdd} 10u 5n 5n 4.995u 10u)
+RCLK    CLKS CLK   1k
+VRST    RSTS 0 PWL(0 0 22.5u 0 22.505u {vdd})
+RRST    RSTS RST_N 1k
+CRST    RST_N 0 5f
+
+* ------------------------------------------------------------------------------
+* Detector: common mode through 20 kOhm, inputs through 100 kOhm
+* ------------------------------------------------------------------------------
+
+* The detector shares the supply, so its common mode ramps with VDD. Held at
+* 0.6 V under a 0 V supply it forward-biases the wells of the PMOS switches and
+* leaves CALN and CALP set by gate leakage alone, and the operating point then
+* converged only through the transient fallback.
+VVCM VCMS 0 PWL(0 0 10u {vcm})
+RVCM VCMS VCM 20k
+BDIFF VDIFF 0 V = {lsb} * (v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5)
++ + 64*v(d6) + 128*v(d7) + 256*v(d8) + 512*v(d9) - 1024*v(d10))
+BINP INPS 0 V = v(VCMS) + v(VDIFF)/2
+BINN INNS 0 V = v(VCMS) - v(VDIFF)/2
+RINP INPS INP 100k
+RINN INNS INN 100k
+
+* ------------------------------------------------------------------------------
+* Macro
+* ------------------------------------------------------------------------------
+
+XDUT INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DOUT VDD 0 horvik_analog_neg
+CDOUT DOUT 0 20f
+
+* ------------------------------------------------------------------------------
+* Controller and stimulus in Icarus
+* ------------------------------------------------------------------------------
+
+ALOGIC [clk_d rst_d dout_d]
++ [cal_d half_d code5_d code4_d code3_d code2_d code1_d code0_d
++  trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d phase1_d phase0_d
++  d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d] logic
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/horvik_slicer_logic.vvp"]
+
+* pins into the logic
+AIN [CLK RST_N DOUT] [clk_d rst_d dout_d] pin_in
+.model pin_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=0.2n fall_delay=0.2n
+
+* controller outputs into the blocks' own input inverters
+ACTL [cal_d half_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0] cell_out
+.model cell_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.3n t_fall=0.3n
+
+* readback pins, 10 fF each
+AOUT [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d]
++ [TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_DONE] cell_out
+CTRIM5 TRIM5 0 10f
+CTRIM4 TRIM4 0 10f
+CTRIM3 TRIM3 0 10f
+CTRIM2 TRIM2 0 10f
+CTRIM1 TRIM1 0 10f
+CTRIM0 TRIM0 0 10f
+CDONE  CAL_DONE 0 10f
+
+* stimulus bits, 1 us edges
+APHASE [phase1_d phase0_d] [PHASE1 PHASE0] cell_out
+CPHASE1 PHASE1 0 10f
+CPHASE0 PHASE0 0 10f
+ASTIM [d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
++ [d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] stim_out
+.model stim_out dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1u t_fall=1u
+
+.save v(clk) v(rst_n) v(dout) v(cal_done) v(phase1) v(phase0) v(inp) v(inn) i(vsupply) i(vvcm)
++ v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
+.tran 100n 880u
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata slicer_waves.txt v(clk) v(rst_n) v(dout) v(cal_done) v(phase1) v(phase0) v(inp) v(inn) i(vsupply) i(vvcm) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.endc
