@@ -33,7 +33,10 @@ RINN INNS INN 100k
 XDUT INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DOUT VDD 0 horvik_analog
 CDOUT DOUT 0 20f
 
-.tran 100n 18u
+* A clock edge can stop a run with 'timestep too small'. A 1 TOhm shunt on every
+* node and a 10 ns step make it rarer, and the shunt moves no current above 1 pA.
+.option rshunt=1e12
+.tran 20n 18u 0 10n
 
 * ------------------------------------------------------------------------------
 * Bisection, eleven decisions from +/-64 mV down to 0.06 mV

@@ -82,7 +82,9 @@ ASTIM [d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
 
 .save v(clk) v(rst_n) v(dout) v(cal_done) v(phase1) v(phase0) v(inp) v(inn) i(vsupply) i(vvcm)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
-.tran 100n 880u
+* A clock edge after a long step can stop the run with "timestep too small",
+* so the step is held to 20 ns.
+.tran 100n 880u 0 20n
 
 .control
 set wr_singlescale
