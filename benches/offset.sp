@@ -50,11 +50,15 @@ let step = 0.032
 let decisions = 0
 let crossed = 0
 let ups = 0
+let stopped = 0
 repeat 11
   alterparam vin = $&trial
   reset
   run
-  let last = length(v(dout)) - 1
+  let last = length(time) - 1
+  if time[last] < 17.9e-6
+    let stopped = stopped + 1
+  end
   if v(dout)[last] > v(vdd)[last] / 2
     let above = trial
     let trial = trial - step
@@ -70,6 +74,9 @@ if ups > 0
   if ups < decisions
     let crossed = 1
   end
+end
+if stopped > 0
+  let crossed = 0
 end
 if crossed > 0
   let offset = (below + above) / 2 * 1000

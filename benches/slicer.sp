@@ -22,12 +22,16 @@ CRST    RST_N 0 5f
 * Detector: common mode through 20 kOhm, inputs through 100 kOhm
 * ------------------------------------------------------------------------------
 
-VVCM VCMS 0 {vcm}
+* The detector shares the supply, so its common mode ramps with VDD. Held at
+* 0.6 V under a 0 V supply it forward-biases the wells of the PMOS switches and
+* leaves CALN and CALP set by gate leakage alone, and the operating point then
+* converged only through the transient fallback.
+VVCM VCMS 0 PWL(0 0 10u {vcm})
 RVCM VCMS VCM 20k
 BDIFF VDIFF 0 V = {lsb} * (v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5)
 + + 64*v(d6) + 128*v(d7) + 256*v(d8) + 512*v(d9) - 1024*v(d10))
-BINP INPS 0 V = {vcm} + v(VDIFF)/2
-BINN INNS 0 V = {vcm} - v(VDIFF)/2
+BINP INPS 0 V = v(VCMS) + v(VDIFF)/2
+BINN INNS 0 V = v(VCMS) - v(VDIFF)/2
 RINP INPS INP 100k
 RINN INNS INN 100k
 
