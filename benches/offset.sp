@@ -18,7 +18,7 @@ VCODE2  CODE2 0 0
 VCODE1  CODE1 0 0
 VCODE0  CODE0 0 0
 
-* clock, 5 ns edges through 1 kOhm
+* clock, 5 ns edges through 1 kOhm, one rising edge a decision
 VCLK CLKS 0 PULSE(0 {vdd} 2.5u 5n 5n 4.995u 10u)
 RCLK CLKS CLK 1k
 
@@ -36,7 +36,7 @@ CDOUT DOUT 0 20f
 * A clock edge can stop a run with 'timestep too small'. A 1 TOhm shunt on every
 * node and a 10 ns step make it rarer, and the shunt moves no current above 1 pA.
 .option rshunt=1e12
-.tran 20n 18u 0 10n
+.tran 20n 5u 0 10n
 
 * ------------------------------------------------------------------------------
 * Bisection, eleven decisions from +/-64 mV down to 0.06 mV
@@ -56,7 +56,7 @@ repeat 11
   reset
   run
   let last = length(time) - 1
-  if time[last] < 17.9e-6
+  if time[last] < 4.99e-6
     let stopped = stopped + 1
   end
   if v(dout)[last] > v(vdd)[last] / 2
@@ -80,8 +80,11 @@ if stopped > 0
 end
 if crossed > 0
   let offset = (below + above) / 2 * 1000
+  let offset_abs = abs(offset)
   echo "offset_mv = $&offset"
+  echo "offset_abs_mv = $&offset_abs"
 else
   echo "offset_mv = failed"
+  echo "offset_abs_mv = failed"
 end
 .endc

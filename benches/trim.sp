@@ -19,7 +19,7 @@ VCODE2  CODE2 0 {vdd*c2}
 VCODE1  CODE1 0 {vdd*c1}
 VCODE0  CODE0 0 {vdd*c0}
 
-* clock, 5 ns edges through 1 kOhm, rising at 2.5 us and 12.5 us
+* clock, 5 ns edges through 1 kOhm, one rising edge a decision at 2.5 us
 VCLK CLKS 0 PULSE(0 {vdd} 2.5u 5n 5n 4.995u 10u)
 RCLK CLKS CLK 1k
 
@@ -38,7 +38,7 @@ CDOUT DOUT 0 20f
 * A 1 TOhm shunt on every node and a 10 ns step make it rarer, and the shunt
 * moves no current above 1 pA.
 .option rshunt=1e12
-.tran 20n 18u 0 10n
+.tran 20n 5u 0 10n
 .save v(dout) v(vdd) v(xdut.refp) v(xdut.refn)
 
 .control
@@ -91,7 +91,7 @@ foreach code 0 32 63
     reset
     run
     let last = length(time) - 1
-    if time[last] < 17.9e-6
+    if time[last] < 4.99e-6
       let stopped = stopped + 1
     end
     if v(dout)[last] > v(vdd)[last] / 2

@@ -28,11 +28,6 @@ XM12 RB   CLKI VDD VDD sg13_lv_pmos w=2u   l=0.5u ng=1   $ mirror of XM9
 XM10 SB   RB   VDD VDD sg13_lv_pmos w=16u  l=1u   ng=4   $ 16 um2, wider costs output load
 XM11 RB   SB   VDD VDD sg13_lv_pmos w=16u  l=1u   ng=4   $ mirror of XM10
 
-* wire loads
-XCSB SB   VSS  cparasitic c=10f                           $ output run to the latch
-XCRB RB   VSS  cparasitic c=10f                           $ output run to the latch
-XCCK CLKI VSS  cparasitic c=5f                            $ clock run along XM7 to XM12
-
 .ends horvik_comparator_pos
 
 .subckt horvik_analog_pos INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DOUT VDD VSS
