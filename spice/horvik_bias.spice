@@ -40,13 +40,16 @@ XCX  X   VSS cap_cmim w=10u l=10u                          $ 150 fF, far above t
 * The gate-source voltage of XN1 sits across XRC and XN2 closes the loop, so
 * the loop current falls with temperature while the core current rises. Both
 * resistors are the same rhigh as the DAC loads, so the sum through XM5 and XM9
-* sets a trim step whose slope follows the length of XRC alone. 91 segments
-* give a flat step. XRC is kept shorter, so the step falls about 2 % from 0 C
-* to 70 C and offsets the comparator gain G, which rises by up to 4 % over the
-* same range at ss and 1.08 V.
-XN1  D1  G1  VSS VSS sg13_lv_nmos w=2u   l=8u  ng=1       $ 0.17 V and -1 mV/K at 37 nA, 16 um2
+* sets a trim step whose slope follows the length of XRC and the ratio of XM9.
+* The step falls by up to 1 % from 0 C to 70 C, against a comparator gain G
+* that rises by up to 4 % over the same range at ss and 1.08 V.
+* The loop holds only while V(G1) stays well above n UT, because its gain is
+* V(G1) / n UT. XN1 is long and narrow for that, so V(G1) keeps 0.1 V at ff,
+* 70 C and high rhigh. Keep its gate area small, since devices of 64 um2 and
+* more made the loop ring.
+XN1  D1  G1  VSS VSS sg13_lv_nmos w=1.5u l=16u ng=1       $ 0.19 V and -0.8 mV/K at 32 nA, 24 um2
 XN2  PC  D1  G1  VSS sg13_lv_nmos w=2u   l=2u  ng=1       $ closes the loop, saturated at every corner
-XRC  G1  VSS VSS rhigh w=0.5u l=17.8u b=76                $ R_C, 77 segments as in XRB, 4.6 MOhm at 27 C
+XRC  G1  VSS VSS rhigh w=0.5u l=17.8u b=100               $ R_C, 101 segments as in XRB, 6.0 MOhm at 27 C
 XP1  PC  PC  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ same as XM3
 XP2  D1  PC  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ returns the loop current to XN1
 
@@ -60,8 +63,8 @@ XCC  XC  VSS cap_cmim w=10u l=10u                          $ 150 fF
 * ------------------------------------------------------------------------------
 
 XM5  VBN PD  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ PTAT share, 50 nA at 27 C
-XM9  VBN PC  VDD VDD sg13_lv_pmos w=2u   l=30u ng=1       $ CTAT share, 37 nA at 27 C
-XM6  VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=90u ng=1 m=35  $ 35 DAC units for 86 nA, so a unit sinks 2.5 nA
+XM9  VBN PC  VDD VDD sg13_lv_pmos w=3u   l=30u ng=1       $ CTAT share, 1.5 loop currents, 48 nA at 27 C
+XM6  VBN VBN VSS VSS sg13_lv_nmos w=0.5u l=90u ng=1 m=37  $ 37 DAC units for 97 nA, so a unit sinks 2.6 nA
 
 * VBN carries about 25 pF of unit gates, which 50 nA alone charges in over 100 us.
 * XMB adds ten times the core current through XMG until XMD, four units, sinks
