@@ -85,7 +85,7 @@ meas tran g1_late find v(xbias.g1) at=200u
 * Settling of the VCM current
 * ------------------------------------------------------------------------------
 
-* iref_na is the VCM current scaled by the mirror ratio, 35 units in the bias
+* iref_na is the VCM current scaled by the mirror ratio, 37 units in the bias
 * diode against 63.5 units in the DAC
 if ivcm_final lt 0
   let ivcm = -i(vvcm)
@@ -95,7 +95,7 @@ if ivcm_final lt 0
   let outside = abs(ivcm - ifinal) gt 0.1 * ifinal
   let settle = vecmax(time * outside) * 1e6
   let ivcm_na = ifinal * 1e9
-  let iref_na = ifinal * 1e9 * 35 / 63.5
+  let iref_na = ifinal * 1e9 * 37 / 63.5
   echo "settle_us = $&settle"
   echo "ivcm_na = $&ivcm_na"
   echo "iref_na = $&iref_na"

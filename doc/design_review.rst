@@ -159,3 +159,172 @@ The thermometer decoder changes the DAC's architecture, so the change was read o
 review would. Code 100000 still turns on t0 to t3, so mid scale and the sign chain are unchanged,
 and the total current from VCM stays 63.5 units. The slicer bench at tt, which calibrates through
 the decoder, still finishes in 58 cycles with no bit error (README, section 1).
+
+3 Review of the revised plan
+============================
+
+The plan was revised for a temperature-flat trim step, the drift bench and the layout of the
+core, and read again against the specification. The cases below were worked through it and the
+plan was fixed before the parts were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Slow corner, 10 us ramp, and the CTAT loop's start-up never fires. Each unit then
+       sinks about 1.1 nA and the range falls to about 15 mV, while settle_us still passes,
+       because it compares the VCM current with its own final value.
+     - serious
+     - The start-up bench prints each loop's current at 200 us as a share of its value in an
+       operating point started from the running state.
+     - Rows loop_share_ptat and loop_share_ctat (at least 0.9, every corner) and the planted
+       fault that wires the CTAT start-up to the wrong net, which fails loop_share_ctat.
+   * - T2
+     - With R_C open the step ratio from 0 C to 70 C returns to 1.28, and a drift row over a
+       few seeds passes such a bias about half the time.
+     - serious
+     - A drift figure without mismatch, the change of trip(k) - trip(mid) between 0 C and
+       70 C for k at both ends, held to 1.2 mV at every corner. The seeded run of the whole
+       sequence stays as a check.
+     - Rows drift_span (every corner) and drift_residual (three seeds a corner), drift bench.
+   * - T3
+     - Four-vote searches and two bisections make a drift run 4.3 to 4.7 core-minutes, and a
+       model bench that bisects every code exceeds 30 minutes a run.
+     - serious
+     - The benches' own searches take one decision a bit on one clock edge, the model takes
+       its steps from the DC code sweep, and one extracted slicer run was timed before rows
+       on the extracted core were added.
+     - CI wall time and core time, recorded in the README.
+   * - T4
+     - A 0.7 % load difference between SB and RB after layout gives 20 mV of systematic
+       offset at slow. The trim ranges are measured from the mid-code trip point and stay met,
+       while only 10.5 mV of range is left for random offset.
+     - serious
+     - A row holds the offset at mid code without mismatch to 11.5 mV at every corner, on the
+       extracted core. SB and RB are drawn as a mirrored pair.
+     - Row offset_systematic, offset bench on the extracted core.
+   * - T5
+     - One unit a device in a quad with M1 and M4 on one diagonal puts each branch's two
+       devices in one column, so a linear threshold gradient g gives (1 + G) g of offset.
+     - moderate
+     - The offset is (Vt1 - Vt4) + G (Vt2 - Vt3), so M1 with M2 and M3 with M4 each sit on
+       one diagonal, which leaves (1 - G) g.
+     - Placement in layout/horvik_layout.py and the layout picture. Extraction has no
+       gradients, so no run covers it.
+   * - T6
+     - A model fed with every code's trip point only checks that two searches agree, so a
+       miswired DAC group reaches both sides and code_error stays 0.
+     - moderate
+     - The model takes offset, mean step and G, delay and current, and is compared with a
+       transistor search.
+     - Row model_code, not built yet (pending list).
+
+4 Review of the first cut
+=========================
+
+The first cut was read again, run by run, against the specification and the revised plan. The
+findings and their state are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Whole-circuit runs stop with 'timestep too small' at a clock edge (slow sample 6 at
+       485.002 us, cause unrecorded), so three rows lose a run.
+     - serious
+     - Open. The failing step's Newton iterate is NaN, and ngspice starts every smaller retry
+       from it, while the kit's OSDI models have no limiting that pulls it back. MIM
+       decoupling, KLU, trapezoidal integration, breakpoints along the clock edge and an
+       iteration limit of 20000 each left stops. The step caps and the 1 TOhm shunt stay,
+       because without them 5 of 20 offset runs stopped against 1 of 30 with them.
+     - Rows residual_offset, cal_cycles and function, and the pending list.
+   * - B2
+     - Offset bisections stop at a clock edge (tt samples 8 and 23, node vcm), and a stopped
+       run still printed a figure (sample 8 read 32.03 mV).
+     - serious
+     - A run that stops before its end now voids the figure. The stop itself is open with B1.
+       Offset and trim decisions now take one clock edge each, which halves the edges that a
+       bisection crosses.
+     - Row offset_sigma and the pending list.
+   * - B3
+     - The trim step grew with temperature (1.070, 1.182 and 1.373 mV at 0, 27 and 70 C), so a
+       part trimmed cold missed the residual limit hot.
+     - serious
+     - CTAT loop in the bias, summed with the PTAT current.
+     - Rows drift_span and drift_residual, and the DAC step at 0, 27 and 70 C in the README.
+   * - B4
+     - The trim range at slow had 0.5 mV of margin (30.52 mV).
+     - moderate
+     - The CTAT loop raises the step at 0 C. The range at slow is 37.45 mV (trim bench,
+       extracted core). A crossing of fast MOS with high resistance missed, see section 5.
+     - Rows trim_range_neg and trim_range_pos, and the crossings.
+   * - B5
+     - The largest step with mismatch ran only in a make target, so no row held it.
+     - moderate
+     - Row trim_lsb_mismatch, six samples at every corner, with G taken as 1.
+     - Row trim_lsb_mismatch.
+   * - B6
+     - A failed meas keeps its old value, so the delay bench's falling run could print the
+       rising run's times as a small false delay.
+     - serious
+     - Every measure that a figure uses is set to a mark before its run and checked after it,
+       and a figure whose measure failed prints as failed.
+     - The delay, offset, trim, dac_step and start-up benches.
+   * - B7
+     - The slicer and start-up benches reached their operating point only through the
+       transient fallback.
+     - moderate
+     - Slicer: CALN and CALP floated at VDD = 0 because the detector common mode sat at 0.6 V
+       under a 0 V supply and forward-biased the PMOS switch wells, so it now ramps with VDD.
+       Start-up: VBN, VC and Z reach only gates and zero-biased weak-inversion diodes at
+       VDD = 0, so that bench has a 1 TOhm shunt.
+     - No fallback note in the slicer and start-up runs of ``signoff run``.
+   * - B8
+     - The start-up bench said its supply current alternates by about 10 % between time
+       points, while a run with a 10 ns step showed it flat.
+     - minor
+     - The comment was wrong and is gone. The bench prints the spread of the supply current
+       over 300 to 400 us (idd_spread_pct).
+     - Start-up bench, at most 1e-4 % at every corner.
+   * - B9
+     - The start-up row passes a bias that never left zero, because it compares the VCM current
+       with its own final value.
+     - serious
+     - Each loop's current at 200 us as a share of its running value, as T1.
+     - Rows loop_share_ptat and loop_share_ctat, and the planted start-up fault.
+   * - B10
+     - A part trimmed to code -18 at fast kept +1.23 mV, 0.9 of a step, because kickback onto
+       CINP and CINN develops behind the 100 kOhm sources in operation but not through the
+       shunt gates in calibration.
+     - serious
+     - 1 pF of MIM on CINP, CINN, REFP and REFN. The kick at the pins fell from about 0.1 V to
+       9 mV. Parts with XM1 or XM4 widened by 11 % trim 20 to 31 codes from mid scale and
+       keep at most 1.05 mV (trim-ends bench at tt, slow and fast, extracted core).
+     - Row residual_trim_ends (a part with XM1 or XM4 widened by 11 %, every corner, extracted
+       core).
+   * - B11
+     - The offset before trim had a heavy positive tail (samples 6, 9, 10 and 14 at +12.7 to
+       +15.0 mV).
+     - moderate
+     - Per-pair runs of sample 9 (+15.0 mV) in the whole circuit give +6.8 mV from the
+       triode quad and +6.9 mV from M5/M6, and under 0.5 mV from every other pair. Swapping
+       the draws within a pair mirrors its share within 0.06 mV, so no pair refers its
+       mismatch with a gain that depends on the sign. The tail samples are those in which both
+       large shares have the same sign. M5/M6 refers to the input with a gain of about 1.5
+       behind the source impedances, so it is the pair to size against, and the MIM
+       decoupling of B10 lowered the sigma from 6.17 to about 5 mV. Wider or longer M5/M6
+       raised the offset (design failure 1.1), so no size was changed, and the range of
+       +/-30 mV holds a +15 mV part with half of it to spare.
+     - Row offset_sigma, and the trim range, which holds the tail.
