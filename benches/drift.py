@@ -220,9 +220,7 @@ class Bench:
         return self._decide(temp, circuit, 5e-9)
 
     def _decide(self, temp, circuit, step):
-        # The same shunt as the offset bench, against a stop at the edge.
-        analysis = (".option rshunt=1e12\n"
-                    f".tran 20n {STOP:.3g} 0 {step:.3g}\n"
+        analysis = (f".tran 20n {STOP:.3g} 0 {step:.3g}\n"
                     ".save v(dout) v(vdd)\n"
                     ".control\nrun\n"
                     "let last = length(time) - 1\n"

@@ -36,11 +36,8 @@ CREFN REFN 0 10f
 
 * At VDD = 0, VBN and the DAC cascode level VC reach only gates and
 * diode-connected weak-inversion devices, whose conductance at ss and 0 C lies
-* far below the solver's tolerance, so the operating point at time zero has no
-* defined solution and ngspice falls back to a transient one. A 1 TOhm shunt on
-* every node sets these nodes to 0 V, where a supply ramp starts, and moves no
-* current above 1 pA.
-.option rshunt=1e12
+* far below the solver's tolerance. The shunt that the sign-off options put on
+* every node sets them to 0 V, where the supply ramp starts.
 .tran 0.1u 400u 0 1u
 .save i(vsupply) i(vvcm) v(vbn) v(vdd) v(xbias.ns) v(xbias.g1)
 

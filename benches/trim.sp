@@ -34,10 +34,7 @@ RINN INNS INN 100k
 XDUT INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DOUT VDD 0 horvik_analog
 CDOUT DOUT 0 20f
 
-* Near the trip point a run can stop on 'timestep too small' at a clock edge.
-* A 1 TOhm shunt on every node and a 10 ns step make it rarer, and the shunt
-* moves no current above 1 pA.
-.option rshunt=1e12
+* A 10 ns step cap keeps the step short into each clock edge.
 .tran 20n 5u 0 10n
 .save v(dout) v(vdd) v(xdut.refp) v(xdut.refn)
 

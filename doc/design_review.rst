@@ -267,8 +267,8 @@ findings and their state are listed below.
    * - B4
      - The trim range at slow had 0.5 mV of margin (30.52 mV).
      - moderate
-     - The CTAT loop raises the step at 0 C. The range at slow is 37.45 mV (trim bench,
-       extracted core). A crossing of fast MOS with high resistance missed, see section 5.
+     - The CTAT loop raises the step at 0 C, and the loop was resized when fast MOS with
+       high-resistance passives missed the range (Horvik corner crossings, section 3).
      - Rows trim_range_neg and trim_range_pos, and the crossings.
    * - B5
      - The largest step with mismatch ran only in a make target, so no row held it.

@@ -7,9 +7,12 @@ mode, measures its own offset and trims it with a 6-bit reference DAC, then rele
 
 The core is a Lewis-Gray dynamic comparator whose input pair (M1, M4) and reference pair (M2, M3)
 work in triode, so the trip point is G (REFP - REFN) with G close to 1. Skewed buffers and a NAND
-SR latch hold each decision for a whole period. A weak-inversion beta multiplier on rhigh feeds a
-current-steering trim DAC that sinks into rhigh loads returned to VCM. A SystemVerilog controller
-runs the calibration on the falling clock edge and stops its own clock when it is done.
+SR latch hold each decision for a whole period. A weak-inversion beta multiplier and a CTAT loop,
+both on rhigh, feed a current-steering trim DAC that sinks into rhigh loads returned to VCM, so
+the trip points of a trimmed part move by little more than 1 mV from 0 C to 70 C. A SystemVerilog controller
+runs the calibration on the falling clock edge and stops its own clock when it is done. The
+comparator, the SR latch and the input switches are drawn, and every whole-circuit figure comes
+from their extracted netlists.
 
 ```
           +-----------------+        +-------------------+      +-------------+
@@ -103,14 +106,18 @@ balanced-method measurements, the kit fit):
 
     make test
 
+`make test` also builds the GDS of the drawn core (`make layout`), which the sign-off extracts.
 Every bench runs alone at one corner as `make BENCH CORNER=slow` (slicer, offset, trim, startup,
-delay). `make signoff` runs the whole sign-off, which `.ci/run` also does for every configuration
-in signoff/ before it prints signoff/pending.
+delay, drift). `make signoff` runs the whole sign-off, which `.ci/run` also does for every
+configuration in signoff/ before it prints signoff/pending. Longer runs outside CI are
+`make crossings` (each block's shortest bench at the corner crossings), `make dac_mc`, `make
+drift_mc`, `make dac_temp` and `make pictures` (the layout views in doc/).
 
 ## 3 Blocks
 
 Each analog block is one hand-written subcircuit in spice/, with the reason for every size beside
-the device. The analog top adds the kit's cparasitic as estimated wire loads between the blocks.
+the device. The analog top adds the kit's cparasitic as estimated wire loads between the blocks,
+and the drawn blocks bring their own wiring from extraction.
 
 | Block         | File                       | Design                                                                 |
 |---------------|----------------------------|------------------------------------------------------------------------|
@@ -118,9 +125,9 @@ the device. The analog top adds the kit's cparasitic as estimated wire loads bet
 | SR latch      | horvik_sr_latch.spice      | first inverters trip near 0.3 VDD, NAND SR latch, two-stage DOUT driver |
 | input switch  | horvik_input_switch.spice  | series and shunt transmission gates, NMOS 1/0.5, PMOS 2/0.5            |
 | clock buffer  | horvik_clock_buffer.spice  | four inverters tapered by 3, 12/27 output stage for about 0.5 pF       |
-| bias          | horvik_bias.spice          | K = 8 beta multiplier, R_B rhigh 1.25 MOhm, 50 nA at 27 C, start-up and VBN boost |
-| trim DAC      | horvik_trim_dac.spice      | 2.5 nA units of 0.5/90, binary 1, 2, 4, seven thermometer groups of 8, half cell, rhigh loads to VCM |
-| analog top    | horvik_analog.spice        | the blocks above with estimated wire loads                             |
+| bias          | horvik_bias.spice          | K = 8 beta multiplier, R_B rhigh 1.25 MOhm, 50 nA at 27 C, CTAT loop on a 1.5/16 gate and 6 MOhm rhigh, start-ups, VBN boost |
+| trim DAC      | horvik_trim_dac.spice      | 2.6 nA units of 0.5/90, binary 1, 2, 4, seven thermometer groups of 8, half cell, rhigh loads to VCM |
+| analog top    | horvik_analog.spice        | the blocks above, 1 pF MIM on CINP, CINN, REFP and REFN, estimated wire loads |
 | controller    | rtl/horvik_ctrl.sv         | falling edge, two-flop reset synchroniser, 21 flip-flops and one clock-gate latch |
 
 The controller interface and its calibration sequence are as follows. Cycles count rising CLK
@@ -137,7 +144,35 @@ TRIM[5:0] reads CODE back in two's complement. A high decision keeps the trial b
 CODE steers its units to REFN, so the trip point rises with the code. The half-unit cell sits on
 REFP during calibration and on REFN afterwards, which centres the residual on zero.
 
-## 4 Balanced method
+## 4 Layout
+
+layout/horvik_layout.py draws the comparator, the SR latch and the input switches from the
+kit's PCells, one device at a time, and `make layout` writes build/gds/CELL.gds (never
+committed). Every multi-finger device is drawn as single-finger units, and each block is
+mirror-symmetric about its centre line with every net pair swapped (SB and RB, XS and XR, CINP
+and CINN, REFP and REFN, Q and QB). Where a pair crosses the centre line, the net carried over on
+Metal3 alternates from one channel to the next, so SB and RB carry 33.10 and 33.20 fF. M1 to M4
+form one quad with M1 and M2 on one diagonal and M3 and M4 on the other, which leaves (1 - G) of
+a linear threshold gradient. M5/M6, M7/M8, M10/M11 and the latch's NAND pair are interdigitated
+with a dummy at each end, and every row has substrate ties at both ends. Ports are labelled on
+Metal2 in each block's top cell.
+
+The configuration signoff/core.toml holds the three cells with the kit's DRC, LVS and
+extraction, one row on each block alone, and the project's own measurement of LU.b and the
+wide-line spacing (layout/rules.py). Its last run is listed below (CI run, extracted).
+
+| Block          | Area (um2) | Row on the block alone                            | tt     | slow   | fast   |
+|----------------|------------|---------------------------------------------------|--------|--------|--------|
+| comparator     | 1393.5     | wrong decisions at +/-1 mV (max 0)                | 0      | 0      | 0      |
+| SR latch       | 659.7      | delay into 20 fF (max 3 ns)                       | 1.52   | 2.08   | 1.34   |
+| input switches | 301.7      | on resistance over VCM 0.5 to 0.75 V (max 50 kOhm)| 6.56   | 14.25  | 3.84   |
+
+The worst distance of an N+ area to a substrate tie is 13.5 um in the comparator, 6.2 um in the
+latch and 3.3 um in the switches (LU.b allows 20 um), and no wide-line spacing is violated. The
+views are doc/layout_comparator.png, doc/layout_sr_latch.png and doc/layout_input_switch.png,
+written by `make pictures`.
+
+## 5 Balanced method
 
 sizing/balanced.py solves the balanced state of the comparator at the instant CLKI reaches VDD,
 with device parameters that sizing/fit.py fits to the kit by short pair benches (`make fit`,
@@ -164,7 +199,7 @@ holds neither. The method therefore steered the wrong way for M5 (a longer M5 ga
 Monte Carlo), and the first-cut sizes were set by per-pair Monte Carlo instead. The stretch row
 that compares the method with Monte Carlo is unmet and stays on the pending list.
 
-## 5 Sign-off status
+## 6 Sign-off status
 
 `signoff run signoff/horvik.toml` ends SIGNOFF OPEN: every row that is not met is listed in
 signoff/pending with its best figure, and so is every part of the specification that is not built
@@ -175,7 +210,7 @@ The two findings of the second review of the plan (doc/design_review.rst, sectio
 step that grows with temperature after a calibration at 0 C, which stays open, and the largest
 DAC step with mismatch, which the thermometer-coded MSBs fixed.
 
-## 6 Files
+## 7 Files
 
 The repository is arranged by the flow of the design.
 
@@ -187,5 +222,6 @@ The repository is arranged by the flow of the design.
 | sizing/   | balanced method, its kit fit and pair benches                          |
 | benches/  | ngspice decks and the script that measures the slicer run              |
 | signoff/  | configuration, locked limits copy, pending list                        |
-| tests/    | unit tests, tests/cases                                                |
-| doc/      | design review, design failures                                         |
+| layout/   | drawing script of the core, its pictures and the own rule measurement  |
+| tests/    | unit tests, tests/cases, tests/faults                                  |
+| doc/      | design review, design failures, crossings, layout pictures             |
