@@ -30,6 +30,16 @@ bench named in the note.
    Widening M5 by 1 % moved the trip point by 29 mV on the first cut, because the gate load on
    RB changed. SB and RB must carry equal loads, in the schematic and in the layout.
 
+1.4 Kickback moved the trip point with the trim code
+   A part trimmed to code -18 at fast kept +1.23 mV, 0.9 of a step, and the offset before trim
+   read high. Each clock edge kicked about 0.1 V of gate charge into CINP and CINN behind
+   100 kOhm and into REFP and REFN behind 236 kOhm and about 15 fF. The shunt gates tie the
+   inputs together only in calibration, so the kick acted on the trip point in operation
+   alone, in proportion to the reference imbalance. 1 pF of MIM on each of the four nodes cut
+   the kick to about 9 mV. Parts with XM1 or XM4 widened by 11 % now keep at most 1.1 mV at
+   either end of the trim range, and the offset sigma before trim fell from 6.17 to 4.05 mV
+   (30 samples at tt, extracted core).
+
 2 Bias and trim DAC
 ===================
 
@@ -91,8 +101,16 @@ bench named in the note.
 2.11 Start-up operating point at zero supply
    The start-up bench converged only through the transient fallback at slow. At VDD = 0 the
    nodes VBN, VC and Z reach only gates and zero-biased weak-inversion diodes, so no DC path
-   is above the solver's tolerance. A 1 TOhm shunt in that bench gives them one. The ramp
-   from 0 V then defines every later state.
+   is above the solver's tolerance. The shunt that the sign-off options put on every node
+   gives them one. The ramp from 0 V then defines every later state.
+
+2.12 CTAT loop collapse at fast MOS with high-resistance rhigh
+   The trim range at ff, 1.32 V, 70 C with wcs passives was 29.69 and 28.76 mV, with a DAC
+   step of 0.94 mV. The gate-source voltage of the CTAT sensing device (then 2/8) fell to
+   0.061 V there, close to n UT, where the loop gain of about V(G1) / (n UT) nears one and the
+   loop current collapses. The sensing device became 1.5/16, R_C 101 segments, the CTAT mirror
+   1.5 loop currents and the VBN diode 37 units. V(G1) is 0.096 V at that crossing and the
+   ranges are 31.69 and 30.71 mV. A sensing gate of 64 um2 or more made the loop ring.
 
 3 Layout
 ========
@@ -151,3 +169,35 @@ bench named in the note.
    Vectors made after one transient belong to that run's plot and were lost after the next
    run, which voided a delay figure and the trim figures. Vectors that outlive a run are now
    made before the first run.
+
+5.4 Stopped runs printed figures
+   A bisection that stopped on 'timestep too small' still read DOUT from its last time point,
+   so offset sample 8 printed 32.03 mV, and a failed meas kept the value of an earlier run.
+   Every run is now checked for its end time and every measure for a mark set before it, and a
+   figure whose run or measure failed prints as failed.
+
+5.5 Slicer operating point at zero supply
+   The slicer bench reached its operating point only through the transient fallback. With
+   the detector common mode held at 0.6 V under a 0 V supply, CALN and CALP floated at 0.18 to
+   0.23 V on gate leakage and the PMOS switch wells were forward-biased. The detector common
+   mode now ramps with VDD, and the operating point converges directly.
+
+5.6 Timestep too small at clock edges, open
+   Runs still stop with 'timestep too small' 0 to 2.5 ns into a clock edge, and the start-up
+   bench once stopped during the supply ramp. With debug output the failing step's Newton
+   solution is NaN, and ngspice starts each smaller retry from that iterate, so no step size
+   recovers (an iteration limit of 20000 stopped at the same time point). The kit's PSP model
+   returns NaN once a gate or a PMOS drain is driven to about 1e8 V, and rhigh stops holding
+   its node once its current saturates near 0.1 A above about 1e4 V. The node that ngspice
+   names is only the first to fail the convergence test.
+
+   Tried without removing the stops: 1 pF of MIM on CINP, CINN, REFP and REFN (which cut the
+   kick at REFP from 96 to 9 mV), KLU, trapezoidal integration, breakpoints every 0.5 ns along
+   the clock edge, an iteration limit of 20000, and offset and trim decisions on one clock edge
+   instead of two. Ideal load resistors in place of the rhigh loads removed the NaN from the
+   operating-point Newton of the offset bench and ran a 1 MHz clock for 15 minutes without a
+   stop, but one run of each variant proves little. Without the step caps 5 of 20 offset runs
+   stopped, against 1 of 30 with them, so the caps stay. A shunt of 100 GOhm on every node in
+   place of 1 TOhm let the trim bench at tt and fast and the start-up bench at slow finish
+   where they had stopped, and all 30 offset samples at tt finished, while 2 of 6 slicer
+   samples at slow still stopped. The rows that lose a run are listed as unmet.

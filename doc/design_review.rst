@@ -247,8 +247,10 @@ findings and their state are listed below.
      - Open. The failing step's Newton iterate is NaN, and ngspice starts every smaller retry
        from it, while the kit's OSDI models have no limiting that pulls it back. MIM
        decoupling, KLU, trapezoidal integration, breakpoints along the clock edge and an
-       iteration limit of 20000 each left stops. The step caps and the 1 TOhm shunt stay,
-       because without them 5 of 20 offset runs stopped against 1 of 30 with them.
+       iteration limit of 20000 each left stops. The step caps stay, because without them 5
+       of 20 offset runs stopped against 1 of 30 with them, and a 100 GOhm shunt on every node
+       in place of 1 TOhm let the trim and start-up benches finish, but not every slicer run
+       (Horvik design failures, section 5.6).
      - Rows residual_offset, cal_cycles and function, and the pending list.
    * - B2
      - Offset bisections stop at a clock edge (tt samples 8 and 23, node vcm), and a stopped
@@ -289,7 +291,7 @@ findings and their state are listed below.
      - Slicer: CALN and CALP floated at VDD = 0 because the detector common mode sat at 0.6 V
        under a 0 V supply and forward-biased the PMOS switch wells, so it now ramps with VDD.
        Start-up: VBN, VC and Z reach only gates and zero-biased weak-inversion diodes at
-       VDD = 0, so that bench has a 1 TOhm shunt.
+       VDD = 0, and the shunt that the sign-off options put on every node holds them.
      - No fallback note in the slicer and start-up runs of ``signoff run``.
    * - B8
      - The start-up bench said its supply current alternates by about 10 % between time

@@ -469,38 +469,25 @@ class Block:
             bx.append(right_spine[b])
 
         # The bridged net carries more metal, so the bridge alternates between
-        # the two nets of a pair from one channel to the next.
+        # the two nets of a pair from one channel to the next: every other
+        # crossing is the mirror image, with the roles of the two nets swapped.
         count = self.crossings.get(pair, 0)
         self.crossings[pair] = count + 1
         if count % 2:
-            self.flipped_crossover(low, high, ax, bx)
-            return
+            low, high, ax, bx = high, low, bx, ax
 
-        # A: lower slot on the left, upper on the right, joined on Metal2
+        # first net: lower slot on the left, upper on the right, joined on Metal2
         self.track(low, min(ax + [-600]) - 200, 100)
         self.track(high, -100, max(ax + [600]) + 200)
         self.box(METAL2, -100, low, 100, high)
 
-        # B: upper slot on the left, lower on the right, bridged on Metal3
+        # second net: upper slot on the left, lower on the right, bridged on Metal3
         self.track(high, min(bx + [-CROSS - 500]) - 200, -CROSS + 145)
         self.track(low, CROSS - 145, max(bx + [CROSS + 500]) + 200)
         self.box(METAL3, -CROSS - 100, min(low, high) - 145, -CROSS + 100, max(low, high) + 145)
         self.box(METAL3, -CROSS - 100, low - 100, CROSS + 100, low + 100)
         self.via2(-CROSS, high)
         self.via2(CROSS, low)
-
-    # Mirror image of the crossover above: A bridged on Metal3, B joined on Metal2.
-    def flipped_crossover(self, low, high, ax, bx):
-        self.track(high, min(bx + [-600]) - 200, 100)
-        self.track(low, -100, max(bx + [600]) + 200)
-        self.box(METAL2, -100, low, 100, high)
-
-        self.track(low, min(ax + [-CROSS - 500]) - 200, -CROSS + 145)
-        self.track(high, CROSS - 145, max(ax + [CROSS + 500]) + 200)
-        self.box(METAL3, -CROSS - 100, min(low, high) - 145, -CROSS + 100, max(low, high) + 145)
-        self.box(METAL3, -CROSS - 100, high - 100, CROSS + 100, high + 100)
-        self.via2(-CROSS, low)
-        self.via2(CROSS, high)
 
     def via1(self, x, y):
         self.box(VIA1, x - 95, y - 95, x + 95, y + 95)
