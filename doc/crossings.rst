@@ -133,6 +133,43 @@ build/crossings/blocks2), and the delay from build/crossings/delay.
      - 8.43
      - 2.04
 
+The trim bench at the ends of the VCM range gave the ranges below (run folder
+build/crossings/vcm, drawn core extracted, bias and DAC schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 16 16 12
+
+   * - Corner, VCM
+     - G
+     - Range below (mV)
+     - Range above (mV)
+     - Step (mV)
+   * - slow, 0.5 V
+     - stopped
+     - stopped
+     - stopped
+     - stopped
+   * - slow, 0.75 V
+     - 1.008
+     - 42.29
+     - 40.97
+     - 1.323
+   * - fast, 0.5 V
+     - 0.939
+     - 34.67
+     - 33.55
+     - 1.083
+   * - fast, 0.75 V
+     - 1.003
+     - 37.06
+     - 35.94
+     - 1.159
+
+The run at slow with VCM of 0.5 V stopped with 'timestep too small' at the first clock edge
+(2.50211 us, node clk), the open numerical failure of the design failures (section 5.6), so the
+case of review finding R12 has no figure yet and the pending list says so.
+
 Every start-up, loop share and delay meets its row at every crossing. The DAC step varies with
 the passive corner because the CTAT half of the unit current depends on the gate-source voltage
 of its sensing device at the current that R_C allows, while the PTAT half does not.
@@ -147,6 +184,6 @@ V(xbias.g1) was 0.061 V at ff_wcs against 0.16 to 0.24 V at every other crossing
 close to n UT, where the loop's gain of about V(G1) / (n UT) nears one and the CTAT current
 collapses. The sensing device became 1.5/16 with R_C of 101 segments, the CTAT mirror 1.5 loop
 currents and the VBN diode 37 units. V(xbias.g1) is now 0.096 V at ff_wcs, the DAC step 1.011 mV,
-and the trim ranges 31.89 and 30.91 mV there (trim bench, bias schematic, before the MIM
-decoupling of the comparator inputs was merged). Gate areas of 64 um2 and more on the sensing
-device made the loop ring, so the device stays small.
+and the trim ranges 31.69 and 30.71 mV there (signoff/crossing.toml in CI, drawn core
+extracted). That configuration keeps the case as a row. Gate areas of 64 um2 and more on the
+sensing device made the loop ring, so the device stays small.

@@ -111,8 +111,9 @@ later part that will.
      - The length of M1 to M4 keeps the reference pair's overdrive above twice its drain
        voltage at ss, 0 C and VCM of 0.5 V.
      - A transient of the comparator alone at ss, 0 C and VCM of 0.5 V, made while sizing,
-       gave an overdrive 2.34 times the drain voltage. The trim bench at VCM of 0.5 V at slow
-       is a crossing run not made yet, which the pending list says.
+       gave an overdrive 2.34 times the drain voltage. The trim bench at VCM of 0.5 V is a
+       crossing run (Horvik corner crossings, section 2): 34.67 and 33.55 mV at fast, while
+       the run at slow stopped on the open numerical failure, which the pending list says.
 
 2 Second review of the plan
 ===========================
@@ -135,12 +136,11 @@ plan, and each was checked with the shortest run that shows it.
        leaves about 18 x (1.373 / 1.070 - 1) = 5.1 mV at 70 C, beyond 2.5 mV. Every row
        calibrates and measures at one temperature, so none of them sees it.
      - serious
-     - Open. A complementary current from a weak-inversion gate voltage over a second rhigh
-       would flatten the step, at about ten times the present resistor area and with the
-       threshold's process spread (about 8 %) in the step. It is listed as unmet.
-     - DAC step at 0, 27 and 70 C (bench dac_step at tt with the temperature set, schematic):
-       1.070, 1.182 and 1.373 mV. A run that calibrates at 0 C and measures at 70 C with the
-       same code and seed is not built yet.
+     - A complementary current from the gate-source voltage of a weak-inversion device over a
+       second rhigh is summed with the PTAT current (bias, CTAT loop). The DAC step now falls
+       by 0.5 to 0.9 % from 0 C to 70 C, which offsets the rise of G.
+     - Rows drift_span (0.165 mV at most) and drift_residual (0.68 mV at most) in CI, and the
+       DAC step at 0, 27 and 70 C at every corner in the README.
    * - S2
      - The largest step at 70 C is 1.35 mV nominal, and the binary major carry adds a 3-sigma
        error of about 0.45 mV, so some parts exceed 1.6 mV. Row trim_lsb has no mismatch
@@ -313,7 +313,7 @@ findings and their state are listed below.
      - serious
      - 1 pF of MIM on CINP, CINN, REFP and REFN. The kick at the pins fell from about 0.1 V to
        9 mV. Parts with XM1 or XM4 widened by 11 % trim 20 to 31 codes from mid scale and
-       keep at most 1.05 mV (trim-ends bench at tt, slow and fast, extracted core).
+       keep at most 1.15 mV (trim-ends bench in CI at tt, slow and fast, extracted core).
      - Row residual_trim_ends (a part with XM1 or XM4 widened by 11 %, every corner, extracted
        core).
    * - B11
@@ -326,7 +326,8 @@ findings and their state are listed below.
        mismatch with a gain that depends on the sign. The tail samples are those in which both
        large shares have the same sign. M5/M6 refers to the input with a gain of about 1.5
        behind the source impedances, so it is the pair to size against, and the MIM
-       decoupling of B10 lowered the sigma from 6.17 to about 5 mV. Wider or longer M5/M6
+       decoupling of B10 lowered the sigma from 6.17 to 4.05 mV, with the 30 samples between
+       -7.0 and +10.5 mV (offset bench in CI, tt, extracted core). Wider or longer M5/M6
        raised the offset (design failure 1.1), so no size was changed, and the range of
        +/-30 mV holds a +15 mV part with half of it to spare.
      - Row offset_sigma, and the trim range, which holds the tail.

@@ -34,60 +34,88 @@ from their extracted netlists.
 
 ## 1 Results
 
-Every figure below comes from a schematic simulation: the blocks as hand-written transistor
-netlists with estimated wire loads, the controller in Icarus through d_cosim. No layout is drawn
-yet, so no figure is extracted. Unless the table says otherwise, the figures are those of one
-whole `signoff run signoff/horvik.toml` (the run that .ci/run makes), with the corners of the
-specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V,
-70 C, passives bcs).
+The figures below come from one whole `.ci/run` on a fresh clone (commit dde25c2, whose circuits
+and benches are those of this commit), with the corners of the specification: tt (1.2 V, 27 C),
+slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). Every
+whole-circuit figure simulates the extracted comparator, SR latch and input switches with the
+bias, trim DAC and clock buffer as schematics (hand-written transistor netlists with estimated
+wire loads) and the controller in Icarus through d_cosim. The bias and DAC benches hold no drawn
+block, so their figures are schematic.
 
-| Row of the specification                | Limit        | tt        | slow      | fast      | Status  |
-|-----------------------------------------|--------------|-----------|-----------|-----------|---------|
-| Residual offset after calibration       | 2.5 mV       | 0.93 mV   | 0.28 mV   | 0.77 mV   | pending, 1 of 18 runs stops |
-| Offset sigma before trim, 30 samples    | 8 mV         | 6.17 mV   |           |           | pending, 2 of 30 runs stop |
-| Trim range below mid code               | 30 mV        | 36.77 mV  | 31.45 mV  | 44.09 mV  | met     |
-| Trim range above mid code               | 30 mV        | 35.64 mV  | 30.52 mV  | 42.68 mV  | met     |
-| Largest trim step                       | 1.6 mV       | 1.150 mV  | 0.984 mV  | 1.377 mV  | met     |
-| Reference current settled (10 %)        | 200 us       | 68.5 us   | 103.8 us  | 44.3 us   | met     |
-| Calibration cycles                      | 64           | 58        | 58        | 58        | pending, 1 of 18 runs stops |
-| Delay at 1 mV overdrive into 20 fF      | 20 ns        |           | 9.53 ns   |           | met     |
-| Supply power after calibration          | 1.5 uW       | 0.407 uW  |           |           | met, analog blocks only |
-| Bit errors, 5 mV pattern, no mismatch   | 0            | 0         |           |           | met     |
-| Bit errors, 5 mV pattern, mismatch      | 0            | 0         | 0         | 0         | pending, 1 of 18 runs stops |
-| Unknown outputs after reset (Icarus)    | 0            | 0         |           |           | met     |
+| Row of the specification                | Limit    | tt        | slow      | fast      | Status  |
+|-----------------------------------------|----------|-----------|-----------|-----------|---------|
+| Residual offset after calibration       | 2.5 mV   | 0.53 mV   | 0.77 mV   | 0.42 mV   | pending, 2 of 18 runs stop |
+| Offset sigma before trim, 30 samples    | 8 mV     | 4.05 mV   |           |           | met     |
+| Trim range below mid code               | 30 mV    | 38.23 mV  | 40.14 mV  | 35.94 mV  | met     |
+| Trim range above mid code               | 30 mV    | 37.01 mV  | 38.87 mV  | 34.81 mV  | met     |
+| Largest trim step                       | 1.6 mV   | 1.195 mV  | 1.255 mV  | 1.123 mV  | met     |
+| Reference current settled (10 %)        | 200 us   | 53.1 us   | 84.6 us   | 36.4 us   | met, schematic |
+| Calibration cycles                      | 64       | 58        | 58        | 58        | pending, 2 of 18 runs stop |
+| Delay at 1 mV overdrive into 20 fF      | 20 ns    |           | 10.90 ns  |           | met     |
+| Supply power after calibration          | 1.5 uW   | 0.558 uW  |           |           | met, analog blocks only |
+| Bit errors, 5 mV pattern, no mismatch   | 0        | 0         |           |           | met     |
+| Bit errors, 5 mV pattern, mismatch      | 0        | 0         | 0         | 0         | pending, 2 of 18 runs stop |
+| Unknown outputs after reset (Icarus)    | 0        | 0         |           |           | met     |
 
 The residual, calibration-cycle and bit-error figures with mismatch are the worst of six fixed
-seeds a corner (five at slow, where one run stops on a numerical failure of ngspice, see the
-design failures). The offset sigma is over the 28 of 30 seeds that finish. Rows of the model,
-the controller bench around the model and the controller's flow are not built yet.
+seeds a corner over the runs that finish. At slow, samples 3 and 4 stop on the numerical
+failure of section 6, so four of the six finish there. Rows of the model, the controller bench
+around the model and the controller's flow are not built yet.
 
-More figures, all schematic:
+The project's own rows, in the same run, are listed below.
+
+| Own row                                                | Limit     | tt        | slow      | fast      |
+|--------------------------------------------------------|-----------|-----------|-----------|-----------|
+| Loop shares at 200 us, PTAT and CTAT                   | 0.9 min   | 1, 1      | 1, 1      | 1, 1      |
+| Trip drift 0 C to 70 C at both trim ends, no mismatch  | 1.2 mV    | 0.051 mV  | 0.165 mV  | 0.065 mV  |
+| Residual at 70 C after a trim at 0 C, three seeds      | 2.5 mV    | 0.68 mV   | 0.68 mV   | 0.40 mV   |
+| Residual of parts trimmed 20 to 31 codes from mid      | 2.5 mV    | 0.96 mV   | 1.15 mV   | 0.40 mV   |
+| Offset at mid code without mismatch, magnitude         | 11.5 mV   | 0.84 mV   | 0.97 mV   | 0.72 mV   |
+| Largest DAC step with mismatch, six seeds, G = 1       | 1.6 mV    | 1.380 mV  | 1.489 mV  | 1.270 mV  |
+
+The trim-ends row widens XM1 or XM4 of the extracted comparator by 11 %, so the search ends 20
+to 31 codes from mid scale, and bisects the trip point after the trim. The crossing
+configuration signoff/crossing.toml holds the trim range at ff, 1.32 V, 70 C with wcs passives,
+where the first bias missed: 31.69 and 30.71 mV (extracted core). The other crossings are in
+doc/crossings.rst.
+
+The DAC step, REFP - REFN for one code with G = 1, is listed below against temperature
+(`make dac_temp`, schematic, no mismatch). The step falls slightly with temperature on purpose,
+because G rises by up to 4 % from 0 C to 70 C at slow.
+
+| Corner | 0 C      | 27 C     | 70 C     |
+|--------|----------|----------|----------|
+| tt     | 1.231 mV | 1.231 mV | 1.222 mV |
+| slow   | 1.310 mV | 1.308 mV | 1.298 mV |
+| fast   | 1.160 mV | 1.161 mV | 1.154 mV |
+
+More figures are listed below.
 
 | Figure                                                | Value                 | Run                                    |
 |-------------------------------------------------------|-----------------------|----------------------------------------|
-| Supply power with mismatch, range over six seeds      | 0.40 to 0.41 uW (tt), 0.23 to 0.24 uW (slow), 1.35 to 1.36 uW (fast) | slicer bench in `signoff run` |
-| Current drawn from VCM by the DAC loads               | 158.6 nA (tt)         | slicer bench, tt, no mismatch          |
-| Cycles with more than one DOUT transition             | 0 at every corner     | slicer bench in `signoff run`          |
-| Final TRIM code without mismatch                      | -1 (tt)               | slicer bench, tt, no mismatch          |
-| Reference-to-input gain G                             | 0.972 (tt), 0.934 (slow), 0.987 (fast) | trim bench in `signoff run` |
-| Largest DAC step over 20 seeds at fast (G = 1)        | 1.41 to 1.51 mV       | `make dac_mc`                          |
-| DAC step at 0, 27 and 70 C                            | 1.070, 1.182, 1.373 mV | dac_step bench at tt with the temperature set |
-| Comparator energy per decision                        | 1.46 pJ (tt)          | delay bench at tt                      |
+| Supply power with mismatch, six seeds                 | 0.553 to 0.566 uW (tt), 0.360 to 0.368 uW (slow), 1.518 to 1.536 uW (fast) | slicer bench in CI |
+| Current drawn from VCM by the DAC loads               | 165 nA (tt), 130 to 133 nA (slow), 226 to 236 nA (fast) | slicer bench in CI |
+| Cycles with more than one DOUT transition             | 0 in every run that finished | slicer bench in CI |
+| Final TRIM code without mismatch                      | -1 (tt)               | slicer bench in CI, tt                 |
+| Offset before trim, 30 seeds                          | -7.03 to +10.53 mV    | offset bench in CI, tt                 |
+| Reference-to-input gain G                             | 0.970 (tt), 0.958 (slow), 0.973 (fast) | trim bench in CI  |
+| Bias and DAC supply current                           | 281 nA (tt), 218 nA (slow), 431 nA (fast) | start-up bench in CI, schematic |
+| Area of the drawn core                                | 1393.5 um2 comparator, 659.7 um2 SR latch, 301.7 um2 switches | signoff/core.toml in CI |
 
-The fast corner draws 1.35 uW, close to the 1.5 uW that the specification sets at tt only,
-mostly leakage of the wide latch devices at 70 C.
+The fast corner draws 1.52 to 1.54 uW, above the 1.5 uW that the specification sets at tt only.
+It drew 1.35 uW before the CTAT loop was added, and leakage of the wide latch devices at 70 C
+makes most of the rest. The integrator needs the breakdown by block, which the datasheet will
+give.
 
 ### 1.1 Run time
 
 One slicer run simulates 880 us: power-up, calibration until CAL_DONE at 605 us, ten bisection
-decisions and the 16-bit pattern. At the slow corner one run took 242 s of core time (slow
-sample 5, measured as `/usr/bin/time -f %U ngspice -b run.sp` on the deck that `signoff run`
-wrote for it, alone on the machine). Inside a whole `signoff run`, with eight runs at once, each
-slow run took 336 to 367 s. `make slow_time` measures the same for the slow corner without
-mismatch, and in the last try that run stopped at 120 us on the numerical failure that the
-pending list names. The whole of `.ci/run` on a fresh clone, whose `signoff run signoff/horvik.toml`
-ended SIGNOFF OPEN, took 27 minutes on 8 cores (189 core-minutes), so about 95 minutes on 2
-cores, within the 120 minutes that CI allows but over the 30 minutes that it aims at there.
+decisions and the 16-bit pattern. With the drawn core extracted, one slicer run at tt without
+mismatch took 472 s of core time (schematic: 440 s, both with four other jobs on the machine).
+The whole `.ci/run` on a fresh clone took 27 minutes on 8 cores and 183
+core-minutes, so about 92 minutes on 2 cores, within the 120 minutes that CI allows. The
+offset and trim bisections take one clock edge a decision, which cut an offset sample from about
+125 s to about 45 s of core time.
 
 ## 2 Running it
 
@@ -201,14 +229,23 @@ that compares the method with Monte Carlo is unmet and stays on the pending list
 
 ## 6 Sign-off status
 
-`signoff run signoff/horvik.toml` ends SIGNOFF OPEN: every row that is not met is listed in
-signoff/pending with its best figure, and so is every part of the specification that is not built
-yet (the real-number model, the controller bench around it, the controller's flow, the drawn and
-extracted core, the datasheet and the four planted faults). Only SIGNOFF PASS signs the macro off.
+`signoff run` passes signoff/core.toml (DRC, LVS, extraction, one row on each drawn block and
+the own rule measurement) and signoff/crossing.toml, and ends SIGNOFF OPEN on
+signoff/horvik.toml. Every row that is not met is listed in signoff/pending with its best
+figure, and so is every part of the specification that is not built yet: the real-number model
+and its bench, the controller bench around it, the controller's flow and supply current, the
+datasheet, the balanced-method bench and the planted model and logic faults. Only SIGNOFF PASS
+signs the macro off.
 
-The two findings of the second review of the plan (doc/design_review.rst, section 2) are a trim
-step that grows with temperature after a calibration at 0 C, which stays open, and the largest
-DAC step with mismatch, which the thermometer-coded MSBs fixed.
+The open numerical failure is the main item. Whole-circuit runs still stop now and then with
+'timestep too small' at a clock edge, where a Newton iterate of the kit's OSDI models turns into
+a NaN that every smaller retry inherits, so the rows of the slicer bench lose the stopped runs.
+The attempts so far are listed in the design failures (section 5.6). The planted faults that
+exist are a layout slip in signoff/core.toml, caught by LVS, and a CTAT start-up wired to the
+wrong net in signoff/horvik.toml, caught by the loop-share row.
+
+The reviews of the plan and of the first cut, with the run that covers each finding, are in
+doc/design_review.rst.
 
 ## 7 Files
 
