@@ -102,11 +102,11 @@ test: setup rtl layout
 # One bench at one corner while designing
 # ------------------------------------------------------------------------------
 
-slicer offset trim startup delay drift: setup rtl
+slicer offset trim startup delay drift: setup rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # residual at 70 C after a trim at 0 C, the three seeds of its row
-drift_mc: setup
+drift_mc: setup layout
 	signoff sim $(CONFIG) drift --corner $(CORNER) --samples 3 -j 2
 
 # ------------------------------------------------------------------------------
@@ -125,7 +125,7 @@ dac_mc:
 # trim range at the ends of the VCM range
 CROSSINGS := ss_hot,ff_cold_low,ff_cold,tt_wcs,tt_bcs,ss_bcs,ff_wcs
 
-crossings: setup rtl
+crossings: setup rtl layout
 	@mkdir -p $(BUILD)/crossings
 	set -o pipefail; signoff sim benches/crossings.toml startup dac_step delay --corner $(CROSSINGS) --samples 0 -j 4 \
 	  --out $(BUILD)/crossings/blocks 2>&1 | tee $(BUILD)/crossings/blocks.txt
@@ -133,14 +133,14 @@ crossings: setup rtl
 	  --out $(BUILD)/crossings/vcm 2>&1 | tee $(BUILD)/crossings/vcm.txt
 
 # core time of one slicer run at the slow corner, without mismatch
-slow_time: setup rtl
+slow_time: setup rtl layout
 	/usr/bin/time -f "slicer slow: %U s user, %e s wall" signoff sim $(CONFIG) slicer --corner slow --samples 0
 
 # ------------------------------------------------------------------------------
 # Whole sign-off
 # ------------------------------------------------------------------------------
 
-signoff: setup rtl
+signoff: setup rtl layout
 	signoff run $(CONFIG)
 
 clean:
