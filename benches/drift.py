@@ -280,10 +280,10 @@ def measure_span(bench):
     return trips, gain, cold, hot
 
 
-def measure_residual(bench):
-    """Trim at COLD as the controller does, then the trip at HOT with that code."""
-    code = sar(lambda trial: bench.decide(COLD, trial, 0.0, cal=1, half=1))
-    trip, _ = find_trip(lambda vin: bench.decide(HOT, code, vin), 0.0, 3e-3)
+def measure_residual(bench, trim_temp=COLD, measure_temp=HOT):
+    """Trim as the controller does, then the trip in operation with that code."""
+    code = sar(lambda trial: bench.decide(trim_temp, trial, 0.0, cal=1, half=1))
+    trip, _ = find_trip(lambda vin: bench.decide(measure_temp, code, vin), 0.0, 3e-3)
     return code, trip
 
 

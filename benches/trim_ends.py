@@ -14,7 +14,6 @@ import drift
 # search trims 20 to 31 codes from mid scale. A part that ends nearer than
 # FAR_CODES to mid scale does not test an end, and fails the bench.
 WIDENING = 0.11
-MID_CODE = 32
 FAR_CODES = 16
 COMPARATOR = "horvik_comparator"
 
@@ -27,7 +26,8 @@ class NetlistError(Exception):
 # Offset source
 # ------------------------------------------------------------------------------
 
-WIDTH = re.compile(r"(\bw\s*=\s*)([0-9.eE+-]+)(u?)", re.IGNORECASE)
+WIDTH = re.compile(r"(\bw\s*=\s*)([0-9.eE+-]+)([a-zA-Z]*)", re.IGNORECASE)
+SCALES = {"": 1.0, "u": 1e-6, "n": 1e-9}
 
 
 def widen_input(text, gate, share):
@@ -51,8 +51,9 @@ def widen_input(text, gate, share):
             match = WIDTH.search(line)
             if match is None:
                 raise NetlistError(f"no width on {fields[0]}")
-            scale = 1e-6 if match.group(3) else 1.0
-            width = float(match.group(2)) * scale * (1 + share)
+            if match.group(3).lower() not in SCALES:
+                raise NetlistError(f"unknown unit of width on {fields[0]}: {match.group(0)}")
+            width = float(match.group(2)) * SCALES[match.group(3).lower()] * (1 + share)
             line = line[:match.start()] + f"{match.group(1)}{width:.6e}" + line[match.end():]
             found = True
         result.append(line)
@@ -64,16 +65,6 @@ def widen_input(text, gate, share):
 def worst(residuals):
     """The residual of largest magnitude, signed."""
     return max(residuals, key=abs)
-
-
-# ------------------------------------------------------------------------------
-# Search and bisection at the corner's temperature
-# ------------------------------------------------------------------------------
-
-def trim_and_measure(bench, temp):
-    code = drift.sar(lambda trial: bench.decide(temp, trial, 0.0, cal=1, half=1))
-    trip, _ = drift.find_trip(lambda vin: bench.decide(temp, code, vin), 0.0, 3e-3)
-    return code, trip
 
 
 def main():
@@ -92,8 +83,8 @@ def main():
             run_folder = folder / end
             run_folder.mkdir(exist_ok=True)
             bench = drift.Bench(os.environ["SIGNOFF_HEADER"], copy, top, run_folder, vdd)
-            codes[end], residuals[end] = trim_and_measure(bench, temp)
-            if abs(codes[end] - MID_CODE) < FAR_CODES:
+            codes[end], residuals[end] = drift.measure_residual(bench, temp, temp)
+            if abs(codes[end] - drift.MID_CODE) < FAR_CODES:
                 raise NetlistError(f"the {end} part trimmed to code {codes[end]}, "
                                    "too near mid scale to test the end")
     except (OSError, NetlistError, drift.SimulationError) as error:
@@ -101,7 +92,7 @@ def main():
         print("residual_mv = failed")
         return 1
     for end in ("inp", "inn"):
-        print(f"trim_{end} = {codes[end] - MID_CODE}")
+        print(f"trim_{end} = {codes[end] - drift.MID_CODE}")
         print(f"residual_{end}_mv = {residuals[end] * 1e3:.4f}")
     print(f"residual_mv = {abs(worst(residuals.values())) * 1e3:.4f}")
     return 0

@@ -69,3 +69,14 @@ def test_worst_keeps_the_larger_magnitude(residuals):
 @pytest.mark.parametrize("residuals", [(-1.3e-3, 0.4e-3), (0.4e-3, -1.3e-3)])
 def test_worst_keeps_the_sign(residuals):
     assert trim_ends.worst(residuals) == pytest.approx(-1.3e-3)
+
+
+def test_width_in_an_unknown_unit_fails():
+    text = NETLIST.replace("w=4u l=2u pre_layout=0\nX31", "w=4mil l=2u pre_layout=0\nX31")
+    with pytest.raises(trim_ends.NetlistError):
+        trim_ends.widen_input(text, "CINP", 0.1)
+
+
+def test_width_in_nanometres_is_scaled():
+    text = trim_ends.widen_input(NETLIST.replace("w=2e-06", "w=2000n"), "CINP", 0.1)
+    assert widths(text, "X31") == pytest.approx(2.2e-6)
