@@ -7,7 +7,7 @@ Horvik design failures
 ========================
 
 Each note gives what failed, its cause and the fix. Figures come from schematic runs of the
-bench named in the note.
+bench named in the note, except where a note says the drawn core was extracted.
 
 1 Comparator and latch
 ======================
@@ -110,7 +110,8 @@ bench named in the note.
    0.061 V there, close to n UT, where the loop gain of about V(G1) / (n UT) nears one and the
    loop current collapses. The sensing device became 1.5/16, R_C 101 segments, the CTAT mirror
    1.5 loop currents and the VBN diode 37 units. V(G1) is 0.096 V at that crossing and the
-   ranges are 31.69 and 30.71 mV. A sensing gate of 64 um2 or more made the loop ring.
+   ranges are 31.69 and 30.71 mV (signoff/crossing.toml, drawn core extracted). A sensing
+   gate of 64 um2 or more made the loop ring.
 
 3 Layout
 ========
