@@ -1,7 +1,7 @@
 * Horvik delay bench, clock buffer, comparator and SR latch
 
 * ------------------------------------------------------------------------------
-* delay.sp : clock to DOUT delay at 1 mV overdrive
+* delay.sp : clock to DOUT delay at 1 mV overdrive, or another
 * ------------------------------------------------------------------------------
 
 * CLK rises at 2 us and 10 us. The input moves from vpre to vtest between the
@@ -10,6 +10,8 @@
 .param vref  = 0.582
 .param vpre  = -0.02
 .param vtest = 0.0
+.param overdrive = 1m
+.csparam overdrive = {overdrive}
 
 * supply, the comparator through its own ammeter
 Vsup  VDD  0    {vdd}
@@ -87,7 +89,7 @@ end
 * ------------------------------------------------------------------------------
 
 let before = trip - 0.02
-let after = trip + 0.001
+let after = trip + overdrive
 alterparam vpre = $&before
 alterparam vtest = $&after
 reset
@@ -147,7 +149,7 @@ set energy_rise_failed = $&energy_rise_failed
 * ------------------------------------------------------------------------------
 
 let before = trip + 0.02
-let after = trip - 0.001
+let after = trip - overdrive
 alterparam vpre = $&before
 alterparam vtest = $&after
 reset

@@ -177,6 +177,8 @@ def code_bits(code):
 
 
 class Bench:
+    title = "Horvik drift"
+
     def __init__(self, header, netlist, top, folder, vdd, ngspice="ngspice"):
         self.vdd = vdd
         self.header = header
@@ -186,9 +188,11 @@ class Bench:
         self.ngspice = ngspice
         self.decisions = 0
         self.repeats = 0
+        self.probe = None
+        self.probed = None
 
     def _deck(self, title, temp, circuit, analysis):
-        return (f"Horvik drift, {title}\n"
+        return (f"{self.title}, {title}\n"
                 f".include {self.header}\n.include {self.netlist}\n.include {self.top}\n"
                 f".temp {temp}\n\n{circuit}\n{analysis}\n.end\n")
 
@@ -230,9 +234,12 @@ class Bench:
                     "echo \"end_time = $&end_time\"\n"
                     "echo \"dout = $&dout\"\n"
                     "echo \"vdd_end = $&vdd_end\"\n"
-                    ".endc")
+                    + (f"let probe = {self.probe}\necho \"probe = $&probe\"\n" if self.probe else "")
+                    + ".endc")
         output = self._run("decision", self._deck(f"decision {self.decisions}", temp,
                                                   circuit, analysis))
+        if self.probe:
+            self.probed = read_figures(output, ["probe"])["probe"]
         return read_decision(output, STOP)
 
     def references(self, temp):

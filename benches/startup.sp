@@ -59,6 +59,9 @@ let reference[1] = v(xbias.g1)
 * ------------------------------------------------------------------------------
 
 run
+set wr_singlescale
+set wr_vecnames
+wrdata startup_waves.txt i(vvcm) i(vsupply) v(vdd)
 
 * Every measure starts from an impossible value, because a failed meas keeps
 * the old one.

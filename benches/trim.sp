@@ -34,8 +34,9 @@ RINN INNS INN 100k
 XDUT INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DOUT VDD 0 horvik_analog
 CDOUT DOUT 0 20f
 
-* A 10 ns step cap keeps the step short into each clock edge.
-.tran 20n 5u 0 10n
+* A 10 ns step cap keeps the step short into each clock edge. DOUT is read
+* 100 ns after the edge, ten times the slow corner's delay.
+.tran 20n 2.6u 0 10n
 .save v(dout) v(vdd) v(xdut.refp) v(xdut.refn)
 
 .control
@@ -88,7 +89,7 @@ foreach code 0 32 63
     reset
     run
     let last = length(time) - 1
-    if time[last] < 4.99e-6
+    if time[last] < 2.59e-6
       let stopped = stopped + 1
     end
     if v(dout)[last] > v(vdd)[last] / 2
@@ -182,6 +183,14 @@ if valid > 0
   echo "step_min_mv = $&step_min_mv"
   echo "step_mid_mv = $&step_mid_mv"
   echo "trip_mid_mv = $&trip_mid_mv"
+
+  * trip of every code from the sweep, for the datasheet's plot
+  let code = 0
+  while code < 64
+    let trip_code = (trips[1] + gain * (dv[code] - dv[32])) * 1000
+    echo "trip at code $&code is $&trip_code mV"
+    let code = code + 1
+  end
 else
   echo "range_neg_mv = failed"
   echo "range_pos_mv = failed"
