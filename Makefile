@@ -26,8 +26,10 @@ $(BUILD)/.setup:
 
 IVERILOG := iverilog -g2012
 CTRL     := rtl/horvik_ctrl.sv
+MODEL    := model/horvik_slicer_model.sv
 IMAGES   := $(addprefix $(BUILD)/rtl/,horvik_slicer_logic.vvp horvik_slicer_logic_tb.vvp \
-                                      horvik_ctrl_tb.vvp horvik_ctrl_reset_tb.vvp)
+                                      horvik_ctrl_tb.vvp horvik_ctrl_reset_tb.vvp \
+                                      horvik_model_tb.vvp)
 
 rtl: $(IMAGES)
 
@@ -46,6 +48,10 @@ $(BUILD)/rtl/horvik_ctrl_tb.vvp: $(CTRL) tb/horvik_ctrl_tb.sv
 $(BUILD)/rtl/horvik_ctrl_reset_tb.vvp: $(CTRL) tb/horvik_ctrl_reset_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -s horvik_ctrl_reset_tb -o $@ $^
+
+$(BUILD)/rtl/horvik_model_tb.vvp: $(CTRL) $(MODEL) tb/horvik_model_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -s horvik_model_tb -o $@ $^
 
 # controller test with a behavioural comparator, and the reset test
 control: $(BUILD)/rtl/horvik_ctrl_tb.vvp

@@ -1,0 +1,90 @@
+// -----------------------------------------------------------------------------
+// horvik_slicer_model.sv : real-number model of the slicer analog top
+// -----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+// Inputs are in volts. The supply pins are left out, and the currents appear
+// on ivdd_na and ivcm_na instead.
+
+module horvik_slicer_model #(
+  parameter real OFFSET_MV = 0.0,
+  parameter real STEP_MV   = 1.231,
+  parameter real GAIN      = 0.970,
+  parameter real HALF_MV   = 0.615,
+  parameter real DELAY_NS  = 10.0,
+  parameter real IVDD_NA   = 465.0,
+  parameter real IVCM_NA   = 165.0,
+  parameter real NOISE_MV  = 0.0,
+  parameter int  SEED      = 1
+) (
+  input  real        inp,
+  input  real        inn,
+  input  real        vcm,
+  input  logic       clk,
+  input  logic       cal,
+  input  logic       half,
+  input  logic [5:0] code,
+  output logic       dout,
+  output real        ivdd_na,
+  output real        ivcm_na
+);
+
+  // -----------------------------------------------------------------------------
+  // Figures
+  // -----------------------------------------------------------------------------
+
+  // Held in variables so that a testbench can change them between cases.
+  real offset_mv         = OFFSET_MV;
+  real step_mv           = STEP_MV;
+  real gain              = GAIN;
+  real half_mv           = HALF_MV;
+  real delay_ns          = DELAY_NS;
+  real supply_current_na = IVDD_NA;
+  real vcm_current_na    = IVCM_NA;
+  real noise_mv          = NOISE_MV;
+  int  seed              = SEED;
+
+  assign ivdd_na = supply_current_na;
+  assign ivcm_na = vcm_current_na;
+
+  // -----------------------------------------------------------------------------
+  // Trip point, input referred
+  // -----------------------------------------------------------------------------
+
+  // CODE is offset binary, so 100000 sits at the offset. The half cell adds
+  // GAIN * HALF_MV when HALF leaves its calibration side.
+  function automatic real trip_mv(input logic [5:0] trial, input logic half_cell);
+    real trip;
+
+    trip = offset_mv + gain * step_mv * (real'(trial) - 32.0);
+    if (!half_cell) trip = trip + gain * half_mv;
+    return trip;
+  endfunction
+
+  // -----------------------------------------------------------------------------
+  // Decision at the rising clock edge
+  // -----------------------------------------------------------------------------
+
+  initial dout = 1'b0;
+
+  always @(posedge clk) begin : decide
+    real  vdiff_mv;
+    logic decision;
+
+    // the input switches short both comparator inputs to VCM during calibration
+    vdiff_mv = 1.0e3 * (inp - inn);
+    if (cal === 1'b1) vdiff_mv = 0.0;
+
+    if (noise_mv > 0.0)
+      vdiff_mv = vdiff_mv + noise_mv * real'($dist_normal(seed, 0, 1000000)) / 1.0e6;
+
+    if ($isunknown({cal, half, code}))
+      decision = 1'bx;
+    else
+      decision = (vdiff_mv > trip_mv(code, half));
+
+    dout <= #(delay_ns) decision;
+  end
+
+endmodule
