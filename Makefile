@@ -29,7 +29,7 @@ CTRL     := rtl/horvik_ctrl.sv
 MODEL    := model/horvik_slicer_model.sv
 IMAGES   := $(addprefix $(BUILD)/rtl/,horvik_slicer_logic.vvp horvik_slicer_logic_tb.vvp \
                                       horvik_ctrl_tb.vvp horvik_ctrl_reset_tb.vvp \
-                                      horvik_model_tb.vvp)
+                                      horvik_model_tb.vvp horvik_ctrl_model_tb.vvp)
 
 rtl: $(IMAGES)
 
@@ -53,8 +53,12 @@ $(BUILD)/rtl/horvik_model_tb.vvp: $(CTRL) $(MODEL) tb/horvik_model_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -s horvik_model_tb -o $@ $^
 
-# controller test with a behavioural comparator, and the reset test
-control: $(BUILD)/rtl/horvik_ctrl_tb.vvp
+$(BUILD)/rtl/horvik_ctrl_model_tb.vvp: $(CTRL) $(MODEL) tb/horvik_ctrl_model_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -s horvik_ctrl_model_tb -o $@ $^
+
+# controller bench around the model, and the reset test
+control: $(BUILD)/rtl/horvik_ctrl_model_tb.vvp
 	vvp -n $<
 
 reset: $(BUILD)/rtl/horvik_ctrl_reset_tb.vvp

@@ -79,7 +79,9 @@ module horvik_slicer_model #(
     if (noise_mv > 0.0)
       vdiff_mv = vdiff_mv + noise_mv * real'($dist_normal(seed, 0, 1000000)) / 1.0e6;
 
-    if ($isunknown({cal, half, code}))
+    // Icarus 13 gives $isunknown of some concatenations as 1, so the unknown test
+    // is a reduction XOR instead.
+    if ((^{cal, half, code}) === 1'bx)
       decision = 1'bx;
     else
       decision = (vdiff_mv > trip_mv(code, half));

@@ -192,7 +192,7 @@ module horvik_model_tb;
     repeat (BISECTIONS) begin
       middle_mv = 0.5 * (low_mv + high_mv);
       decide_at(middle_mv, decision);
-      if ($isunknown(decision)) $fatal(1, "DOUT unknown in the bisection");
+      if (decision !== 1'b0 && decision !== 1'b1) $fatal(1, "DOUT unknown in the bisection");
       if (decision) high_mv = middle_mv;
       else          low_mv  = middle_mv;
     end
