@@ -69,12 +69,15 @@ module horvik_slicer_model #(
   initial dout = 1'b0;
 
   always @(posedge clk) begin : decide
+    real  cinp;
+    real  cinn;
     real  vdiff_mv;
     logic decision;
 
-    // the input switches short both comparator inputs to VCM during calibration
-    vdiff_mv = 1.0e3 * (inp - inn);
-    if (cal === 1'b1) vdiff_mv = 0.0;
+    // input switches, both comparator inputs on VCM during calibration
+    cinp     = (cal === 1'b1) ? vcm : inp;
+    cinn     = (cal === 1'b1) ? vcm : inn;
+    vdiff_mv = 1.0e3 * (cinp - cinn);
 
     if (noise_mv > 0.0)
       vdiff_mv = vdiff_mv + noise_mv * real'($dist_normal(seed, 0, 1000000)) / 1.0e6;
