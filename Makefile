@@ -8,7 +8,7 @@ CONFIG  := signoff/horvik.toml
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all setup rtl control reset test fit table layout rules pictures slicer offset trim startup delay drift drift_mc dac_temp dac_mc crossings slow_time signoff clean
+.PHONY: all setup rtl control reset test fit table layout rules pictures slicer offset trim startup delay drift drift_mc model dac_temp dac_mc crossings datasheet slow_time signoff clean
 
 all: rtl layout
 
@@ -17,7 +17,7 @@ setup: $(BUILD)/.setup
 
 $(BUILD)/.setup:
 	@mkdir -p $(@D)
-	$(PYTHON) -m pip install -q numpy pytest
+	$(PYTHON) -m pip install -q numpy pytest matplotlib
 	@touch $@
 
 # ------------------------------------------------------------------------------
@@ -119,6 +119,10 @@ slicer offset trim startup delay drift: setup rtl layout
 drift_mc: setup layout
 	signoff sim $(CONFIG) drift --corner $(CORNER) --samples 3 -j 2
 
+# model parameters and code against the transistors, the three seeds of its row
+model: setup rtl layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 3 -j 3
+
 # ------------------------------------------------------------------------------
 # Longer runs outside CI, results recorded in doc/
 # ------------------------------------------------------------------------------
@@ -141,6 +145,18 @@ crossings: setup rtl layout
 	  --out $(BUILD)/crossings/blocks 2>&1 | tee $(BUILD)/crossings/blocks.txt
 	set -o pipefail; signoff sim benches/crossings.toml trim --corner slow,fast --at vcm=0.5,0.75 --samples 0 -j 4 \
 	  --out $(BUILD)/crossings/vcm 2>&1 | tee $(BUILD)/crossings/vcm.txt
+
+# datasheet runs and plots; the offset histogram and the calibration waveform
+# come from the last whole sign-off run in build/signoff/horvik
+DATASHEET := $(BUILD)/datasheet
+
+datasheet: setup rtl layout
+	signoff sim $(CONFIG) trim --corner tt --at temp=0,27,70 --samples 0 -j 3 --out $(DATASHEET)/trim
+	signoff sim $(CONFIG) delay --corner slow --at overdrive=0.1m,0.3m,1m,3m,10m --samples 0 -j 3 \
+	  --out $(DATASHEET)/delay
+	signoff sim $(CONFIG) startup power kickback noise --corner tt,slow,fast --samples 0 -j 3 \
+	  --out $(DATASHEET)/blocks
+	$(PYTHON) doc/plots.py $(BUILD)/signoff/horvik $(DATASHEET) doc
 
 # core time of one slicer run at the slow corner, without mismatch
 slow_time: setup rtl layout
