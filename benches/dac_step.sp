@@ -4,6 +4,7 @@ Horvik trim DAC steps over the 64 codes, bias and DAC alone
 * ------------------------------------------------------------------------------
 
 .param c5=0 c4=0 c3=0 c2=0 c1=0 c0=0
+.csparam vdd_level = {vdd}
 
 * supply and controls, HALF low
 VSUPPLY VDD   0 {vdd}
@@ -30,7 +31,9 @@ XDAC  CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF VBN VCM REFP REFN VDD 0 horvik_tr
 * REFP - REFN over the 64 codes
 * ------------------------------------------------------------------------------
 
+* The sources are altered in place, because a reset re-reads the whole netlist.
 let dv = vector(64) * 0 + 1e30
+let level = 0
 let code = 0
 while code < 64
   let bit5 = floor(code / 32)
@@ -39,13 +42,18 @@ while code < 64
   let bit2 = floor(code / 4) - 2 * floor(code / 8)
   let bit1 = floor(code / 2) - 2 * floor(code / 4)
   let bit0 = code - 2 * floor(code / 2)
-  alterparam c5 = $&bit5
-  alterparam c4 = $&bit4
-  alterparam c3 = $&bit3
-  alterparam c2 = $&bit2
-  alterparam c1 = $&bit1
-  alterparam c0 = $&bit0
-  reset
+  let level = bit5 * vdd_level
+  alter vcode5 dc = $&level
+  let level = bit4 * vdd_level
+  alter vcode4 dc = $&level
+  let level = bit3 * vdd_level
+  alter vcode3 dc = $&level
+  let level = bit2 * vdd_level
+  alter vcode2 dc = $&level
+  let level = bit1 * vdd_level
+  alter vcode1 dc = $&level
+  let level = bit0 * vdd_level
+  alter vcode0 dc = $&level
   op
   let dv[code] = v(refp) - v(refn)
   destroy

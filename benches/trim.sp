@@ -6,6 +6,8 @@ Horvik trim range and step, analog top at fixed codes
 .include ../spice/horvik_analog.spice
 
 .param vcm=0.6 vin=0
+.csparam vcm_level = {vcm}
+.csparam vdd_level = {vdd}
 .param c5=1 c4=0 c3=0 c2=0 c1=0 c0=0
 
 * supplies and controls, CAL and HALF low
@@ -45,7 +47,9 @@ CDOUT DOUT 0 20f
 * Trip points at codes 000000, 100000 and 111111
 * ------------------------------------------------------------------------------
 
-* Vectors that outlive a run are made here, in the constant plot.
+* Vectors that outlive a run are made here, in the constant plot. The sources
+* are altered in place, because a reset re-reads the whole netlist and took
+* 1.7 s of each 1.8 s decision.
 let trips = vector(3) * 0
 let crossed = vector(3) * 0
 let dv = vector(64) * 0 + 1e30
@@ -64,6 +68,7 @@ let ups = 0
 let trial = 0
 let last = 0
 let stopped = 0
+let level = 0
 
 * twelve decisions over +/-100 mV leave 0.05 mV
 foreach code 0 32 63
@@ -74,19 +79,27 @@ foreach code 0 32 63
   let bit2 = floor(bits / 4) - 2 * floor(bits / 8)
   let bit1 = floor(bits / 2) - 2 * floor(bits / 4)
   let bit0 = bits - 2 * floor(bits / 2)
-  alterparam c5 = $&bit5
-  alterparam c4 = $&bit4
-  alterparam c3 = $&bit3
-  alterparam c2 = $&bit2
-  alterparam c1 = $&bit1
-  alterparam c0 = $&bit0
+  let level = bit5 * vdd_level
+  alter vcode5 dc = $&level
+  let level = bit4 * vdd_level
+  alter vcode4 dc = $&level
+  let level = bit3 * vdd_level
+  alter vcode3 dc = $&level
+  let level = bit2 * vdd_level
+  alter vcode2 dc = $&level
+  let level = bit1 * vdd_level
+  alter vcode1 dc = $&level
+  let level = bit0 * vdd_level
+  alter vcode0 dc = $&level
   let below = -0.1
   let above = 0.1
   let ups = 0
   repeat 12
     let trial = (below + above) / 2
-    alterparam vin = $&trial
-    reset
+    let level = vcm_level + trial / 2
+    alter vinp dc = $&level
+    let level = vcm_level - trial / 2
+    alter vinn dc = $&level
     run
     let last = length(time) - 1
     if time[last] < 2.59e-6
@@ -123,13 +136,18 @@ while code < 64
   let bit2 = floor(code / 4) - 2 * floor(code / 8)
   let bit1 = floor(code / 2) - 2 * floor(code / 4)
   let bit0 = code - 2 * floor(code / 2)
-  alterparam c5 = $&bit5
-  alterparam c4 = $&bit4
-  alterparam c3 = $&bit3
-  alterparam c2 = $&bit2
-  alterparam c1 = $&bit1
-  alterparam c0 = $&bit0
-  reset
+  let level = bit5 * vdd_level
+  alter vcode5 dc = $&level
+  let level = bit4 * vdd_level
+  alter vcode4 dc = $&level
+  let level = bit3 * vdd_level
+  alter vcode3 dc = $&level
+  let level = bit2 * vdd_level
+  alter vcode2 dc = $&level
+  let level = bit1 * vdd_level
+  alter vcode1 dc = $&level
+  let level = bit0 * vdd_level
+  alter vcode0 dc = $&level
   op
   let dv[code] = v(xdut.refp) - v(xdut.refn)
   destroy

@@ -201,4 +201,7 @@ bench named in the note, except where a note says the drawn core was extracted.
    stopped, against 1 of 30 with them, so the caps stay. A shunt of 100 GOhm on every node in
    place of 1 TOhm let the trim bench at tt and fast and the start-up bench at slow finish
    where they had stopped, and all 30 offset samples at tt finished, while 2 of 6 slicer
-   samples at slow still stopped. The rows that lose a run are listed as unmet.
+   samples at slow still stopped. Without the slicer's 20 ns step cap a slow run took about
+   3.6 core-minutes instead of 6.5, but slow samples 1 and 2 stopped in place of 3 and 4, and
+   tt samples 1 and 2 stopped at 260 and 410 us (node vcm), so the cap stays. The rows that
+   lose a run are listed as unmet.

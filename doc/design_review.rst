@@ -331,3 +331,50 @@ findings and their state are listed below.
        raised the offset (design failure 1.1), so no size was changed, and the range of
        +/-30 mV holds a +15 mV part with half of it to spare.
      - Row offset_sigma, and the trim range, which holds the tail.
+
+5 Review of the completed macro
+===============================
+
+The macro with its model, controller bench and flow was read against the specification once
+more. The findings and their state are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The fast corner draws more than 1.5 uW (1.53 uW for the analog blocks alone), close to
+       the limit that the specification sets at tt only, and the integrator has no breakdown.
+     - moderate
+     - No change to the circuit, because the row binds at tt, where the macro draws 0.56 uW.
+       The datasheet gives the supply current of every block at each corner. At fast the
+       comparator draws 525 nA against 118 nA at tt, mostly leakage of its wide latch
+       devices at 70 C, and the clock buffer 163 nA against 54 nA.
+     - Power bench (``make datasheet``) and the datasheet's section 6.
+   * - C2
+     - The kickback at the input pins behind 100 kOhm reached about 66 mV differential and
+       90 mV common mode within 10 ns of the rising edge, and settled in about 70 ns.
+     - moderate
+     - The 1 pF of MIM on each comparator input (finding B10) holds it to 6.9 mV
+       differential and 8.5 mV common mode at the rising edge at tt, settling within 0.05 mV
+       in 187 ns, well inside the 5 us half period.
+     - Kickback bench at every corner (``make datasheet``) and the datasheet's section 7.
+   * - C3
+     - The model's code lies one above the transistors' in two of nine samples (tt and slow
+       sample 2), because its offset is taken with the inputs released and the search sees
+       them shorted by the shunt gates, and the trip of code +4 lies within 0.1 mV of zero.
+     - minor
+     - None. The row allows one code, and the model takes its offset at the released inputs
+       on purpose, so that it stands for operation.
+     - Row model_code.
+   * - C4
+     - The half-unit cell moves REFP - REFN by 0.61 of a step instead of 0.5 (0.76 against
+       1.24 mV at tt), so the residual is centred 0.13 mV above zero.
+     - minor
+     - None yet. The residual budget holds it, and the model carries the measured figure.
+     - Model bench parameter half_mv at every corner.

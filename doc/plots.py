@@ -205,6 +205,7 @@ def main(argv=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    Path(args.out).mkdir(parents=True, exist_ok=True)
     try:
         plot_trips(plt, args.datasheet, args.out)
         before, after = plot_offsets(plt, args.signoff, args.out)
