@@ -117,7 +117,36 @@ run, tt, no mismatch, extracted).
 
 The table gives the specification's rows and the further figures of the macro.
 
-PLACEHOLDER_CHARACTERISTICS
+Residual, calibration-cycle and bit-error figures with mismatch are the worst of six fixed
+seeds a corner in the sign-off run. Offsets are input referred.
+
+================================== ========= ========= ========= ========= ==========================
+Parameter                          tt        slow      fast      Limit     Run, source
+================================== ========= ========= ========= ========= ==========================
+Residual offset after calibration  0.53 mV   0.77 mV   0.42 mV   2.5 mV    slicer, extracted (1)
+Offset sigma before trim           4.05 mV                       8 mV      offset, 30 seeds, extracted
+Offset at mid code, no mismatch    0.84 mV   0.97 mV   0.72 mV   11.5 mV   offset, extracted (2)
+Trim range below mid code          38.23 mV  40.14 mV  35.94 mV  30 mV min trim, extracted
+Trim range above mid code          37.01 mV  38.87 mV  34.81 mV  30 mV min trim, extracted
+Largest trim step                  1.195 mV  1.255 mV  1.123 mV  1.6 mV    trim, extracted
+Largest DAC step, six seeds, G = 1 1.380 mV  1.489 mV  1.270 mV  1.6 mV    dac_step, schematic (2)
+Reference-to-input gain G          0.970     0.958     0.973               trim, extracted
+Trip drift, 0 C to 70 C, trim ends 0.051 mV  0.165 mV  0.065 mV  1.2 mV    drift, extracted (2)
+Residual at 70 C after trim at 0 C 0.68 mV   0.68 mV   0.40 mV   2.5 mV    drift, three seeds (2)
+Reference current within 10 %      53.1 us   84.6 us   36.4 us   200 us    startup, schematic
+Calibration cycles                 58        58        58        64        slicer, extracted (1)
+Delay, 1 mV overdrive, 20 fF       9.6 ns    10.90 ns  9.95 ns   20 ns     delay at slow, model bench
+                                                                           at tt and fast, extracted
+Bit errors, 5 mV pattern           0         0         0         0         slicer, extracted (1)
+Supply power after calibration     PWR_TT    PWR_SLOW  PWR_FAST  1.5 uW    slicer, extracted (3)
+Current from VCM                   165 nA    132 nA    230 nA              slicer, extracted
+Energy per decision, 1 mV          0.86 pJ   at slow                       delay, extracted
+================================== ========= ========= ========= ========= ==========================
+
+(1) Two of the six slow runs stop with 'timestep too small' at a clock edge (Horvik design
+failures, section 5.6), so the slow figure covers four seeds and the rows stay on the pending
+list. (2) A row of the project's own. (3) The row binds at tt. The figure includes the
+controller's current from its synthesized netlist on the kit's standard cells.
 
 6 Supply current by block
 =========================
@@ -128,7 +157,23 @@ the analog top does with one ammeter in each block's VDD line, alternates the in
 so that DOUT toggles every cycle, and averages over two clock periods. The blocks are
 extracted where drawn, and the controller's share comes from the slicer bench.
 
-PLACEHOLDER_POWER
+================== ========== ========== ==========
+Block              tt         slow       fast
+================== ========== ========== ==========
+Comparator         118.3 nA   70.8 nA    525.3 nA
+SR latch           9.7 nA     6.9 nA     36.2 nA
+Input switches     0.2 nA     0.1 nA     2.4 nA
+Clock buffer       54.3 nA    40.0 nA    162.9 nA
+Bias               264.0 nA   205.9 nA   381.7 nA
+Trim DAC           16.5 nA    12.6 nA    48.9 nA
+Analog total       462.9 nA   336.3 nA   1157.4 nA
+Analog power       0.556 uW   0.363 uW   1.528 uW
+Controller         CTRL_TT    CTRL_SLOW  CTRL_FAST
+================== ========== ========== ==========
+
+At fast the comparator's wide latch devices leak at 70 C, and the comparator and the clock
+buffer together draw about four times their tt current. The row of the specification binds at
+tt, where the macro draws PWR_TT in all.
 
 7 Input pins
 ============
@@ -143,7 +188,19 @@ code with a 5 mV input behind 100 kOhm and reads the pins INP and INN around the
 edge and the falling edge after it. Settling counts until the differential disturbance stays
 within 0.05 mV.
 
-PLACEHOLDER_KICKBACK
+============================== ========= ========= =========
+Pins INP and INN               tt        slow      fast
+============================== ========= ========= =========
+Rising edge, differential      6.9 mV    5.2 mV    7.5 mV
+Rising edge, common mode       8.5 mV    5.4 mV    11.7 mV
+Rising edge, settling          187 ns    153 ns    201 ns
+Falling edge, differential     10.9 mV   5.3 mV    15.6 mV
+Falling edge, common mode      5.6 mV    2.7 mV    8.1 mV
+Falling edge, settling         73 ns     15 ns     118 ns
+============================== ========= ========= =========
+
+Every disturbance settles within 0.25 us, against the 5 us between the edges, so the detector
+sees the comparator as a quiet load.
 
 7.2 VCM current
 ---------------
@@ -152,7 +209,15 @@ The trim DAC sinks its current from VCM through the two rhigh loads, so the dete
 supply it. The figures come from the power bench after calibration at mid code, and from the
 model bench with mismatch.
 
-PLACEHOLDER_VCM
+=================================== ========= ========= =========
+Condition                           tt        slow      fast
+=================================== ========= ========= =========
+Mid code, power bench               165.2 nA  132.2 nA  229.8 nA
+Three seeds, model bench            165-170   132-136   229-236
+=================================== ========= ========= =========
+
+Across the 20 kOhm of the bench's VCM source this current lowers the common mode by 2.6 to
+4.6 mV, the same in calibration and in operation.
 
 8 Noise
 =======
@@ -165,7 +230,19 @@ state the latch devices weigh several times more than in the transient (section 
 README), so this figure overstates them. The sampled noise of the input and reference nodes is
 the total differential noise across CINP and CINN and across REFP and REFN with the clock low.
 
-PLACEHOLDER_NOISE
+================================================ ========= ========= =========
+Noise, rms, input referred                        tt        slow      fast
+================================================ ========= ========= =========
+Comparator at its DC balanced state, upper bound  1.06 mV   1.96 mV   0.74 mV
+Input nodes CINP - CINN, 100 kOhm and 1 pF        89 uV     83 uV     100 uV
+Reference nodes REFP - REFN, DAC and loads        154 uV    142 uV    160 uV
+================================================ ========= ========= =========
+
+The sampled input and reference nodes give about 0.18 mV together. The comparator's figure is
+an upper bound and the largest term, because its triode input pair has a low transconductance
+next to the latch devices, whose weight at the DC state is several times their weight during
+the decision. A transient noise run would settle it, which ngspice cannot make with device
+noise.
 
 9 Real-number model
 ===================
@@ -185,7 +262,26 @@ controller in Icarus and compares the final code with that of a transistor searc
 netlist (one decision a bit). The bench prints the threshold shift of one input device from its
 DC run and from its last search run, which agree in every run, so both saw the same draw.
 
-PLACEHOLDER_MODEL
+The parameters and codes of the model bench at the sign-off's corners follow (three seeds a
+corner, model bench, extracted core). STEP and HALF are reference-side figures.
+
+=========== =============== ============= =============== ============= ============= ===============
+Corner      OFFSET          STEP          G               HALF          DELAY         Codes, model
+                                                                                      against circuit
+=========== =============== ============= =============== ============= ============= ===============
+tt          -4.83 to 0.45   1.225 to      0.964 to 0.971  0.760 to      9.58 to       equal, +1, equal
+            mV              1.289 mV                      0.779 mV      9.67 ns
+slow        -6.27 to 1.55   1.301 to      0.951 to 0.959  0.902 to      11.48 to      equal, +1, equal
+            mV              1.371 mV                      0.919 mV      11.66 ns
+fast        -4.17 to -0.23  1.147 to      0.967 to 0.974  0.653 to      9.92 to       equal
+            mV              1.207 mV                      0.672 mV      9.98 ns
+=========== =============== ============= =============== ============= ============= ===============
+
+The model's code never differs from the transistors' by more than one code, which the row
+model_code allows. The model reads the circuit's figures, so a fault in the circuit moves the
+model too: with both DAC loads drawn 12.8 um long instead of 17.8 um (the planted fault
+tests/faults/dac_load_length.patch), STEP falls from 1.225 to 0.890 mV at tt and the trim
+range from 38.2 to 28.0 mV, which the trim rows catch.
 
 10 Area
 =======
@@ -195,7 +291,19 @@ from their schematics as twice the gate area of their transistors, three times t
 their resistors and the area of their MIM capacitors, except the decoupling capacitors, which
 are placed over the DAC array.
 
-PLACEHOLDER_AREA
+==================== ============ ===================================================
+Block                Area         Source
+==================== ============ ===================================================
+Comparator           1394 um2     drawn, signoff/core.toml
+SR latch             660 um2      drawn, signoff/core.toml
+Input switches       302 um2      drawn, signoff/core.toml
+Bias                 8500 um2     estimate: 2620 um2 of gate, 1090 um2 of rhigh
+Trim DAC             8300 um2     estimate: 3990 um2 of gate, 71 um2 of rhigh
+Clock buffer         20 um2       estimate
+Controller           CTRL_AREA    placed and routed by the stock flow
+Decoupling MIM       0            2700 um2 of MIM placed over the DAC array
+Total                TOTAL_AREA   about
+==================== ============ ===================================================
 
 11 Curves
 =========
