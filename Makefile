@@ -8,7 +8,7 @@ CONFIG  := signoff/horvik.toml
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all setup rtl control reset test fit table layout rules pictures slicer offset trim startup delay drift drift_mc dac_temp dac_mc crossings slow_time signoff clean
+.PHONY: all setup rtl control reset test fit table layout rules pictures slicer offset trim startup delay drift drift_mc dac_temp dac_mc crossings slow_time flow signoff clean
 
 all: rtl layout
 
@@ -29,7 +29,10 @@ CTRL     := rtl/horvik_ctrl.sv
 IMAGES   := $(addprefix $(BUILD)/rtl/,horvik_slicer_logic.vvp horvik_slicer_logic_tb.vvp \
                                       horvik_ctrl_tb.vvp horvik_ctrl_reset_tb.vvp)
 
-rtl: $(IMAGES)
+GATES    := $(BUILD)/rtl/horvik_ctrl_gates
+STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+rtl: $(IMAGES) $(GATES).spice
 
 $(BUILD)/rtl/horvik_slicer_logic.vvp: $(CTRL) tb/horvik_slicer_logic.sv
 	@mkdir -p $(@D)
@@ -46,6 +49,14 @@ $(BUILD)/rtl/horvik_ctrl_tb.vvp: $(CTRL) tb/horvik_ctrl_tb.sv
 $(BUILD)/rtl/horvik_ctrl_reset_tb.vvp: $(CTRL) tb/horvik_ctrl_reset_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -s horvik_ctrl_reset_tb -o $@ $^
+
+# gate-level controller on the kit's standard cells, for its supply current
+$(GATES).v: $(CTRL) flow/synth_gates.tcl
+	@mkdir -p $(@D)
+	SOURCE=$(CTRL) NETLIST=$@ yosys -q -l $(GATES).log -c flow/synth_gates.tcl
+
+$(GATES).spice: $(GATES).v flow/netlist_spice.py
+	$(PYTHON) flow/netlist_spice.py --top horvik_ctrl $< $(STDCELLS) $@
 
 # controller test with a behavioural comparator, and the reset test
 control: $(BUILD)/rtl/horvik_ctrl_tb.vvp
@@ -135,6 +146,14 @@ crossings: setup rtl layout
 # core time of one slicer run at the slow corner, without mismatch
 slow_time: setup rtl layout
 	/usr/bin/time -f "slicer slow: %U s user, %e s wall" signoff sim $(CONFIG) slicer --corner slow --samples 0
+
+# ------------------------------------------------------------------------------
+# Controller through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+
+# slow and fast corners in one run, about one core-minute
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # ------------------------------------------------------------------------------
 # Whole sign-off
