@@ -56,7 +56,7 @@ $(GATES).v: $(CTRL) flow/synth_gates.tcl
 	SOURCE=$(CTRL) NETLIST=$@ yosys -q -l $(GATES).log -c flow/synth_gates.tcl
 
 $(GATES).spice: $(GATES).v flow/netlist_spice.py
-	$(PYTHON) flow/netlist_spice.py --top horvik_ctrl $< $(STDCELLS) $@
+	$(PYTHON) flow/netlist_spice.py --top horvik_ctrl --wire-load 1f $< $(STDCELLS) $@
 
 # controller test with a behavioural comparator, and the reset test
 control: $(BUILD)/rtl/horvik_ctrl_tb.vvp

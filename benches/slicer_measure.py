@@ -5,17 +5,40 @@
 
 import math
 import os
+import re
+import resource
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+ROOT = Path(__file__).resolve().parents[1]
 WAVES = "slicer_waves.txt"
 COLUMNS = ("time", "v(clk)", "v(rst_n)", "v(dout)", "v(cal_done)", "v(phase1)", "v(phase0)",
            "v(inp)", "v(inn)", "i(vsupply)", "i(vvcm)",
-           "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)")
+           "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(vdd)")
 BISECTION_DECISIONS = 10
 PATTERN_BITS = 16
+
+# ------------------------------------------------------------------------------
+# Controller copy on standard cells
+# ------------------------------------------------------------------------------
+
+CONTROLLER_NETLIST = ROOT / "build" / "rtl" / "horvik_ctrl_gates.spice"
+CONTROLLER_DECK = "controller.sp"
+CONTROLLER_WAVES = "controller_waves.txt"
+CONTROLLER_COLUMNS = ("time", "i(vcontrol)", "v(cal_done)",
+                      "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)")
+CONTROLLER_TIMEOUT = 1800
+PWL_TOLERANCE = 2e-3
+CAL_DONE_SKEW = 100e-9
+
+# loads of the real outputs: block input inverters with their wire estimate, and pins
+BLOCK_INPUTS = ("CAL", "HALF", "CODE5", "CODE4", "CODE3", "CODE2", "CODE1", "CODE0")
+READBACK_PINS = ("TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "CAL_DONE")
+BLOCK_INPUT_LOAD = "6f"
+READBACK_LOAD = "10f"
 
 
 class MeasureError(Exception):
@@ -26,14 +49,14 @@ class MeasureError(Exception):
 # Waveform file
 # ------------------------------------------------------------------------------
 
-def load_waves(path):
+def load_waves(path, columns=COLUMNS):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     lines = path.read_text().split("\n")
     names = lines[0].split()
-    if absent := [name for name in COLUMNS if name not in names]:
+    if absent := [name for name in columns if name not in names]:
         raise MeasureError(f"{path} has no column {', '.join(absent)}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -52,7 +75,7 @@ def load_waves(path):
     data = np.array(rows)
     if np.any(np.diff(data[:, 0]) < 0) or not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: time runs backwards or a value is not finite")
-    return {name: data[:, names.index(name)] for name in COLUMNS}
+    return {name: data[:, names.index(name)] for name in columns}
 
 
 # ------------------------------------------------------------------------------
@@ -142,7 +165,8 @@ def trim_code(waves, vdd):
     return sum(bit << index for index, bit in enumerate(bits[:5])) - 32 * bits[5]
 
 
-def measure(waves, vdd):
+def measure(waves, vdd, copy=None):
+    """Figures of a slicer run; the supply power and idd_na only with the controller copy's waves."""
     time, half = waves["time"], vdd / 2
     rises = crossings(time, waves["v(clk)"], half, "rise")
     falls = crossings(time, waves["v(clk)"], half, "fall")
@@ -172,18 +196,154 @@ def measure(waves, vdd):
     figures["double_transitions"] = busy_cycles(time, waves["v(dout)"], window, half)
 
     start, stop = starts[0], reads[-1]
-    supply = -average(time, waves["i(vsupply)"], start, stop)
-    figures["idd_na"] = supply * 1e9
-    figures["power_uw"] = supply * vdd * 1e6
+    analog = -average(time, waves["i(vsupply)"], start, stop)
+    figures["analog_power_uw"] = analog * vdd * 1e6
     figures["ivcm_na"] = -average(time, waves["i(vvcm)"], start, stop) * 1e9
+    if copy is not None:
+        calibrating, idle = controller_currents(copy, release[0], done[0], start, stop, figures["trim_code"], vdd)
+        figures["controller_cal_na"] = calibrating * 1e9
+        figures["controller_idle_na"] = idle * 1e9
+        figures["idd_na"] = (analog + idle) * 1e9
+        figures["power_uw"] = (analog + idle) * vdd * 1e6
     return figures
+
+
+def controller_currents(copy, release, done, start, stop, trim, vdd):
+    """Supply current of the controller copy during calibration and over the pattern window.
+
+    The copy must end the calibration at the same falling edge and with the same code as the
+    controller that ran the bench, or its current is not that of this run.
+    """
+    time = copy["time"]
+    copy_done = crossings(time, copy["v(cal_done)"], vdd / 2, "rise")
+    if len(copy_done) != 1:
+        raise MeasureError(f"CAL_DONE of the controller copy rose {len(copy_done)} times, not once")
+    if abs(copy_done[0] - done) > CAL_DONE_SKEW:
+        raise MeasureError(f"the controller copy finished at {copy_done[0] * 1e6:.4g} us, the bench at {done * 1e6:.4g} us")
+    if (copy_trim := trim_code(copy, vdd)) != trim:
+        raise MeasureError(f"the controller copy ended at trim {copy_trim}, the bench at {trim}")
+    calibrating = -average(time, copy["i(vcontrol)"], release, done)
+    idle = -average(time, copy["i(vcontrol)"], start, stop)
+    return calibrating, idle
+
+
+# ------------------------------------------------------------------------------
+# Controller copy run
+# ------------------------------------------------------------------------------
+
+def simplify(time, value, tolerance):
+    """Indices of a piecewise-linear fit within tolerance of every sample, first and last kept."""
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not rise in the waveform to follow")
+    keep, anchor = [0], 0
+    upper, lower = math.inf, -math.inf
+    for index in range(1, len(time)):
+        span = time[index] - time[anchor]
+        slope = (value[index] - value[anchor]) / span
+        # the segment to this sample must pass within tolerance of every sample it spans
+        if not lower <= slope <= upper:
+            anchor = index - 1
+            keep.append(anchor)
+            span = time[index] - time[anchor]
+            upper, lower = math.inf, -math.inf
+        upper = min(upper, (value[index] + tolerance - value[anchor]) / span)
+        lower = max(lower, (value[index] - tolerance - value[anchor]) / span)
+    if keep[-1] != len(time) - 1:
+        keep.append(len(time) - 1)
+    return np.array(keep)
+
+
+def pwl_source(name, node, time, value, tolerance=PWL_TOLERANCE):
+    """A PWL voltage source that follows a recorded waveform."""
+    keep = simplify(time, value, tolerance)
+    pairs = [f"{time[index]:.10e} {value[index]:.6e}" for index in keep]
+    lines = [f"{name} {node} 0 PWL("]
+    lines += [f"+ {' '.join(pairs[index:index + 4])}" for index in range(0, len(pairs), 4)]
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def model_lines(folder):
+    """The corner's model, option, temperature and supply lines.
+
+    A deck bench's post gets SIGNOFF_HEADER, but the file it names is not written for deck
+    benches, so the head of the deck that signoff wrote serves where it is missing.
+    """
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header and Path(header).is_file():
+        lines = Path(header).read_text().splitlines()
+    else:
+        deck = Path(folder) / "run.sp"
+        if not deck.is_file():
+            raise MeasureError(f"neither SIGNOFF_HEADER nor {deck} gives the corner's models")
+        lines = []
+        for line in deck.read_text().splitlines()[1:]:
+            if not re.match(r"^\.(lib|include|option|temp|param)\b", line, re.I) or "cells.spice" in line:
+                break
+            lines.append(line)
+    wanted = [line for line in lines if re.match(r"^\.(lib|include|option|temp|param)\b", line, re.I)]
+    if not any(line.lower().startswith(".lib") for line in wanted) or not any(
+            line.lower().startswith(".temp") for line in wanted):
+        raise MeasureError("the corner's header holds no .lib or no .temp line")
+    return wanted
+
+
+def controller_deck(waves, header, netlist, stop):
+    """A deck of the controller copy alone, driven by the bench's own supply, CLK, RST_N and DOUT."""
+    time = waves["time"]
+    outputs = BLOCK_INPUTS[:2] + ("CAL_DONE",) + BLOCK_INPUTS[2:] + READBACK_PINS[:6]
+    lines = ["Horvik controller on the kit's standard cells, supply current", *header,
+             f".include {netlist}", "",
+             pwl_source("VCONTROL", "VDDC", time, waves["v(vdd)"]),
+             pwl_source("VCLK", "CLK", time, waves["v(clk)"]),
+             pwl_source("VRST", "RST_N", time, waves["v(rst_n)"]),
+             pwl_source("VDOUT", "DOUT", time, waves["v(dout)"]), "",
+             f"XCONTROL CLK RST_N DOUT {' '.join(outputs)} VDDC 0 horvik_ctrl"]
+    lines += [f"XL{node} {node} 0 cparasitic c={BLOCK_INPUT_LOAD}" for node in BLOCK_INPUTS]
+    lines += [f"CL{node} {node} 0 {READBACK_LOAD}" for node in READBACK_PINS]
+    saved = " ".join(CONTROLLER_COLUMNS[1:])
+    lines += ["", f".tran 1u {stop:.6e}", "", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", "run", f"wrdata {CONTROLLER_WAVES} {saved}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_controller(folder, waves):
+    """Run the controller copy in its own ngspice job and return its waveforms."""
+    if not CONTROLLER_NETLIST.is_file():
+        raise MeasureError(f"{CONTROLLER_NETLIST} is missing; make rtl builds it")
+    folder = Path(folder)
+    stop = waves["time"][-1]
+    (folder / CONTROLLER_DECK).write_text(controller_deck(waves, model_lines(folder), CONTROLLER_NETLIST, stop))
+    (folder / CONTROLLER_WAVES).unlink(missing_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        done = subprocess.run(["ngspice", "-b", CONTROLLER_DECK], cwd=folder, capture_output=True, text=True,
+                              timeout=CONTROLLER_TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise MeasureError(f"the controller copy did not run: {error}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"slicer_measure: controller copy took {seconds:.0f} s of core time", file=sys.stderr)
+    log = done.stdout + done.stderr
+    (folder / "controller.log").write_text(log)
+    if done.returncode != 0 or re.search(r"timestep too small|aborted|error", log, re.I):
+        reason = next((line for line in log.splitlines() if re.search(r"too small|aborted|error", line, re.I)), "")
+        raise MeasureError(f"the controller copy failed (exit {done.returncode}) {reason.strip()}")
+    copy = load_waves(folder / CONTROLLER_WAVES, CONTROLLER_COLUMNS)
+    if copy["time"][-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"the controller copy stopped at {copy['time'][-1]:.6g} s of {stop:.6g} s")
+    return copy
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        figures = measure(load_waves(folder / WAVES), vdd)
+        waves = load_waves(folder / WAVES)
+        # The copy costs several core-minutes, so it runs only without mismatch, where the
+        # power row reads. Runs with a seed print the analog blocks' power alone.
+        copy = None if os.environ.get("SIGNOFF_SEED") else run_controller(folder, waves)
+        figures = measure(waves, vdd, copy)
     except (MeasureError, KeyError, ValueError) as error:
         print(f"slicer_measure: error: {error}", file=sys.stderr)
         return 1

@@ -203,7 +203,7 @@ def node(net):
     return re.sub(r"[^A-Za-z0-9_]", "_", name)
 
 
-def to_spice(module, ports, instances, cells, source=""):
+def to_spice(module, ports, instances, cells, source="", wire_load=None):
     nodes = {}
     for cell, name, pins in instances:
         for net in list(pins.values()) + ports:
@@ -234,6 +234,9 @@ def to_spice(module, ports, instances, cells, source=""):
         lines.append(f"{instance} {' '.join(connections)} {cell}")
         if cell not in used:
             used.append(cell)
+    if wire_load:
+        lines += ["", "* wire estimate on every net"]
+        lines += [f"XW_{spice} {spice} VSS cparasitic c={wire_load}" for spice in sorted(nodes)]
     lines += [f".ends {module}", "", "* cells used, copied from the kit"]
     for cell in sorted(used):
         lines += ["", cells[cell][1]]
@@ -246,11 +249,14 @@ def main(argv=None):
     parser.add_argument("cells", help="the kit's standard-cell SPICE")
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--top", help="module expected in the netlist")
+    parser.add_argument("--wire-load", help="kit capacitance on every net, for example 1f")
     arguments = parser.parse_args(argv)
     try:
         cells = read_cells(arguments.cells)
         module, ports, instances = read_netlist(arguments.netlist, arguments.top)
-        text = to_spice(module, ports, instances, cells, Path(arguments.netlist).name)
+        if arguments.wire_load and not re.fullmatch(r"\d+(\.\d+)?[af]", arguments.wire_load):
+            raise NetlistError(f"wire load {arguments.wire_load} is not a capacitance in aF or fF")
+        text = to_spice(module, ports, instances, cells, Path(arguments.netlist).name, arguments.wire_load)
     except NetlistError as error:
         print(f"netlist_spice: error: {error}", file=sys.stderr)
         return 1

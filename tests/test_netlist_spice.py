@@ -115,3 +115,19 @@ def test_command_fails_without_cells(tmp_path):
     assert done.returncode != 0
     assert "missing" in done.stderr
     assert not output.exists()
+
+
+def test_wire_estimate_loads_every_net_once():
+    module, ports, instances = ns.read_netlist(CASES / "netlist_counter.v")
+    text = ns.to_spice(module, ports, instances, ns.read_cells(CELLS), wire_load="1f")
+    loads = lines_of(text, "XW_")
+    assert sorted(line.split()[1] for line in loads) == ["_0_", "carry_1", "clk", "count_0", "count_1", "rst_n"]
+    assert all(line.endswith("VSS cparasitic c=1f") for line in loads)
+
+
+def test_wire_load_without_unit_fails(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "flow" / "netlist_spice.py"), "--wire-load", "1",
+                           str(CASES / "netlist_counter.v"), str(CELLS), str(tmp_path / "out.spice")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "not a capacitance" in done.stderr

@@ -84,7 +84,23 @@ def synthetic(trip=1.23e-3, idd=500e-9, ivcm=158e-9, dout_start=0, glitch_bit=No
         "v(phase1)": VDD * (phase // 2), "v(phase0)": VDD * (phase % 2),
         "v(inp)": 0.6 + diff / 2, "v(inn)": 0.6 - diff / 2,
         "i(vsupply)": np.full_like(time, -idd), "i(vvcm)": np.full_like(time, -ivcm),
+        "v(vdd)": np.interp(time, [0, 10e-6, 1], [0, VDD, VDD]),
     }
+
+
+def copy_of(waves, calibrating=80e-9, idle=20e-9, done_shift=0.0, trim=-6):
+    """Controller copy of a synthetic run: its current steps down when its CAL_DONE rises."""
+    time = waves["time"]
+    done = sm.crossings(time, waves["v(cal_done)"], VDD / 2, "rise")[0] + done_shift
+    bits = {f"v(trim{bit})": np.full_like(time, VDD * ((trim % 64) >> bit & 1)) for bit in range(6)}
+    return bits | {
+        "time": time, "v(cal_done)": np.where(time > done, VDD, 0.0),
+        "i(vcontrol)": np.where(time > done, -idle, -calibrating),
+    }
+
+
+def measured(waves, vdd=VDD, **copy):
+    return sm.measure(waves, vdd, copy_of(waves, **copy))
 
 
 def write(waves, path):
@@ -101,45 +117,56 @@ def write(waves, path):
 # ------------------------------------------------------------------------------
 
 def test_known_run(tmp_path):
-    figures = sm.measure(sm.load_waves(write(synthetic(), tmp_path / "w.txt")), VDD)
+    waves = sm.load_waves(write(synthetic(), tmp_path / "w.txt"))
+    figures = sm.measure(waves, VDD, copy_of(waves))
     assert figures["residual_mv"] == pytest.approx(1.23, abs=0.05)
     assert figures["residual_signed_mv"] == pytest.approx(1.23, abs=0.05)
     assert figures["cal_cycles"] == 58
     assert figures["trim_code"] == -6
     assert figures["bit_errors"] == 0
     assert figures["double_transitions"] == 0
-    assert figures["power_uw"] == pytest.approx(0.6, rel=1e-3)
-    assert figures["idd_na"] == pytest.approx(500, rel=1e-3)
+    assert figures["analog_power_uw"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["controller_cal_na"] == pytest.approx(80, rel=1e-3)
+    assert figures["controller_idle_na"] == pytest.approx(20, rel=1e-3)
+    assert figures["power_uw"] == pytest.approx(0.624, rel=1e-3)
+    assert figures["idd_na"] == pytest.approx(520, rel=1e-3)
     assert figures["ivcm_na"] == pytest.approx(158, rel=1e-3)
 
 
 def test_negative_trip_keeps_its_sign():
-    figures = sm.measure(synthetic(trip=-2.07e-3), VDD)
+    figures = measured(synthetic(trip=-2.07e-3))
     assert figures["residual_signed_mv"] == pytest.approx(-2.07, abs=0.05)
     assert figures["residual_mv"] == pytest.approx(2.07, abs=0.05)
 
 
 def test_dout_high_before_the_bisection():
-    figures = sm.measure(synthetic(trip=-0.4e-3, dout_start=1), VDD)
+    figures = measured(synthetic(trip=-0.4e-3, dout_start=1))
     assert figures["residual_signed_mv"] == pytest.approx(-0.4, abs=0.05)
 
 
 def test_trim_code_is_twos_complement():
-    assert sm.measure(synthetic(trim=13), VDD)["trim_code"] == 13
-    assert sm.measure(synthetic(trim=-32), VDD)["trim_code"] == -32
+    assert measured(synthetic(trim=13), trim=13)["trim_code"] == 13
+    assert measured(synthetic(trim=-32), trim=-32)["trim_code"] == -32
 
 
 def test_power_follows_supply_and_current():
-    figures = sm.measure(synthetic(idd=1e-6), 1.08)
-    assert figures["power_uw"] == pytest.approx(1.08, rel=1e-3)
+    figures = measured(synthetic(idd=1e-6), 1.08, idle=0.1e-6)
+    assert figures["power_uw"] == pytest.approx(1.188, rel=1e-3)
+    assert figures["analog_power_uw"] == pytest.approx(1.08, rel=1e-3)
+
+
+def test_controller_figures_are_not_swapped():
+    figures = measured(synthetic(), calibrating=30e-9, idle=90e-9)
+    assert figures["controller_cal_na"] == pytest.approx(30, rel=1e-3)
+    assert figures["controller_idle_na"] == pytest.approx(90, rel=1e-3)
 
 
 def test_wrong_bits_are_counted():
-    assert sm.measure(synthetic(wrong_bits=(3, 9)), VDD)["bit_errors"] == 2
+    assert measured(synthetic(wrong_bits=(3, 9)))["bit_errors"] == 2
 
 
 def test_double_transition_is_counted():
-    assert sm.measure(synthetic(glitch_bit=4), VDD)["double_transitions"] == 1
+    assert measured(synthetic(glitch_bit=4))["double_transitions"] == 1
 
 
 def test_cal_cycles_counts_edges_after_release_only():
@@ -178,7 +205,7 @@ def test_bit_errors_do_not_depend_on_order():
 
 def test_no_crossing_fails():
     with pytest.raises(sm.MeasureError, match="never crossed"):
-        sm.measure(synthetic(trip=40e-3), VDD)
+        measured(synthetic(trip=40e-3))
 
 
 def test_disagreeing_decisions_fail():
@@ -199,15 +226,18 @@ def test_missing_column_fails(tmp_path):
 
 
 def test_garbled_file_fails():
+    # the case predates the supply column, so it is read with the columns it has
+    columns = tuple(name for name in sm.COLUMNS if name != "v(vdd)")
     with pytest.raises(sm.MeasureError, match="not a number"):
-        sm.load_waves(ROOT / "tests" / "cases" / "slicer_waves_garbled.txt")
+        sm.load_waves(ROOT / "tests" / "cases" / "slicer_waves_garbled.txt", columns)
 
 
 def test_no_calibration_done_fails():
     waves = synthetic()
+    copy = copy_of(waves)
     waves["v(cal_done)"] = np.zeros_like(waves["time"])
     with pytest.raises(sm.MeasureError, match="CAL_DONE"):
-        sm.measure(waves, VDD)
+        sm.measure(waves, VDD, copy)
 
 
 def test_command_fails_without_its_file(tmp_path):
@@ -217,3 +247,126 @@ def test_command_fails_without_its_file(tmp_path):
     assert done.returncode != 0
     assert "error" in done.stderr
     assert "residual_mv" not in done.stdout
+
+
+# ------------------------------------------------------------------------------
+# Controller copy
+# ------------------------------------------------------------------------------
+
+HEADER = """* run at tt, 1.2 V, 27 C
+.lib /kit/models/cornerMOSlv.lib mos_tt
+.include /kit/models/bondpad.lib
+.option seed=1 method=gear
+.temp 27
+.param vdd=1.2
+.include cells.spice
+XDUT a b c horvik_analog
+"""
+
+
+def test_copy_that_finishes_late_fails():
+    with pytest.raises(sm.MeasureError, match="controller copy finished"):
+        measured(synthetic(), done_shift=10e-6)
+
+
+def test_copy_with_another_code_fails():
+    with pytest.raises(sm.MeasureError, match="ended at trim 5"):
+        measured(synthetic(trim=-6), trim=5)
+
+
+def test_copy_that_never_finishes_fails():
+    waves = synthetic()
+    copy = copy_of(waves)
+    copy["v(cal_done)"] = np.zeros_like(copy["time"])
+    with pytest.raises(sm.MeasureError, match="rose 0 times"):
+        sm.measure(waves, VDD, copy)
+
+
+def test_short_copy_fails():
+    waves = synthetic()
+    copy = {name: values[:len(values) // 2] for name, values in copy_of(waves).items()}
+    with pytest.raises(sm.MeasureError):
+        sm.measure(waves, VDD, copy)
+
+
+def test_simplified_edge_keeps_its_corners():
+    time = np.linspace(0, 10, 101)
+    value = np.clip(time - 4, 0, 1.2)
+    kept = sm.simplify(time, value, 1e-3)
+    assert list(time[kept]) == pytest.approx([0, 4, 5.2, 10])
+
+
+def test_simplified_curve_stays_within_tolerance():
+    time = np.linspace(0, 5e-6, 2001)
+    value = 1.2 * (1 - np.exp(-time / 0.7e-6))
+    kept = sm.simplify(time, value, 2e-3)
+    assert len(kept) < 100
+    assert np.max(np.abs(np.interp(time, time[kept], value[kept]) - value)) <= 2e-3
+
+
+def test_time_that_stands_still_fails():
+    with pytest.raises(sm.MeasureError, match="does not rise"):
+        sm.simplify(np.array([0, 1, 1, 2.0]), np.zeros(4), 1e-3)
+
+
+def test_model_lines_come_from_the_deck(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    (tmp_path / "run.sp").write_text(HEADER)
+    lines = sm.model_lines(tmp_path)
+    assert lines[0] == ".lib /kit/models/cornerMOSlv.lib mos_tt"
+    assert lines[-1] == ".param vdd=1.2"
+    assert not any("cells.spice" in line or "XDUT" in line for line in lines)
+
+
+def test_model_lines_prefer_the_header_file(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/models/cornerMOSlv.lib mos_ss\n.temp 0\n.param vdd=1.08\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    (tmp_path / "run.sp").write_text(HEADER)
+    assert sm.model_lines(tmp_path)[0].endswith("mos_ss")
+
+
+def test_missing_models_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.spice"))
+    with pytest.raises(sm.MeasureError, match="corner's models"):
+        sm.model_lines(tmp_path)
+    (tmp_path / "run.sp").write_text("* run\n.temp 27\nXDUT a b c horvik_analog\n")
+    with pytest.raises(sm.MeasureError, match="no .lib"):
+        sm.model_lines(tmp_path)
+
+
+def test_copy_deck_is_driven_by_the_bench(tmp_path):
+    waves = synthetic()
+    deck = sm.controller_deck(waves, [".lib x mos_tt", ".temp 27"], Path("/gates.spice"), waves["time"][-1])
+    assert "XCONTROL CLK RST_N DOUT CAL HALF CAL_DONE CODE5" in deck
+    assert deck.count("PWL(") == 4
+    assert "XLCODE0 CODE0 0 cparasitic c=6f" in deck
+    assert "CLTRIM0 TRIM0 0 10f" in deck
+    assert "wrdata controller_waves.txt i(vcontrol) v(cal_done)" in deck
+
+
+def test_command_fails_when_the_copy_cannot_run(tmp_path):
+    write(synthetic(), tmp_path / sm.WAVES)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "slicer_measure.py")], cwd=tmp_path,
+                          env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "PATH": "/usr/bin:/bin"},
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "error" in done.stderr
+    assert "power_uw" not in done.stdout and "residual_mv" not in done.stdout
+
+
+def test_run_without_copy_gives_no_supply_power():
+    figures = sm.measure(synthetic(), VDD)
+    assert figures["analog_power_uw"] == pytest.approx(0.6, rel=1e-3)
+    assert "power_uw" not in figures and "idd_na" not in figures
+
+
+def test_mismatch_sample_runs_without_the_copy(tmp_path):
+    write(synthetic(), tmp_path / sm.WAVES)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "slicer_measure.py")], cwd=tmp_path,
+                          env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_SEED": "3",
+                               "PATH": "/usr/bin:/bin"},
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "residual_mv = " in done.stdout and "analog_power_uw = 0.6" in done.stdout
+    assert "\npower_uw" not in done.stdout
