@@ -8,7 +8,7 @@ CONFIG  := signoff/horvik.toml
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all setup rtl control reset test fit table layout rules pictures slicer offset trim startup delay drift drift_mc model dac_temp dac_mc crossings datasheet slow_time signoff clean
+.PHONY: all setup rtl control reset test fit table layout rules pictures slicer offset trim startup delay drift drift_mc model dac_temp dac_mc crossings datasheet slow_time flow signoff clean
 
 all: rtl layout
 
@@ -31,7 +31,10 @@ IMAGES   := $(addprefix $(BUILD)/rtl/,horvik_slicer_logic.vvp horvik_slicer_logi
                                       horvik_ctrl_tb.vvp horvik_ctrl_reset_tb.vvp \
                                       horvik_model_tb.vvp horvik_ctrl_model_tb.vvp)
 
-rtl: $(IMAGES)
+GATES    := $(BUILD)/rtl/horvik_ctrl_gates
+STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+rtl: $(IMAGES) $(GATES).spice
 
 $(BUILD)/rtl/horvik_slicer_logic.vvp: $(CTRL) tb/horvik_slicer_logic.sv
 	@mkdir -p $(@D)
@@ -48,6 +51,14 @@ $(BUILD)/rtl/horvik_ctrl_tb.vvp: $(CTRL) tb/horvik_ctrl_tb.sv
 $(BUILD)/rtl/horvik_ctrl_reset_tb.vvp: $(CTRL) tb/horvik_ctrl_reset_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -s horvik_ctrl_reset_tb -o $@ $^
+
+# gate-level controller on the kit's standard cells, for its supply current
+$(GATES).v: $(CTRL) flow/synth_gates.tcl
+	@mkdir -p $(@D)
+	SOURCE=$(CTRL) NETLIST=$@ yosys -q -l $(GATES).log -c flow/synth_gates.tcl
+
+$(GATES).spice: $(GATES).v flow/netlist_spice.py
+	$(PYTHON) flow/netlist_spice.py --top horvik_ctrl --wire-load 1f $< $(STDCELLS) $@
 
 $(BUILD)/rtl/horvik_model_tb.vvp: $(CTRL) $(MODEL) tb/horvik_model_tb.sv
 	@mkdir -p $(@D)
@@ -161,6 +172,14 @@ datasheet: setup rtl layout
 # core time of one slicer run at the slow corner, without mismatch
 slow_time: setup rtl layout
 	/usr/bin/time -f "slicer slow: %U s user, %e s wall" signoff sim $(CONFIG) slicer --corner slow --samples 0
+
+# ------------------------------------------------------------------------------
+# Controller through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+
+# slow and fast corners in one run, about one core-minute
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # ------------------------------------------------------------------------------
 # Whole sign-off
