@@ -8,7 +8,7 @@ CONFIG  := signoff/horvik.toml
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all setup rtl control reset test fit table layout rules pictures slicer offset trim startup delay drift drift_mc dac_temp dac_mc crossings slow_time signoff clean
+.PHONY: all setup rtl control reset test fit table balanced layout rules pictures slicer offset trim startup delay drift drift_mc dac_temp dac_mc crossings slow_time signoff clean
 
 all: rtl layout
 
@@ -63,6 +63,10 @@ fit:
 
 table:
 	$(PYTHON) sizing/balanced.py --table sizing/pair_table.md
+
+# method against per-pair Monte Carlo of the extracted comparator, tt only
+balanced: setup layout
+	signoff sim $(CONFIG) balanced --corner tt --samples 0
 
 # ------------------------------------------------------------------------------
 # Layout of the core: comparator, SR latch, input switches

@@ -19,6 +19,7 @@ PAIRS = [("M1", "M4"), ("M2", "M3"), ("M5", "M6"), ("M7", "M8"), ("M10", "M11")]
 PMOS = {"M9", "M10", "M11", "M12"}
 COX = 15.4e-3           # F/m2, 2.24 nm oxide
 JUNCTION = 1.0e-9       # F/m of drain width, estimate
+OVERLAP = 0.3e-9        # F/m of gate width, estimate
 BISECTIONS = 80
 
 # ------------------------------------------------------------------------------
@@ -222,6 +223,271 @@ def total_offset(contributions):
 
 
 # ------------------------------------------------------------------------------
+# Offset along the balanced trajectory
+# ------------------------------------------------------------------------------
+
+TRAJECTORY_COLUMNS = ("clki", "sb", "rb", "xs", "xr", "ds", "dr", "cinp", "cinn", "refp", "refn")
+TRAJECTORY_NODES = ("time",) + TRAJECTORY_COLUMNS
+START = 0.99            # of VDD on CLKI
+SPLIT = 0.05            # V between SB and RB ends the integral
+STEP = 2e-12
+NUDGE = 1e-5
+
+
+def meyer(device, gate, source, drain, vdd):
+    """Gate-source and gate-drain capacitance of the channel (Meyer).
+
+    Saturation puts two thirds of the channel on the source and none on the
+    drain, zero drain voltage half on each, and an off device none.
+    """
+    forward, reverse = device._drive(gate, source, vdd), device._drive(gate, drain, vdd)
+    channel = COX * device.area * 1e-12
+    if forward + reverse <= 0:
+        return 0.0, 0.0
+    return (2 / 3 * channel * (1 - (reverse / (forward + reverse)) ** 2),
+            2 / 3 * channel * (1 - (forward / (forward + reverse)) ** 2))
+
+
+def couple(matrix, first, second, value, across):
+    """Adds a capacitor and its mirror between two of the three nodes, or to a quiet net.
+
+    across is True when the far end sits on the other side of the comparator,
+    where it moves against the near end in the differential half circuit, so
+    a capacitor from one output to the other counts four times.
+    """
+    matrix[first, first] += value
+    if second is None:
+        return
+    matrix[second, second] += value
+    matrix[first, second] += value if across else -value
+    matrix[second, first] += value if across else -value
+
+
+def capacitance_matrix(devices, design, vdd, clki, cinp, refn, x, d, o, wire=10e-15, latch_gate_um2=2.6):
+    """Capacitance of (XS, DS, SB) at one point of the trajectory.
+
+    Channel capacitance follows the bias of each device, junctions and
+    overlaps are taken as fixed, and the gates of M5 and M10 sit on the other
+    output.
+    """
+    X, D, O = 0, 1, 2
+    matrix = np.zeros((3, 3))
+
+    def junction(node, *names):
+        for name in names:
+            matrix[node, node] += (JUNCTION + OVERLAP) * design[name]["w"] * 1e-6
+
+    junction(X, "M1", "M2", "M5")
+    junction(D, "M5", "M7")
+    junction(O, "M7", "M9", "M10")
+    for name, gate in (("M1", cinp), ("M2", refn)):
+        _, drain_side = meyer(devices[name], gate, 0.0, x, vdd)
+        couple(matrix, X, None, drain_side, False)
+    source_side, drain_side = meyer(devices["M5"], o, x, d, vdd)
+    couple(matrix, X, O, source_side, True)
+    couple(matrix, D, O, drain_side, True)
+    source_side, drain_side = meyer(devices["M7"], clki, d, o, vdd)
+    couple(matrix, D, None, source_side, False)
+    couple(matrix, O, None, drain_side, False)
+    source_side, drain_side = meyer(devices["M10"], o, vdd, o, vdd)
+    couple(matrix, O, None, source_side, False)
+    couple(matrix, O, O, drain_side, True)
+    matrix[O, O] += COX * latch_gate_um2 * 1e-12 + wire
+    return matrix
+
+
+def partials(device, gate, source, drain, vdd):
+    """Current and its derivatives with gate, source and drain voltage."""
+    def current(g, s, d):
+        return device.current(g, s, d, vdd)
+
+    return (current(gate, source, drain),
+            (current(gate + NUDGE, source, drain) - current(gate - NUDGE, source, drain)) / (2 * NUDGE),
+            (current(gate, source + NUDGE, drain) - current(gate, source - NUDGE, drain)) / (2 * NUDGE),
+            (current(gate, source, drain + NUDGE) - current(gate, source, drain - NUDGE)) / (2 * NUDGE))
+
+
+def linearise(devices, vdd, clki, cinp, refn, x, d, o):
+    """Differential half circuit at one point of the common-mode trajectory.
+
+    The state is (XS, DS, SB) of one side less the other. The result is the
+    Jacobian and, for the input and for every device, the current that a unit
+    threshold shift or a unit relative current-factor shift injects into the
+    three nodes. The gates of M5 and M10 sit on the other output, so they see
+    minus the output difference.
+    """
+    i1, g1, _, d1 = partials(devices["M1"], cinp, 0.0, x, vdd)
+    i2, g2, _, d2 = partials(devices["M2"], refn, 0.0, x, vdd)
+    i5, g5, s5, d5 = partials(devices["M5"], o, x, d, vdd)
+    i7, g7, s7, d7 = partials(devices["M7"], clki, d, o, vdd)
+    i10, g10, _, d10 = partials(devices["M10"], o, vdd, o, vdd)
+    _, _, _, d9 = partials(devices["M9"], clki, vdd, o, vdd)
+    jacobian = np.array([[s5 - d1 - d2, d5, -g5],
+                         [-s5, s7 - d5, d7 + g5],
+                         [0.0, -s7, d10 - g10 + d9 - d7]])
+    injection = {
+        "input": np.array([-g1, 0.0, 0.0]),
+        "M1": (np.array([g1, 0.0, 0.0]), np.array([-i1, 0.0, 0.0])),
+        "M2": (np.array([g2, 0.0, 0.0]), np.array([-i2, 0.0, 0.0])),
+        "M5": (np.array([-g5, g5, 0.0]), np.array([i5, -i5, 0.0])),
+        "M7": (np.array([0.0, -g7, g7]), np.array([0.0, i7, -i7])),
+        "M10": (np.array([0.0, 0.0, g10]), np.array([0.0, 0.0, i10])),
+    }
+    return jacobian, injection
+
+
+def read_trajectory(path):
+    """Node voltages of a wrdata file whose columns follow TRAJECTORY_COLUMNS."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(TRAJECTORY_COLUMNS) or len(data) < 10:
+        raise ValueError(f"{path}: {data.shape[1]} columns and {len(data)} rows")
+    trajectory = {"time": data[:, 0]}
+    for index, name in enumerate(TRAJECTORY_COLUMNS):
+        trajectory[name] = data[:, 2 * index + 1]
+    check_trajectory(trajectory)
+    return trajectory
+
+
+def check_trajectory(trajectory):
+    missing = [name for name in TRAJECTORY_NODES if name not in trajectory]
+    if missing:
+        raise KeyError("trajectory lacks " + ", ".join(missing))
+    lengths = {len(trajectory[name]) for name in TRAJECTORY_NODES}
+    if len(lengths) != 1 or lengths.pop() < 3:
+        raise ValueError("trajectory columns differ in length or are too short")
+    for name in TRAJECTORY_NODES:
+        if not np.all(np.isfinite(trajectory[name])):
+            raise ValueError(f"trajectory {name} holds values that are not numbers")
+    if np.any(np.diff(trajectory["time"]) <= 0):
+        raise ValueError("trajectory time does not rise")
+
+
+def window(trajectory, vdd, start=START, split=SPLIT):
+    """From CLKI reaching start x VDD until SB and RB are split apart."""
+    time = np.asarray(trajectory["time"], dtype=float)
+    reached = np.nonzero(np.asarray(trajectory["clki"]) >= start * vdd)[0]
+    if len(reached) == 0:
+        raise ValueError("CLKI never reaches VDD in the trajectory")
+    first = reached[0]
+    apart = np.nonzero(np.abs(np.asarray(trajectory["sb"]) - np.asarray(trajectory["rb"]))[first:] >= split)[0]
+    last = first + apart[0] if len(apart) else len(time) - 1
+    if last - first < 2:
+        raise ValueError("the outputs split at the instant CLKI reaches VDD")
+    return time[first], time[last]
+
+
+def exponential(matrix):
+    """Matrix exponential by a Taylor series on a step short enough, then squaring."""
+    halvings = max(0, math.ceil(math.log2(max(np.abs(matrix).sum(axis=1).max(), 1e-30) / 0.25)))
+    scaled = matrix / 2 ** halvings
+    result = np.eye(len(matrix))
+    term = np.eye(len(matrix))
+    for order in range(1, 8):
+        term = term @ scaled / order
+        result = result + term
+    for _ in range(halvings):
+        result = result @ result
+    return result
+
+
+def regeneration_weights(jacobians, capacitances, step):
+    """Weight of a current into each node at each time on the final output difference.
+
+    capacitances is the diagonal or the matrix of the three nodes, or one
+    matrix for every time point. The adjoint of dq/dt = J C^-1 q runs backwards
+    from the output at the end, so the weights of early currents include all
+    regeneration after them.
+    """
+    capacitances = np.asarray(capacitances, dtype=float)
+    if capacitances.ndim == 1:
+        capacitances = np.diag(capacitances)
+    if capacitances.ndim == 2:
+        capacitances = np.broadcast_to(capacitances, (len(jacobians), 3, 3))
+    if len(capacitances) != len(jacobians):
+        raise ValueError("one capacitance matrix is needed for every time point")
+    weights = np.zeros((len(jacobians), 3))
+    adjoint = np.linalg.inv(capacitances[-1]).T @ np.array([0.0, 0.0, 1.0])
+    for index in range(len(jacobians) - 1, -1, -1):
+        weights[index] = adjoint
+        change = (jacobians[index] @ np.linalg.inv(capacitances[index])).T * step
+        adjoint = exponential(change) @ adjoint
+    return weights
+
+
+def calibrate(devices, vdd, clki, cinp, refn, x, d, o):
+    """Scales the current factors of M5, M7 and M10 to the settled balanced point.
+
+    The point given is where the trajectory has settled, so one branch current
+    flows through M1 and M2, M5, M7 and M10. The square law at the kit's
+    voltages does not hold that, mostly because of short-channel effects in M5
+    and M7, so their factors are scaled to the current of the long input
+    devices. The scale factors are returned.
+    """
+    branch = devices["M1"].current(cinp, 0.0, x, vdd) + devices["M2"].current(refn, 0.0, x, vdd)
+    found = {"M5": devices["M5"].current(o, x, d, vdd), "M7": devices["M7"].current(clki, d, o, vdd),
+             "M10": devices["M10"].current(o, vdd, o, vdd)}
+    scales = {}
+    for name, current in found.items():
+        if not (current > 0 and branch > 0):
+            raise ValueError(f"{name} carries no current at the settled point")
+        scales[name] = branch / current
+        for twin in (name, {"M5": "M6", "M7": "M8", "M10": "M11"}[name]):
+            devices[twin].k *= scales[name]
+    return scales
+
+
+def trajectory_offsets(fit, design, trajectory, vdd, start=START, split=SPLIT, step=STEP):
+    """Input-referred sigma of every pair along the balanced trajectory.
+
+    The trajectory holds node voltages of a run without mismatch, with the
+    inputs at the trip point. A_j is the integral of the current that device j
+    injects, weighted by the regeneration that follows it, over the same
+    integral for the input, from the instant CLKI reaches VDD until the
+    outputs split.
+    """
+    check_trajectory(trajectory)
+    devices = build(fit, design)
+    begin, end = window(trajectory, vdd, start, split)
+    grid = np.arange(begin, end, step)
+    time = np.asarray(trajectory["time"], dtype=float)
+
+    def mean(first, second):
+        return np.interp(grid, time, (np.asarray(trajectory[first]) + np.asarray(trajectory[second])) / 2)
+
+    clki = np.interp(grid, time, trajectory["clki"])
+    cinp, refn = mean("cinp", "cinn"), mean("refn", "refp")
+    x, d, o = mean("xs", "xr"), mean("ds", "dr"), mean("sb", "rb")
+    quiet = int(np.argmin(np.abs(np.gradient(o, grid))))
+    scales = calibrate(devices, vdd, clki[quiet], cinp[quiet], refn[quiet], x[quiet], d[quiet], o[quiet])
+
+    jacobians, injections, matrices = [], [], []
+    for k in range(len(grid)):
+        jacobian, injection = linearise(devices, vdd, clki[k], cinp[k], refn[k], x[k], d[k], o[k])
+        jacobians.append(jacobian)
+        injections.append(injection)
+        matrices.append(capacitance_matrix(devices, design, vdd, clki[k], cinp[k], refn[k], x[k], d[k], o[k]))
+    weights = regeneration_weights(jacobians, np.array(matrices), step)
+
+    def integral(pick):
+        values = np.array([weights[k] @ pick(injections[k]) for k in range(len(grid))])
+        return float(np.sum((values[1:] + values[:-1]) / 2) * step)
+
+    reference = integral(lambda injection: injection["input"])
+    if not reference:
+        raise ValueError("the input has no weight on the output along the trajectory")
+    pairs = {}
+    for first, second in PAIRS:
+        gain_vt = abs(integral(lambda injection: injection[first][0]) / reference)
+        gain_beta = abs(integral(lambda injection: injection[first][1]) / reference)
+        threshold = gain_vt * math.sqrt(2) * devices[first].sigma_vt
+        beta = gain_beta * math.sqrt(2) * devices[first].sigma_beta
+        pairs[f"{first}/{second}"] = {"gain_vt": gain_vt, "gain_beta": gain_beta, "threshold": threshold,
+                                      "beta": beta, "sigma": math.hypot(threshold, beta)}
+    total, worst = total_offset({name: pair["sigma"] for name, pair in pairs.items()})
+    return {"pairs": pairs, "total": total, "worst": worst, "start": begin, "end": end, "scales": scales}
+
+
+# ------------------------------------------------------------------------------
 # Output load, energy and regeneration
 # ------------------------------------------------------------------------------
 
@@ -273,14 +539,23 @@ def with_area(design, group, area):
     return changed
 
 
-def optimise(fit, design, tau_max=None, min_width=0.5, rounds=200, **bias):
+def optimise(fit, design, tau_max=None, min_width=0.5, rounds=200, assess=None, **bias):
     """Moves gate area between groups at constant total area to lower the total sigma.
 
-    A move is kept only if it lowers the total and keeps the regeneration time constant
-    under tau_max. The step halves when no move helps.
+    assess(design) gives the pair sigmas of a candidate, the DC balanced state
+    when it is None. A move is kept only if it lowers the total and keeps the
+    regeneration time constant of the balanced state under tau_max. The step
+    halves when no move helps.
     """
+    def judge(candidate):
+        result = evaluate(fit, candidate, **bias)
+        if assess is not None:
+            offsets = assess(candidate)
+            result.update(pairs=offsets["pairs"], total=offsets["total"], worst=offsets["worst"])
+        return result
+
     total_area = sum(group_area(design, group) for group in GROUPS)
-    best = evaluate(fit, design, **bias)
+    best = judge(design)
     tau_max = tau_max or best["tau"]
     step = 0.1 * total_area
     for _ in range(rounds):
@@ -297,7 +572,7 @@ def optimise(fit, design, tau_max=None, min_width=0.5, rounds=200, **bias):
                     continue
                 trial = with_area(with_area(design, giver, given), taker, group_area(design, taker) + step)
                 try:
-                    result = evaluate(fit, trial, **bias)
+                    result = judge(trial)
                 except ValueError:
                     continue
                 if result["tau"] <= tau_max and result["total"] < (candidate or best)["total"]:
@@ -353,6 +628,8 @@ def main():
     parser.add_argument("--fit", default=str(HERE / "fit.json"))
     parser.add_argument("--netlist", default=str(ROOT / "spice/horvik_comparator.spice"))
     parser.add_argument("--table", help="write the pair table here")
+    parser.add_argument("--trajectory", help="wrdata file of a trajectory run, for the trajectory method")
+    parser.add_argument("--vdd", type=float, default=1.2, help="supply of the trajectory run in V")
     parser.add_argument("--optimise", action="store_true", help="print sizes at constant total area")
     parser.add_argument("--tau-max", type=float, help="regeneration time constant limit in s")
     args = parser.parse_args()
@@ -360,16 +637,26 @@ def main():
     fit = load_fit(args.fit)
     design = read_netlist(args.netlist)
     result = evaluate(fit, design)
+    assess = None
+    if args.trajectory:
+        trajectory = read_trajectory(args.trajectory)
+
+        def assess(candidate):
+            return trajectory_offsets(fit, candidate, trajectory, args.vdd)
+
+        result.update(assess(design))
     for name, pair in result["pairs"].items():
         print(f"{name:<9} {1e3 * pair['sigma']:6.2f} mV")
     print(f"total     {1e3 * result['total']:6.2f} mV, worst {result['worst']}, tau {1e9 * result['tau']:.2f} ns")
     if args.table:
         source = Path(args.netlist).resolve().relative_to(ROOT) if ROOT in Path(args.netlist).resolve().parents else args.netlist
-        Path(args.table).write_text(pair_table(design, result, source))
+        Path(args.table).write_text(pair_table(design, evaluate(fit, design), source))
     if args.optimise:
-        sized, best = optimise(fit, design, tau_max=args.tau_max)
+        sized, best = optimise(fit, design, tau_max=args.tau_max, assess=assess)
         for name in DEVICES:
             print(f"{name:<4} W = {sized[name]['w']:7.2f} um  L = {sized[name]['l']:g} um")
+        for name, pair in best["pairs"].items():
+            print(f"{name:<9} {1e3 * pair['sigma']:6.2f} mV")
         print(f"optimised total {1e3 * best['total']:.2f} mV, tau {1e9 * best['tau']:.2f} ns")
     return 0
 

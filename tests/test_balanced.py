@@ -7,6 +7,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "sizing"))
@@ -174,3 +175,88 @@ def test_optimise_keeps_area_and_lowers_total():
     assert best["total"] < start["total"]
     for name in balanced.DEVICES:
         assert sized[name]["l"] == design[name]["l"]
+
+
+# ------------------------------------------------------------------------------
+# Offset along the balanced trajectory
+# ------------------------------------------------------------------------------
+
+def held_trajectory(points=200, step=10e-12, **changes):
+    """The hand-solved balanced state held for points samples, CLKI at VDD."""
+    levels = {"clki": 1.2, "sb": 0.6, "rb": 0.6, "xs": 0.025, "xr": 0.025, "ds": 0.55, "dr": 0.55,
+              "cinp": 0.6, "cinn": 0.6, "refp": 0.6, "refn": 0.6}
+    levels.update(changes)
+    trajectory = {name: np.full(points, value) for name, value in levels.items()}
+    trajectory["time"] = np.arange(points) * step
+    return trajectory
+
+
+def test_trajectory_known_gains():
+    result = balanced.trajectory_offsets(hand_fit(avt=4.0, abeta=1.0), hand_design(), held_trajectory(), 1.2)
+    pairs = result["pairs"]
+    # the input pair is the input itself
+    assert pairs["M1/M4"]["gain_vt"] == pytest.approx(1.0, rel=1e-6)
+    assert pairs["M1/M4"]["threshold"] == pytest.approx(2.6247e-3, rel=1e-3)
+    # a current-factor shift injects I where a threshold shift injects gm:
+    # M1 4.5 uA / 11.613 uS = 0.3875 V, M5 9 uA / 48 uS = 0.1875 V
+    assert pairs["M1/M4"]["gain_beta"] == pytest.approx(0.3875, rel=1e-3)
+    assert pairs["M5/M6"]["gain_beta"] / pairs["M5/M6"]["gain_vt"] == pytest.approx(0.1875, rel=1e-3)
+    # reference pair at equal gate voltage and drain, gm equal to the input's
+    assert pairs["M2/M3"]["gain_vt"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_trajectory_pair_with_zero_threshold_term():
+    result = balanced.trajectory_offsets(hand_fit(avt=0.0, abeta=1.0), hand_design(), held_trajectory(), 1.2)
+    for pair in result["pairs"].values():
+        assert pair["threshold"] == 0.0
+        assert pair["sigma"] == pytest.approx(pair["beta"])
+    assert result["pairs"]["M1/M4"]["beta"] == pytest.approx(0.3875 * math.sqrt(2) * 0.01 / math.sqrt(4.6451613),
+                                                             rel=1e-3)
+
+
+def test_regeneration_weights_grow_backwards_in_time():
+    # diagonal system, output node regenerating at 1/ns through 2 F
+    jacobians = [np.diag([-1.0, -1.0, 1e9])] * 501
+    weights = balanced.regeneration_weights(jacobians, np.array([1.0, 1.0, 2.0]), 2e-12)
+    assert weights[-1][2] == pytest.approx(0.5)
+    assert weights[0][2] == pytest.approx(math.exp(0.5) / 2, rel=1e-6)
+    assert weights[0][0] == 0.0 and weights[0][1] == 0.0
+
+
+def test_window_from_clock_to_split():
+    trajectory = held_trajectory()
+    trajectory["clki"][:50] = 0.0
+    trajectory["sb"][150:] = 0.5
+    begin, end = balanced.window(trajectory, 1.2)
+    assert begin == pytest.approx(50 * 10e-12)
+    assert end == pytest.approx(150 * 10e-12)
+
+
+def test_trajectory_missing_or_bad_input_fails(tmp_path):
+    trajectory = held_trajectory()
+    del trajectory["xs"]
+    with pytest.raises(KeyError):
+        balanced.trajectory_offsets(hand_fit(), hand_design(), trajectory, 1.2)
+    with pytest.raises(ValueError):
+        balanced.trajectory_offsets(hand_fit(), hand_design(), held_trajectory(clki=0.6), 1.2)
+    broken = held_trajectory()
+    broken["ds"][20] = float("nan")
+    with pytest.raises(ValueError):
+        balanced.trajectory_offsets(hand_fit(), hand_design(), broken, 1.2)
+    garbled = tmp_path / "trajectory.txt"
+    garbled.write_text("1e-9 0.5 1e-9\n" * 20)
+    with pytest.raises(ValueError):
+        balanced.read_trajectory(garbled)
+    with pytest.raises(OSError):
+        balanced.read_trajectory(tmp_path / "absent.txt")
+
+
+def test_trajectory_file_is_read_in_column_order(tmp_path):
+    trajectory = held_trajectory(points=12)
+    columns = []
+    for name in balanced.TRAJECTORY_COLUMNS:
+        columns += [trajectory["time"], trajectory[name]]
+    path = tmp_path / "trajectory.txt"
+    np.savetxt(path, np.column_stack(columns))
+    read = balanced.read_trajectory(path)
+    assert read["ds"][0] == pytest.approx(0.55) and read["xs"][0] == pytest.approx(0.025)

@@ -1,0 +1,218 @@
+# ------------------------------------------------------------------------------
+# test_balanced_mc.py : readings of the balanced-method bench
+# ------------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import balanced_mc  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Bisection reading
+# ------------------------------------------------------------------------------
+
+LOW, HIGH = -16.0625e-3, 15.9375e-3
+
+
+def emitted(trip, low, high, steps=8, vdd=1.2, end=60e-9):
+    """Echoed trials of an ideal comparator whose SB falls above trip."""
+    lines = []
+    for step in range(steps):
+        middle = (low + high) / 2
+        sb, rb = (0.0, vdd) if middle > trip else (vdd, 0.0)
+        lines.append(f"trial = {step} {middle:.9g} {sb:g} {rb:g} {end:g}")
+        if middle > trip:
+            high = middle
+        else:
+            low = middle
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("trip", [5.3e-3, -3.3e-3, 0.4e-3])
+def test_bisection_finds_known_trip(trip):
+    found, side = balanced_mc.read_bisection(emitted(trip, -16e-3, 16e-3), -16e-3, 16e-3, 8, 1.2)
+    assert side == 0
+    assert found == pytest.approx(trip, abs=0.07e-3)
+
+
+def test_bisection_of_a_recorded_run():
+    text = (CASES / "balanced_bisection_good.log").read_text()
+    found, side = balanced_mc.read_bisection(text, LOW, HIGH, 8, 1.2)
+    assert side == 0
+    assert found == pytest.approx(3.75e-3, abs=1e-9)
+
+
+def test_bisection_reports_the_side_of_a_trip_outside():
+    _, side = balanced_mc.read_bisection(emitted(30e-3, -16e-3, 16e-3), -16e-3, 16e-3, 8, 1.2)
+    assert side == 1
+    _, side = balanced_mc.read_bisection(emitted(-30e-3, -16e-3, 16e-3), -16e-3, 16e-3, 8, 1.2)
+    assert side == -1
+
+
+@pytest.mark.parametrize("case", ["stopped", "garbled", "undecided"])
+def test_bad_recorded_runs_fail(case):
+    text = (CASES / f"balanced_bisection_{case}.log").read_text()
+    with pytest.raises(balanced_mc.SimulationError):
+        balanced_mc.read_bisection(text, LOW, HIGH, 8, 1.2)
+
+
+def test_missing_decisions_fail():
+    text = emitted(1e-3, -16e-3, 16e-3).splitlines()
+    with pytest.raises(balanced_mc.SimulationError):
+        balanced_mc.read_bisection("\n".join(text[:5]), -16e-3, 16e-3, 8, 1.2)
+    with pytest.raises(balanced_mc.SimulationError):
+        balanced_mc.read_bisection("", -16e-3, 16e-3, 8, 1.2)
+
+
+def test_trial_off_the_bisection_fails():
+    # the window given does not match the one the deck ran
+    with pytest.raises(balanced_mc.SimulationError):
+        balanced_mc.read_bisection(emitted(1e-3, -16e-3, 16e-3), -8e-3, 8e-3, 8, 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Sigma and worst error
+# ------------------------------------------------------------------------------
+
+def test_sigma_about_the_nominal_trip():
+    nominal = 0.5e-3
+    trips = nominal + np.array([2e-3, -2e-3, 2e-3, -2e-3])
+    assert balanced_mc.pair_sigma(trips, nominal) == pytest.approx(2e-3)
+    # a shift common to every sample counts, because the nominal is known
+    assert balanced_mc.pair_sigma(nominal + np.full(5, 1e-3), nominal) == pytest.approx(1e-3)
+
+
+def test_sigma_rejects_bad_samples():
+    with pytest.raises(ValueError):
+        balanced_mc.pair_sigma([1e-3], 0.0)
+    with pytest.raises(ValueError):
+        balanced_mc.pair_sigma([1e-3, math.nan], 0.0)
+    with pytest.raises(ValueError):
+        balanced_mc.pair_sigma([1e-3, 2e-3], math.nan)
+
+
+MEASURED = {"M1/M4": 2.5, "M2/M3": 3.0, "M5/M6": 2.0, "M7/M8": 1.0, "M10/M11": 5.0}
+PREDICTED = {"M1/M4": 2.0, "M2/M3": 3.0, "M5/M6": 40.0, "M7/M8": 9.0, "M10/M11": 1.0}
+
+
+def test_worst_error_over_the_three_largest_monte_carlo_pairs():
+    worst, pair, errors = balanced_mc.compare(PREDICTED, MEASURED)
+    # M5/M6 and M7/M8 are not among the three largest, so their errors do not count
+    assert set(errors) == {"M10/M11", "M2/M3", "M1/M4"}
+    assert errors["M1/M4"] == pytest.approx(20.0)
+    assert errors["M2/M3"] == pytest.approx(0.0)
+    assert (worst, pair) == (pytest.approx(80.0), "M10/M11")
+
+
+def test_worst_error_in_both_orders():
+    backward = dict(reversed(list(MEASURED.items())))
+    assert balanced_mc.compare(dict(reversed(list(PREDICTED.items()))), backward)[:2] == \
+        balanced_mc.compare(PREDICTED, MEASURED)[:2]
+    first = {"a": 1.0, "b": 2.0, "c": 3.0}
+    assert balanced_mc.compare({"a": 1.5, "b": 2.0, "c": 3.0}, first)[:2] == (pytest.approx(50.0), "a")
+    assert balanced_mc.compare({"a": 1.0, "b": 2.0, "c": 4.5}, first)[:2] == (pytest.approx(50.0), "c")
+
+
+def test_compare_rejects_bad_figures():
+    with pytest.raises(ValueError):
+        balanced_mc.compare({"a": 1.0, "b": 1.0}, {"a": 1.0, "b": 1.0, "c": 1.0})
+    with pytest.raises(ValueError):
+        balanced_mc.compare({"a": 1.0, "b": 1.0, "c": 1.0}, {"a": 1.0, "b": 0.0, "c": 1.0})
+    with pytest.raises(ValueError):
+        balanced_mc.compare({"a": math.nan, "b": 1.0, "c": 1.0}, {"a": 1.0, "b": 1.0, "c": 1.0})
+
+
+# ------------------------------------------------------------------------------
+# Netlist: roles by terminal nets
+# ------------------------------------------------------------------------------
+
+# Fingers renamed and shuffled as extraction leaves them, drains and sources
+# swapped on some, one dummy, and a latch device that must be held too.
+EXTRACTED = """\
+.subckt horvik_comparator CLKI CINP CINN REFP REFN SB RB VDD VSS
+X0 RB SB VDD VDD sg13_lv_pmos w=8u l=1u
+X1 SB RB VDD VDD sg13_lv_pmos w=8u l=1u
+X2 VDD RB SB VDD sg13_lv_pmos w=8u l=1u
+X3 VDD SB RB VDD sg13_lv_pmos w=8u l=1u
+X4 dr SB xr VSS sg13_lv_nmos w=4u l=0.5u
+X5 xr SB dr VSS sg13_lv_nmos w=4u l=0.5u
+X6 ds RB xs VSS sg13_lv_nmos w=4u l=0.5u
+X7 xs RB ds VSS sg13_lv_nmos w=4u l=0.5u
+X8 SB CLKI ds VSS sg13_lv_nmos w=16u l=0.5u
+X9 ds CLKI SB VSS sg13_lv_nmos w=16u l=0.5u
+X10 RB CLKI dr VSS sg13_lv_nmos w=32u l=0.5u
+X11 VSS CINN xr VSS sg13_lv_nmos w=4u l=2u
+X12 xs CINP VSS VSS sg13_lv_nmos w=4u l=2u
+X13 xs REFN VSS VSS sg13_lv_nmos w=4u l=2u
+X14 VSS REFP xr VSS sg13_lv_nmos w=4u l=2u
+X15 SB CLKI VDD VDD sg13_lv_pmos w=2u l=0.5u
+X16 VDD CLKI RB VDD sg13_lv_pmos w=2u l=0.5u
+X17 VSS VSS VSS VSS sg13_lv_nmos w=4u l=0.5u
+Cw0 SB RB 1f
+.ends horvik_comparator
+.subckt horvik_sr_latch SB RB DOUT VDD VSS
+XMNS1 SBX SB VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+.ends horvik_sr_latch
+"""
+
+SCHEMATIC = {"M1": (4, 2), "M2": (4, 2), "M3": (4, 2), "M4": (4, 2), "M5": (8, 0.5), "M6": (8, 0.5),
+             "M7": (32, 0.5), "M8": (32, 0.5), "M9": (2, 0.5), "M12": (2, 0.5), "M10": (16, 1), "M11": (16, 1)}
+
+
+def test_roles_follow_terminal_nets():
+    roles, devices = balanced_mc.classify(EXTRACTED)
+    assert roles["X12"] == "M1" and roles["X13"] == "M2" and roles["X14"] == "M3" and roles["X11"] == "M4"
+    assert {name for name, role in roles.items() if role == "M5"} == {"X6", "X7"}
+    assert {name for name, role in roles.items() if role == "M6"} == {"X4", "X5"}
+    assert {roles["X8"], roles["X9"], roles["X10"]} == {"M7", "M8"} and roles["X10"] == "M8"
+    assert roles["X1"] == roles["X2"] == "M10" and roles["X0"] == roles["X3"] == "M11"
+    assert roles["X15"] == "M9" and roles["X16"] == "M12" and roles["X17"] == "dummy"
+    sizes = balanced_mc.finger_sizes(devices, roles)
+    design = {name: {"w": float(w), "l": float(l)} for name, (w, l) in SCHEMATIC.items()}
+    balanced_mc.check_sizes(sizes, design)
+    design["M5"]["w"] = 16.0
+    with pytest.raises(balanced_mc.NetlistError):
+        balanced_mc.check_sizes(sizes, design)
+
+
+def test_device_on_a_wrong_net_fails():
+    with pytest.raises(balanced_mc.NetlistError):
+        balanced_mc.classify(EXTRACTED.replace("X6 ds RB xs", "X6 ds RB xr"))
+    with pytest.raises(balanced_mc.NetlistError):
+        balanced_mc.classify(EXTRACTED.replace("X7 xs RB ds", "X7 xs CLKI ds"))
+
+
+def test_missing_device_or_cell_fails():
+    with pytest.raises(balanced_mc.NetlistError):
+        balanced_mc.classify(EXTRACTED.replace("X16 VDD CLKI RB VDD sg13_lv_pmos w=2u l=0.5u\n", ""))
+    with pytest.raises(balanced_mc.NetlistError):
+        balanced_mc.classify(EXTRACTED.replace("horvik_comparator", "horvik_other"))
+
+
+def test_only_the_drawn_pair_keeps_its_mismatch():
+    text = balanced_mc.hold_others(EXTRACTED, {"X6", "X7", "X4", "X5"})
+    held = [line.split()[0] for line in text.splitlines() if line.endswith("mm_ok=0")]
+    assert "X6" not in held and "X4" not in held
+    assert {"X12", "X8", "X0", "X17", "XMNS1"} <= set(held)
+    assert "Cw0 SB RB 1f" in text
+
+
+def test_header_takes_the_mismatch_section_and_the_seed():
+    header = (".lib /pdk/cornerMOSlv.lib mos_tt\n.lib /pdk/cornerMOShv.lib mos_tt\n"
+              ".option seed=1 method=gear\n")
+    text = balanced_mc.mismatch_header(header, "tt", 7)
+    assert "cornerMOSlv.lib mos_tt_mismatch\n" in text
+    assert "cornerMOShv.lib mos_tt\n" in text
+    assert ".option seed=7 method=gear" in text
+    with pytest.raises(balanced_mc.NetlistError):
+        balanced_mc.mismatch_header(header, "ss", 7)
+    with pytest.raises(balanced_mc.NetlistError):
+        balanced_mc.mismatch_header(header.replace("seed=1 ", ""), "tt", 7)
