@@ -539,13 +539,29 @@ def with_area(design, group, area):
     return changed
 
 
-def optimise(fit, design, tau_max=None, min_width=0.5, rounds=200, assess=None, **bias):
+def resized(text, design):
+    """Netlist text with the width of every XM device taken from design."""
+    lines = []
+    for line in text.split("\n"):
+        words = line.split("$")[0].split()
+        if words and re.fullmatch(r"XM\d+", words[0], re.I):
+            width = design[words[0][1:].upper()]["w"]
+            line, count = re.subn(r"\bw=\S+", f"w={width:.2f}u", line, count=1)
+            if count != 1:
+                raise ValueError(f"{words[0]}: no width")
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def optimise(fit, design, tau_max=None, min_width=0.5, rounds=200, assess=None, trust=None, **bias):
     """Moves gate area between groups at constant total area to lower the total sigma.
 
     assess(design) gives the pair sigmas of a candidate, the DC balanced state
     when it is None. A move is kept only if it lowers the total and keeps the
-    regeneration time constant of the balanced state under tau_max. The step
-    halves when no move helps.
+    regeneration time constant of the balanced state under tau_max. With trust,
+    every group stays within that factor of its starting area, because a
+    trajectory holds only near the sizes that it was run with. The step halves
+    when no move helps.
     """
     def judge(candidate):
         result = evaluate(fit, candidate, **bias)
@@ -555,6 +571,7 @@ def optimise(fit, design, tau_max=None, min_width=0.5, rounds=200, assess=None, 
         return result
 
     total_area = sum(group_area(design, group) for group in GROUPS)
+    starting = {group: group_area(design, group) for group in GROUPS}
     best = judge(design)
     tau_max = tau_max or best["tau"]
     step = 0.1 * total_area
@@ -570,7 +587,10 @@ def optimise(fit, design, tau_max=None, min_width=0.5, rounds=200, assess=None, 
                 narrowest = min(design[name]["w"] for name in GROUPS[giver]) * given / group_area(design, giver)
                 if narrowest < min_width:
                     continue
-                trial = with_area(with_area(design, giver, given), taker, group_area(design, taker) + step)
+                taken = group_area(design, taker) + step
+                if trust and (given < starting[giver] / trust or taken > starting[taker] * trust):
+                    continue
+                trial = with_area(with_area(design, giver, given), taker, taken)
                 try:
                     result = judge(trial)
                 except ValueError:
@@ -632,6 +652,8 @@ def main():
     parser.add_argument("--vdd", type=float, default=1.2, help="supply of the trajectory run in V")
     parser.add_argument("--optimise", action="store_true", help="print sizes at constant total area")
     parser.add_argument("--tau-max", type=float, help="regeneration time constant limit in s")
+    parser.add_argument("--trust", type=float, help="largest factor of area change of a group")
+    parser.add_argument("--write", help="write the comparator with the optimised widths here")
     args = parser.parse_args()
 
     fit = load_fit(args.fit)
@@ -652,7 +674,9 @@ def main():
         source = Path(args.netlist).resolve().relative_to(ROOT) if ROOT in Path(args.netlist).resolve().parents else args.netlist
         Path(args.table).write_text(pair_table(design, evaluate(fit, design), source))
     if args.optimise:
-        sized, best = optimise(fit, design, tau_max=args.tau_max, assess=assess)
+        sized, best = optimise(fit, design, tau_max=args.tau_max, assess=assess, trust=args.trust)
+        if args.write:
+            Path(args.write).write_text(resized(Path(args.netlist).read_text(), sized))
         for name in DEVICES:
             print(f"{name:<4} W = {sized[name]['w']:7.2f} um  L = {sized[name]['l']:g} um")
         for name, pair in best["pairs"].items():

@@ -260,3 +260,21 @@ def test_trajectory_file_is_read_in_column_order(tmp_path):
     np.savetxt(path, np.column_stack(columns))
     read = balanced.read_trajectory(path)
     assert read["ds"][0] == pytest.approx(0.55) and read["xs"][0] == pytest.approx(0.025)
+
+
+def test_optimise_keeps_every_group_within_trust():
+    fit = hand_fit(avt=4.0, abeta=1.0)
+    design = hand_design()
+    bias = {"vdd": 1.2, "vin": 0.6, "vref": 0.6}
+    sized, _ = balanced.optimise(fit, design, tau_max=1.0, rounds=40, trust=1.5, **bias)
+    for group in balanced.GROUPS:
+        ratio = balanced.group_area(sized, group) / balanced.group_area(design, group)
+        assert 1 / 1.5 - 1e-9 <= ratio <= 1.5 + 1e-9
+
+
+def test_resized_netlist_takes_new_widths():
+    text = "XM5  DS RB XS VSS sg13_lv_nmos w=8u   l=0.5u ng=2   $ reason\nXM7 SB CLKI DS VSS sg13_lv_nmos w=32u l=0.5u"
+    design = {"M5": {"w": 10.0, "l": 0.5}, "M7": {"w": 20.5, "l": 0.5}}
+    written = balanced.resized(text, design)
+    assert "w=10.00u   l=0.5u ng=2   $ reason" in written
+    assert "w=20.50u l=0.5u" in written
