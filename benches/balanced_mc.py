@@ -414,6 +414,33 @@ class Bench:
         return method.read_trajectory(self.folder / "trajectory.txt")
 
 
+def with_comparator(text, subcircuit):
+    """Netlist text with the comparator subcircuit replaced."""
+    start = text.index(f".subckt {COMPARATOR}")
+    end = text.index(f".ends {COMPARATOR}") + len(f".ends {COMPARATOR}")
+    return text[:start] + subcircuit + text[end:]
+
+
+def size(bench, fit, design, schematic, vdd, trust, rounds):
+    """Constant-area sizing with a new trajectory run for every candidate."""
+    text = Path(schematic).read_text()
+    subcircuit = text[text.index(f".subckt {COMPARATOR}"):text.index(f".ends {COMPARATOR}") + len(f".ends {COMPARATOR}")]
+    netlist = bench.text
+    bench.text = with_comparator(netlist, subcircuit)
+    bench.roles, bench.devices = classify(bench.text)
+    nominal = bench.trip("nominal", (), 1, 0.0)
+
+    def assess(candidate):
+        bench.text = with_comparator(netlist, method.resized(subcircuit, candidate))
+        bench.roles, bench.devices = classify(bench.text)
+        return method.trajectory_offsets(fit, candidate, bench.trajectory(nominal), vdd)
+
+    start = assess(design)
+    sized, best = method.optimise(fit, design, assess=assess, trust=trust, rounds=rounds)
+    (bench.folder / "sized_comparator.spice").write_text(method.resized(text, sized))
+    return start, sized, best
+
+
 def slug(pair):
     return pair.replace("/", "").lower()
 
@@ -427,6 +454,9 @@ def main():
     parser.add_argument("--total", action="store_true", help="also draw every comparator device at once")
     parser.add_argument("--pairs", nargs="+", choices=list(PAIRS), default=list(PAIRS),
                         help="pairs drawn, all five unless a record needs fewer")
+    parser.add_argument("--size", type=float, metavar="TRUST",
+                        help="size the schematic at constant area instead, each group within TRUST of its area")
+    parser.add_argument("--rounds", type=int, default=10, help="rounds of the sizing step")
     args = parser.parse_args()
 
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -437,6 +467,16 @@ def main():
         design = method.read_netlist(args.schematic)
         check_sizes(finger_sizes(bench.devices, bench.roles), design)
         fit = method.load_fit(ROOT / "sizing/fit.json")
+        if args.size:
+            start, sized, best = size(bench, fit, design, args.schematic, vdd, args.size, args.rounds)
+            for name in method.DEVICES:
+                print(f"{name.lower()}_width_um = {sized[name]['w']:.2f}")
+            for pair in PAIRS:
+                print(f"{slug(pair)}_method_before_mv = {1e3 * start['pairs'][pair]['sigma']:.3f}")
+                print(f"{slug(pair)}_method_after_mv = {1e3 * best['pairs'][pair]['sigma']:.3f}")
+            print(f"method_total_before_mv = {1e3 * start['total']:.3f}")
+            print(f"method_total_after_mv = {1e3 * best['total']:.3f}")
+            return 0
 
         nominal = bench.trip("nominal", (), 1, 0.0)
         predicted = method.trajectory_offsets(fit, design, bench.trajectory(nominal), vdd)

@@ -216,3 +216,10 @@ def test_header_takes_the_mismatch_section_and_the_seed():
         balanced_mc.mismatch_header(header, "ss", 7)
     with pytest.raises(balanced_mc.NetlistError):
         balanced_mc.mismatch_header(header.replace("seed=1 ", ""), "tt", 7)
+
+
+def test_comparator_is_replaced_alone():
+    replaced = balanced_mc.with_comparator(EXTRACTED, ".subckt horvik_comparator A\nXM1 a b c d sg13_lv_nmos w=1u l=1u\n"
+                                                     ".ends horvik_comparator")
+    assert "X12 xs CINP" not in replaced
+    assert "XM1 a b c d" in replaced and "XMNS1 SBX SB" in replaced
