@@ -147,6 +147,13 @@ bench named in the note, except where a note says the drawn core was extracted.
    block sensitive to DOUT never saw it high, and the search ended at 000000. The input holders
    are latches, which also run once at time zero.
 
+4.3 Unknown test of the model on a concatenation
+   The first real-number model set its decision to X whenever $isunknown({cal, half, code})
+   was 1, and every decision of the controller bench came out X. Icarus 13 returns 1 for
+   $isunknown of a concatenation even when every bit is known (a four-line deck shows it). The
+   model tests a reduction XOR of the same bits for X instead. The reset test applies
+   $isunknown to one bit of a packed vector, which Icarus answers correctly.
+
 5 Benches and solver
 ====================
 
