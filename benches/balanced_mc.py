@@ -29,6 +29,11 @@ WIDER = 4
 STOP = 60e-9
 VCM = 0.6
 VREF = 0.582
+GAIN_STEPS = 14
+GAIN_HALF_WINDOW = 8e-3
+DELVTO_STEP = 5e-3
+FACTUO_STEP = 0.02
+GAIN_ROLES = ("M1", "M2", "M5", "M7", "M10")
 
 
 class SimulationError(Exception):
@@ -238,6 +243,7 @@ CDOUT  DOUT 0 20f
 BISECTION = """\
 .control
 save v(sb) v(rb)
+{alters}
 let low = {low:.9e}
 let high = {high:.9e}
 let middle = 0
@@ -269,11 +275,13 @@ end
 
 TRAJECTORY = """\
 .control
-save {nodes}
+save {nodes} {saved}
 alter vinp dc = {plus:.9e}
 alter vinn dc = {minus:.9e}
 tran 0.01n {stop:.3g}
 wrdata trajectory.txt {nodes}
+{sums}
+wrdata devices.txt {columns}
 .endc
 """
 
@@ -338,6 +346,13 @@ def pair_sigma(trips, nominal):
     return float(np.sqrt(np.mean((values - nominal) ** 2)))
 
 
+def central_gain(up, down, step):
+    """Trip shift per unit of a parameter stepped by +step and -step."""
+    if not (math.isfinite(up) and math.isfinite(down) and math.isfinite(step) and step > 0):
+        raise ValueError("a gain needs two finite trip points and a positive step")
+    return (up - down) / (2 * step)
+
+
 def compare(predicted, measured, count=COMPARED):
     """Worst error in % of the method over the count largest Monte Carlo pairs.
 
@@ -391,27 +406,71 @@ class Bench:
         netlist.write_text(hold_others(self.text, self.instances(roles)))
         return header, netlist
 
-    def trip(self, name, roles, seed, centre):
+    def trip(self, name, roles, seed, centre, alters=(), steps=STEPS, half=HALF_WINDOW):
         """Trip point of one sample with only the given roles drawn."""
-        half = HALF_WINDOW
         for _ in range(2):
             header, netlist = self._files(name, roles, seed)
             low, high = centre - half, centre + half
-            control = BISECTION.format(low=low, high=high, steps=STEPS, vcm=VCM, stop=STOP)
+            control = BISECTION.format(low=low, high=high, steps=steps, vcm=VCM, stop=STOP,
+                                       alters="\n".join(alters))
             output = self._run(name, deck(f"{name}, seed {seed}", header.name, netlist.name, control))
-            self.decisions += STEPS
-            trip, side = read_bisection(output, low, high, STEPS, self.vdd)
+            self.decisions += steps
+            trip, side = read_bisection(output, low, high, steps, self.vdd)
             if side == 0:
                 return trip
             half *= WIDER
         raise SimulationError(f"{name} seed {seed}: no trip within {1e3 * half / WIDER:.0f} mV")
 
+    def shifted(self, role, parameter, value):
+        """alter lines that set one instance parameter on every finger of a role."""
+        names = sorted(self.instances((role,)))
+        if not names:
+            raise NetlistError(f"no instance for {role}")
+        return [f"alter n.xcore.{name.lower()}.nsg13_lv_{self.devices[name][0]} {parameter} = {value:.9g}"
+                for name in names]
+
+    def gains(self, roles=GAIN_ROLES, centre=0.0):
+        """Trip shift per threshold shift and per relative current-factor shift of each role.
+
+        Every finger of the role on the SB side is stepped both ways with no
+        mismatch drawn, so the quadratic part of the response cancels.
+        """
+        result = {}
+        for role in roles:
+            trips = {}
+            for parameter, nominal, step in (("delvto", 0.0, DELVTO_STEP), ("factuo", 1.0, FACTUO_STEP)):
+                for sign in (1, -1):
+                    alters = self.shifted(role, parameter, nominal + sign * step)
+                    trips[parameter, sign] = self.trip(f"gain_{role.lower()}", (), 1, centre, alters,
+                                                       GAIN_STEPS, GAIN_HALF_WINDOW)
+            result[role] = {"vt": central_gain(trips["delvto", 1], trips["delvto", -1], DELVTO_STEP),
+                            "beta": central_gain(trips["factuo", 1], trips["factuo", -1], FACTUO_STEP)}
+        return result
+
+    def device_vectors(self):
+        """Saved operating-point vectors of every finger, and their sums by role."""
+        saved, sums = [], []
+        for role in method.KIT_ROLES:
+            fingers = sorted(self.instances((role,)))
+            if not fingers:
+                raise NetlistError(f"no instance for {role}")
+            for quantity in method.KIT_QUANTITIES:
+                vectors = [f"@n.xcore.{name.lower()}.nsg13_lv_{self.devices[name][0]}[{quantity}]"
+                           for name in fingers]
+                saved += vectors
+                sums.append(f"let {role.lower()}_{quantity} = " + " + ".join(vectors))
+        return saved, sums
+
     def trajectory(self, trip):
+        """Node voltages and the kit's operating-point data of the SB-side devices, at the trip point."""
         header, netlist = self._files("trajectory", (), 1)
-        control = TRAJECTORY.format(nodes=" ".join(f"v({node})" for node in NODES),
+        saved, sums = self.device_vectors()
+        control = TRAJECTORY.format(nodes=" ".join(f"v({node})" for node in NODES), saved=" ".join(saved),
+                                    sums="\n".join(sums), columns=" ".join(method.KIT_COLUMNS),
                                     plus=VCM + trip / 2, minus=VCM - trip / 2, stop=30e-9)
         self._run("trajectory", deck("trajectory without mismatch", header.name, netlist.name, control))
-        return method.read_trajectory(self.folder / "trajectory.txt")
+        return (method.read_trajectory(self.folder / "trajectory.txt"),
+                method.read_devices(self.folder / "devices.txt"))
 
 
 def with_comparator(text, subcircuit):
@@ -433,7 +492,8 @@ def size(bench, fit, design, schematic, vdd, trust, rounds):
     def assess(candidate):
         bench.text = with_comparator(netlist, method.resized(subcircuit, candidate))
         bench.roles, bench.devices = classify(bench.text)
-        return method.trajectory_offsets(fit, candidate, bench.trajectory(nominal), vdd)
+        trajectory, devices = bench.trajectory(nominal)
+        return method.kit_offsets(fit, candidate, trajectory, devices, vdd, caps=method.wire_caps(bench.text))
 
     start = assess(design)
     sized, best = method.optimise(fit, design, assess=assess, trust=trust, rounds=rounds)
@@ -457,6 +517,9 @@ def main():
     parser.add_argument("--size", type=float, metavar="TRUST",
                         help="size the schematic at constant area instead, each group within TRUST of its area")
     parser.add_argument("--rounds", type=int, default=10, help="rounds of the sizing step")
+    parser.add_argument("--comparator", help="simulate this comparator subcircuit in place of the netlist's own")
+    parser.add_argument("--gains", nargs="+", choices=GAIN_ROLES, metavar="ROLE",
+                        help="measure the trip shift per threshold and current-factor step of these roles instead")
     args = parser.parse_args()
 
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -464,6 +527,12 @@ def main():
     try:
         bench = Bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                       os.environ["SIGNOFF_PROCESS"], vdd)
+        if args.comparator:
+            text = Path(args.comparator).read_text()
+            start = text.index(f".subckt {COMPARATOR}")
+            bench.text = with_comparator(bench.text, text[start:text.index(f".ends {COMPARATOR}", start)
+                                                          + len(f".ends {COMPARATOR}")])
+            bench.roles, bench.devices = classify(bench.text)
         design = method.read_netlist(args.schematic)
         check_sizes(finger_sizes(bench.devices, bench.roles), design)
         fit = method.load_fit(ROOT / "sizing/fit.json")
@@ -479,7 +548,15 @@ def main():
             return 0
 
         nominal = bench.trip("nominal", (), 1, 0.0)
-        predicted = method.trajectory_offsets(fit, design, bench.trajectory(nominal), vdd)
+        if args.gains:
+            gains = bench.gains(args.gains, nominal)
+            for role, gain in gains.items():
+                print(f"{role.lower()}_vt_gain = {gain['vt']:.4f}")
+                print(f"{role.lower()}_beta_gain_v = {gain['beta']:.5f}")
+            print(f"decisions = {bench.decisions}")
+            return 0
+        trajectory, devices = bench.trajectory(nominal)
+        predicted = method.kit_offsets(fit, design, trajectory, devices, vdd, caps=method.wire_caps(bench.text))
 
         seeds = range(args.first_seed, args.first_seed + args.seeds)
         measured, samples = {}, {}
@@ -501,6 +578,7 @@ def main():
     print(f"worst_error_pct = {worst:.2f}")
     for pair in measured:
         print(f"{slug(pair)}_method_mv = {1e3 * predicted['pairs'][pair]['sigma']:.3f}")
+        print(f"{slug(pair)}_method_vt_gain = {predicted['pairs'][pair]['gain_vt']:.4f}")
         print(f"{slug(pair)}_mc_mv = {1e3 * measured[pair]:.3f}")
         if pair in errors:
             print(f"{slug(pair)}_error_pct = {errors[pair]:.2f}")

@@ -488,6 +488,219 @@ def trajectory_offsets(fit, design, trajectory, vdd, start=START, split=SPLIT, s
 
 
 # ------------------------------------------------------------------------------
+# Offset along the trajectory with the kit's own small-signal data
+# ------------------------------------------------------------------------------
+
+# The kit reports operating-point data in the physical frame of each device
+# (source at the lower potential of an NMOS channel, the higher of a PMOS one),
+# so fingers drawn in either orientation add up once the frame is known.
+KIT_ROLES = ("M1", "M2", "M5", "M7", "M9", "M10")
+KIT_QUANTITIES = ("ids", "gm", "gmb", "gds", "cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg", "csd", "css",
+                  "cgsol", "cgdol", "cjs", "cjd")
+KIT_COLUMNS = tuple(f"{role.lower()}_{quantity}" for role in KIT_ROLES for quantity in KIT_QUANTITIES)
+KIT_START = 0.05        # of VDD on CLKI, before any node has left its rail
+
+# gate, and the two channel ends, of each SB-side device in the half circuit
+ROLE_NETS = {"M1": ("cinp", "x", "ground"), "M2": ("refn", "x", "ground"), "M5": ("other", "x", "d"),
+             "M7": ("clki", "d", "o"), "M9": ("clki", "o", "vdd"), "M10": ("other", "o", "vdd")}
+
+# half-circuit row and sign of each net: the other output counts against its own
+HALF = {"x": (0, 1.0), "d": (1, 1.0), "o": (2, 1.0), "other": (2, -1.0)}
+SIDES = {"xs": ("x", 1.0), "ds": ("d", 1.0), "sb": ("o", 1.0), "xr": ("x", -1.0), "dr": ("d", -1.0), "rb": ("o", -1.0)}
+
+
+def read_devices(path):
+    """Operating-point data of a wrdata file whose columns follow KIT_COLUMNS."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(KIT_COLUMNS) or len(data) < 10:
+        raise ValueError(f"{path}: {data.shape[1]} columns and {len(data)} rows")
+    devices = {"time": data[:, 0]}
+    for index, name in enumerate(KIT_COLUMNS):
+        devices[name] = data[:, 2 * index + 1]
+    check_devices(devices)
+    return devices
+
+
+def check_devices(devices):
+    missing = [name for name in ("time",) + KIT_COLUMNS if name not in devices]
+    if missing:
+        raise KeyError("device data lack " + ", ".join(missing[:4]) + (" and more" if len(missing) > 4 else ""))
+    for name in KIT_COLUMNS:
+        values = np.asarray(devices[name], dtype=float)
+        if len(values) != len(devices["time"]) or not np.all(np.isfinite(values)):
+            raise ValueError(f"device data {name} differ in length or hold values that are not numbers")
+    for role in KIT_ROLES:
+        if np.any(np.asarray(devices[f"{role.lower()}_cgg"]) < 0):
+            raise ValueError(f"device data {role}: negative gate capacitance")
+
+
+def wire_caps(text, subcircuit="horvik_comparator"):
+    """Capacitors of the subcircuit as (net, net, farad), for the extracted core."""
+    caps, inside = [], False
+    for line in text.split("\n"):
+        words = line.split("$")[0].split()
+        if words and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == subcircuit
+        elif words and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words and words[0][0] in "cC" and len(words) >= 4:
+            caps.append((words[1].lower(), words[2].lower(), float(words[3])))
+    return caps
+
+
+def wire_matrix(caps):
+    """Differential capacitance of (X, D, O) from capacitors between the six inner nets."""
+    matrix = np.zeros((3, 3))
+    for first, second, value in caps:
+        ends = [SIDES.get(first), SIDES.get(second)]
+        for near, far in ((ends[0], ends[1]), (ends[1], ends[0])):
+            if near is None:
+                continue
+            row, sign = HALF[near[0]][0], near[1]
+            matrix[row, row] += value / 2
+            if far is not None:
+                matrix[row, HALF[far[0]][0]] -= sign * far[1] * value / 2
+    return matrix
+
+
+def kit_linearise(values, volts, scales, extra):
+    """Jacobian, capacitance and perturbations of the half circuit from the kit's data.
+
+    values holds KIT_COLUMNS at one instant, volts the common-mode nets, scales
+    the width ratio of each role to the trajectory's own sizes and extra the
+    fixed capacitance matrix (wires and latch). Every perturbation is a pair
+    (current, charge) injected into (X, D, O) per unit: a threshold shift of
+    the role, its relative current factor, or the differential input.
+    """
+    jacobian = np.zeros((3, 3))
+    capacitance = np.array(extra, dtype=float)
+    perturbations = {}
+    for role in KIT_ROLES:
+        get = {quantity: values[f"{role.lower()}_{quantity}"] * scales.get(role, 1.0) for quantity in KIT_QUANTITIES}
+        gate, first, second = ROLE_NETS[role]
+        pmos = role in PMOS
+        lower, higher = sorted((first, second), key=lambda net: volts[net])
+        source, drain = (higher, lower) if pmos else (lower, higher)
+        nets = {"g": gate, "d": drain, "s": source}
+
+        # current into the device at its drain
+        conductance = {"g": get["gm"], "d": get["gds"], "s": -(get["gm"] + get["gds"] + get["gmb"])}
+        into = {"d": -1.0, "s": 1.0}
+
+        # charge stored at each terminal, with overlaps and junctions
+        charge = {(x, y): (get[f"c{x}{y}"] if x == y else -get[f"c{x}{y}"]) for x in "gds" for y in "gds"}
+        for end, overlap in (("s", get["cgsol"]), ("d", get["cgdol"])):
+            charge["g", "g"] += overlap
+            charge[end, end] += overlap
+            charge["g", end] -= overlap
+            charge[end, "g"] -= overlap
+        charge["s", "s"] += get["cjs"]
+        charge["d", "d"] += get["cjd"]
+
+        for x in "gds":
+            if nets[x] not in HALF:
+                continue
+            row, sign = HALF[nets[x]]
+            for y in "gds":
+                if nets[y] in HALF:
+                    column, other = HALF[nets[y]]
+                    capacitance[row, column] += sign * other * charge[x, y]
+                    if x != "g":
+                        jacobian[row, column] += sign * other * into[x] * conductance[y]
+
+        # threshold up acts as the gate down on an NMOS and up on a PMOS,
+        # on the intrinsic charge alone
+        shift = 1.0 if pmos else -1.0
+        current, stored, beta = np.zeros(3), np.zeros(3), np.zeros(3)
+        intrinsic = {"g": get["cgg"], "d": -get["cdg"], "s": -get["csg"]}
+        flow = -get["ids"] if pmos else get["ids"]
+        for x in "gds":
+            if nets[x] not in HALF:
+                continue
+            row, sign = HALF[nets[x]]
+            stored[row] += sign * shift * intrinsic[x]
+            if x != "g":
+                current[row] += sign * into[x] * conductance["g"] * shift
+                beta[row] += sign * into[x] * flow
+        perturbations[role] = (current, stored, beta)
+        if role == "M1":
+            gated = {"d": -get["cdg"] - get["cgdol"], "s": -get["csg"] - get["cgsol"]}
+            current, stored = np.zeros(3), np.zeros(3)
+            for x in "ds":
+                if nets[x] in HALF:
+                    row, sign = HALF[nets[x]]
+                    current[row] += sign * into[x] * conductance["g"]
+                    stored[row] += sign * gated[x]
+            perturbations["input"] = (current, stored)
+    return jacobian, capacitance, perturbations
+
+
+def kit_offsets(fit, design, trajectory, devices, vdd, reference=None, caps=(), start=KIT_START,
+                split=SPLIT, step=STEP, wire=10e-15, latch_gate_um2=2.6):
+    """Input-referred sigma of every pair from the kit's data along the trajectory.
+
+    A perturbation injects a current and changes the charge held at the nodes.
+    With y = C dv the half circuit follows dy/dt = J C^-1 y + i_p - dq_p/dt,
+    so the charge enters through its time derivative, which carries the
+    channel charge of each switch as it forms and partitions. reference holds
+    the sizes the trajectory was run with, and the data of each role scale
+    with its width against them.
+    """
+    check_trajectory(trajectory)
+    check_devices(devices)
+    check_design(design)
+    reference = reference or design
+    scales = {role: design[role]["w"] / reference[role]["w"] for role in KIT_ROLES}
+    begin, end = window(trajectory, vdd, start, split)
+    grid = np.arange(begin, end, step)
+    time = np.asarray(trajectory["time"], dtype=float)
+
+    def mean(first, second):
+        return np.interp(grid, time, (np.asarray(trajectory[first]) + np.asarray(trajectory[second])) / 2)
+
+    nets = {"x": mean("xs", "xr"), "d": mean("ds", "dr"), "o": mean("sb", "rb"),
+            "clki": np.interp(grid, time, trajectory["clki"]), "cinp": mean("cinp", "cinn"),
+            "refn": mean("refn", "refp"), "ground": np.zeros(len(grid)), "vdd": np.full(len(grid), vdd)}
+    nets["other"] = nets["o"]
+    sampled = {name: np.interp(grid, np.asarray(devices["time"], dtype=float), devices[name]) for name in KIT_COLUMNS}
+    extra = wire_matrix(caps)
+    extra[2, 2] += COX * latch_gate_um2 * 1e-12 + wire
+
+    jacobians, capacitances, perturbations = [], [], []
+    for k in range(len(grid)):
+        jacobian, capacitance, injected = kit_linearise({name: sampled[name][k] for name in KIT_COLUMNS},
+                                                        {name: nets[name][k] for name in nets}, scales, extra)
+        jacobians.append(jacobian)
+        capacitances.append(capacitance)
+        perturbations.append(injected)
+    weights = regeneration_weights(jacobians, np.array(capacitances), step)
+
+    def integral(current, stored):
+        currents = np.array([current(k) for k in range(len(grid))])
+        if stored is not None:
+            charges = np.array([stored(k) for k in range(len(grid))])
+            currents = currents - np.gradient(charges, grid, axis=0)
+        values = np.einsum("ij,ij->i", weights, currents)
+        return float(np.sum((values[1:] + values[:-1]) / 2) * step)
+
+    reference_gain = integral(lambda k: perturbations[k]["input"][0], lambda k: perturbations[k]["input"][1])
+    if not reference_gain:
+        raise ValueError("the input has no weight on the output along the trajectory")
+    models = build(fit, design)
+    pairs = {}
+    for first, second in PAIRS:
+        gain_vt = abs(integral(lambda k: perturbations[k][first][0], lambda k: perturbations[k][first][1])
+                      / reference_gain)
+        gain_beta = abs(integral(lambda k: perturbations[k][first][2], None) / reference_gain)
+        threshold = gain_vt * math.sqrt(2) * models[first].sigma_vt
+        beta = gain_beta * math.sqrt(2) * models[first].sigma_beta
+        pairs[f"{first}/{second}"] = {"gain_vt": gain_vt, "gain_beta": gain_beta, "threshold": threshold,
+                                      "beta": beta, "sigma": math.hypot(threshold, beta)}
+    total, worst = total_offset({name: pair["sigma"] for name, pair in pairs.items()})
+    return {"pairs": pairs, "total": total, "worst": worst, "start": begin, "end": end, "scales": scales}
+
+
+# ------------------------------------------------------------------------------
 # Output load, energy and regeneration
 # ------------------------------------------------------------------------------
 
@@ -649,6 +862,8 @@ def main():
     parser.add_argument("--netlist", default=str(ROOT / "spice/horvik_comparator.spice"))
     parser.add_argument("--table", help="write the pair table here")
     parser.add_argument("--trajectory", help="wrdata file of a trajectory run, for the trajectory method")
+    parser.add_argument("--devices", help="wrdata file of the kit's device data along that trajectory")
+    parser.add_argument("--wires", help="netlist whose comparator capacitors load the inner nets")
     parser.add_argument("--vdd", type=float, default=1.2, help="supply of the trajectory run in V")
     parser.add_argument("--optimise", action="store_true", help="print sizes at constant total area")
     parser.add_argument("--tau-max", type=float, help="regeneration time constant limit in s")
@@ -662,9 +877,15 @@ def main():
     assess = None
     if args.trajectory:
         trajectory = read_trajectory(args.trajectory)
+        if args.devices:
+            devices = read_devices(args.devices)
+            caps = wire_caps(Path(args.wires).read_text()) if args.wires else ()
 
-        def assess(candidate):
-            return trajectory_offsets(fit, candidate, trajectory, args.vdd)
+            def assess(candidate):
+                return kit_offsets(fit, candidate, trajectory, devices, args.vdd, reference=design, caps=caps)
+        else:
+            def assess(candidate):
+                return trajectory_offsets(fit, candidate, trajectory, args.vdd)
 
         result.update(assess(design))
     for name, pair in result["pairs"].items():

@@ -278,3 +278,143 @@ def test_resized_netlist_takes_new_widths():
     written = balanced.resized(text, design)
     assert "w=10.00u   l=0.5u ng=2   $ reason" in written
     assert "w=20.50u l=0.5u" in written
+
+
+# ------------------------------------------------------------------------------
+# Offset from the kit's device data along the trajectory
+# ------------------------------------------------------------------------------
+
+VOLTS = {"x": 0.1, "d": 0.5, "o": 0.6, "other": 0.6, "clki": 1.2, "cinp": 0.6, "refn": 0.6,
+         "ground": 0.0, "vdd": 1.2}
+
+
+def kit_values(**given):
+    """Device data at one instant, zero except the given role_quantity values."""
+    values = {name: 0.0 for name in balanced.KIT_COLUMNS}
+    values.update(given)
+    return values
+
+
+def test_kit_injections_follow_the_physical_frame():
+    g = 2e-4
+    _, _, forward = balanced.kit_linearise(kit_values(m5_gm=g, m5_ids=10e-6), VOLTS, {}, np.zeros((3, 3)))
+    # threshold up: less current from DS into XS
+    assert forward["M5"][0] == pytest.approx([-g, g, 0.0])
+    assert forward["M5"][2] == pytest.approx([10e-6, -10e-6, 0.0])
+    # XS above DS: the kit reports the other end as source, and the signs turn
+    _, _, reverse = balanced.kit_linearise(kit_values(m5_gm=g, m5_ids=10e-6), {**VOLTS, "x": 0.7}, {},
+                                           np.zeros((3, 3)))
+    assert reverse["M5"][0] == pytest.approx([g, -g, 0.0])
+    assert reverse["M5"][2] == pytest.approx([-10e-6, 10e-6, 0.0])
+
+
+def test_kit_input_and_pmos_signs():
+    g = 1e-4
+    _, _, injected = balanced.kit_linearise(kit_values(m1_gm=g, m10_gm=3 * g, m10_ids=5e-6), VOLTS, {},
+                                            np.zeros((3, 3)))
+    # the input pulls XS down, a larger PMOS threshold feeds SB less
+    assert injected["input"][0] == pytest.approx([-g, 0.0, 0.0])
+    assert injected["M10"][0] == pytest.approx([0.0, 0.0, -3 * g])
+    assert injected["M10"][2] == pytest.approx([0.0, 0.0, 5e-6])
+
+
+def test_kit_jacobian_and_capacitance_of_the_cross_coupled_gate():
+    jacobian, capacitance, _ = balanced.kit_linearise(
+        kit_values(m5_gm=2e-4, m5_gds=1e-5, m5_gmb=3e-5, m5_cgs=20e-15, m5_csg=12e-15, m5_cgg=23e-15),
+        VOLTS, {}, np.zeros((3, 3)))
+    # M5 from DS (drain) to XS (source), gate on the other output
+    assert jacobian[0] == pytest.approx([-2.4e-4, 1e-5, -2e-4])
+    assert jacobian[1] == pytest.approx([2.4e-4, -1e-5, 2e-4])
+    assert capacitance[2, 2] == pytest.approx(23e-15)
+    assert capacitance[0, 2] == pytest.approx(12e-15)
+    assert capacitance[2, 0] == pytest.approx(20e-15)
+
+
+def test_wire_caps_across_the_pair_count_twice():
+    c = 1e-15
+    assert balanced.wire_matrix([("sb", "vss", c), ("rb", "vss", c)])[2, 2] == pytest.approx(c)
+    assert balanced.wire_matrix([("sb", "rb", c)])[2, 2] == pytest.approx(2 * c)
+    same = balanced.wire_matrix([("xs", "sb", c), ("xr", "rb", c)])
+    crossed = balanced.wire_matrix([("xs", "rb", c), ("xr", "sb", c)])
+    assert same[0, 2] == pytest.approx(-c) and crossed[0, 2] == pytest.approx(c)
+    text = ".subckt horvik_comparator A\nCw1 SB RB 2e-15\nXM1 a b c d m\n.ends horvik_comparator\nC9 SB 0 1p\n"
+    assert balanced.wire_caps(text) == [("sb", "rb", 2e-15)]
+
+
+def kit_trajectory(points=200, step=10e-12):
+    """A held state whose clock rises after 50 samples, with its device data."""
+    trajectory = held_trajectory(points, step, xs=0.1, xr=0.1, ds=0.5, dr=0.5)
+    trajectory["clki"][:50] = 0.0
+    devices = {name: np.zeros(points) for name in balanced.KIT_COLUMNS}
+    devices["time"] = trajectory["time"].copy()
+    return trajectory, devices
+
+
+def test_kit_switch_charge_known_gain():
+    # No conductance but the input's, so the weights hold still and a charge
+    # ramp on SB counts as rate / g against the input, scaled by the coupling.
+    # XS-SB coupling b and XS junction a: w_X / w_O = b / (a + b).
+    a = b = 100e-15
+    g, rate = 1e-4, 20e-6
+    trajectory, devices = kit_trajectory()
+    devices["m1_gm"][:] = g
+    devices["m1_cjd"][:] = a
+    devices["m7_cjs"][:] = 50e-15
+    devices["m7_cjd"][:] = 100e-15
+    devices["m7_cdg"][:] = rate * np.clip(devices["time"] - 0.5e-9, 0.0, None)
+    caps = [("xs", "sb", b), ("xr", "rb", b)]
+    design = hand_design()
+    result = balanced.kit_offsets(hand_fit(avt=4.0), design, trajectory, devices, 1.2, caps=caps,
+                                  wire=0.0, latch_gate_um2=0.0)
+    assert result["pairs"]["M7/M8"]["gain_vt"] == pytest.approx((a + b) / b * rate / g, rel=1e-3)
+    assert result["pairs"]["M1/M4"]["gain_vt"] == pytest.approx(1.0, rel=1e-9)
+    assert result["pairs"]["M5/M6"]["gain_vt"] == 0.0
+
+
+def test_kit_offsets_scale_with_width():
+    trajectory, devices = kit_trajectory()
+    devices["m1_gm"][:] = 1e-4
+    devices["m2_gm"][:] = 1e-4
+    devices["m1_cjd"][:] = 100e-15
+    devices["m7_cjd"][:] = 100e-15
+    devices["m7_cjs"][:] = 100e-15
+    caps = [("xs", "sb", 100e-15), ("xr", "rb", 100e-15)]
+    reference = hand_design()
+    wider = {name: dict(size) for name, size in reference.items()}
+    wider["M2"]["w"] *= 2
+    result = balanced.kit_offsets(hand_fit(), wider, trajectory, devices, 1.2, reference=reference, caps=caps)
+    assert result["pairs"]["M2/M3"]["gain_vt"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_kit_data_missing_or_bad_fails(tmp_path):
+    trajectory, devices = kit_trajectory()
+    del devices["m5_gm"]
+    with pytest.raises(KeyError):
+        balanced.kit_offsets(hand_fit(), hand_design(), trajectory, devices, 1.2)
+    trajectory, devices = kit_trajectory()
+    devices["m7_cgg"][30] = float("nan")
+    with pytest.raises(ValueError):
+        balanced.kit_offsets(hand_fit(), hand_design(), trajectory, devices, 1.2)
+    trajectory, devices = kit_trajectory()
+    devices["m1_gm"][:] = 1e-4
+    with pytest.raises(ValueError):
+        balanced.kit_offsets(hand_fit(), hand_design(), trajectory, devices, 1.2, start=2.0)
+    garbled = tmp_path / "devices.txt"
+    garbled.write_text("1e-9 0.5 1e-9\n" * 20)
+    with pytest.raises(ValueError):
+        balanced.read_devices(garbled)
+    with pytest.raises(OSError):
+        balanced.read_devices(tmp_path / "absent.txt")
+
+
+def test_device_file_is_read_in_column_order(tmp_path):
+    time = np.arange(12) * 1e-12
+    columns = []
+    for index, name in enumerate(balanced.KIT_COLUMNS):
+        columns += [time, np.full(12, float(index))]
+    path = tmp_path / "devices.txt"
+    np.savetxt(path, np.column_stack(columns))
+    read = balanced.read_devices(path)
+    assert read["m1_ids"][0] == 0.0
+    assert read["m5_gm"][3] == float(balanced.KIT_COLUMNS.index("m5_gm"))
+    assert read["m10_cjd"][0] == float(len(balanced.KIT_COLUMNS) - 1)

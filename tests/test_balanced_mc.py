@@ -223,3 +223,49 @@ def test_comparator_is_replaced_alone():
                                                      ".ends horvik_comparator")
     assert "X12 xs CINP" not in replaced
     assert "XM1 a b c d" in replaced and "XMNS1 SBX SB" in replaced
+
+
+# ------------------------------------------------------------------------------
+# Threshold and current-factor steps
+# ------------------------------------------------------------------------------
+
+def test_central_gain_known_answer():
+    # trip points of +5.2 mV and -5.2 mV for a 5 mV step both ways: gain 1.04
+    assert balanced_mc.central_gain(5.2e-3, -5.2e-3, 5e-3) == pytest.approx(1.04)
+    assert balanced_mc.central_gain(-1.9e-3, 2.0e-3, 5e-3) == pytest.approx(-0.39)
+
+
+def test_central_gain_rejects_bad_input():
+    with pytest.raises(ValueError):
+        balanced_mc.central_gain(math.nan, 1e-3, 5e-3)
+    with pytest.raises(ValueError):
+        balanced_mc.central_gain(1e-3, -1e-3, 0.0)
+
+
+def bench_on(tmp_path, text=EXTRACTED):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /pdk/cornerMOSlv.lib mos_tt\n.option seed=1\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    return balanced_mc.Bench(tmp_path, header, netlist, "tt", 1.2)
+
+
+def test_steps_reach_every_finger_of_the_role(tmp_path):
+    bench = bench_on(tmp_path)
+    lines = bench.shifted("M5", "delvto", 0.005)
+    assert lines == ["alter n.xcore.x6.nsg13_lv_nmos delvto = 0.005", "alter n.xcore.x7.nsg13_lv_nmos delvto = 0.005"]
+    lines = bench.shifted("M10", "factuo", 1.02)
+    assert lines == ["alter n.xcore.x1.nsg13_lv_pmos factuo = 1.02", "alter n.xcore.x2.nsg13_lv_pmos factuo = 1.02"]
+    with pytest.raises(balanced_mc.NetlistError):
+        bench.shifted("M13", "delvto", 0.005)
+
+
+def test_device_data_summed_over_fingers(tmp_path):
+    saved, sums = bench_on(tmp_path).device_vectors()
+    assert "let m5_gm = @n.xcore.x6.nsg13_lv_nmos[gm] + @n.xcore.x7.nsg13_lv_nmos[gm]" in sums
+    assert "let m1_cdg = @n.xcore.x12.nsg13_lv_nmos[cdg]" in sums
+    assert "@n.xcore.x15.nsg13_lv_pmos[cjd]" in saved
+    assert len(sums) == len(balanced_mc.method.KIT_COLUMNS)
+    no_precharge = EXTRACTED.replace("X15 SB CLKI VDD VDD sg13_lv_pmos w=2u l=0.5u\n", "")
+    with pytest.raises(balanced_mc.NetlistError):
+        bench_on(tmp_path, no_precharge).device_vectors()
