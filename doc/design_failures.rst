@@ -18,13 +18,37 @@ bench named in the note, except where a note says the drawn core was extracted.
    per mV of threshold. M5 was shortened to 0.5 um, the inputs narrowed to 4/2 and M7 widened to
    32/0.5, which gave 3.77 mV. A longer M5 (16/2) gave 14 mV and a longer M7 gave 7.1 mV.
 
-1.2 Balanced method points the wrong way for M5
-   The balanced method, solved at the DC balanced state, puts 92 % of the offset variance in
-   M5 and M6 and steered towards a longer M5. Per-pair Monte Carlo showed the opposite (M5 and
-   M6 give 3.0 mV, not 23 mV). The decision forms while the common mode falls from VDD, where
-   the inner-node capacitance and the strength of M5 set the gain, and a DC state holds
-   neither. The first-cut sizes were therefore set by per-pair Monte Carlo, and the method is
-   kept as derived, with its disagreement listed as unmet.
+1.2 Balanced method against per-pair Monte Carlo
+   The method was held against Monte Carlo of one pair at a time on the extracted comparator
+   (balanced bench at tt, 12 seeds a pair, sources of the analog top). Three forms were tried.
+
+   Solved at the DC balanced state, it put 92 % of the variance in M5 and M6 (22.95 mV against
+   3.01 mV in a schematic Monte Carlo) and steered towards a longer M5, which gave 14 mV. The
+   decision forms while the common mode falls from VDD, which a DC state does not hold.
+
+   Along the trajectory of a run without mismatch, with square-law devices fitted to the kit,
+   it read 31.4 % off for M5/M6 (3.997 mV against 3.042 mV). Its threshold part was the one in
+   error: 1.357 of the input against 1.045 measured by a +/-5 mV delvto step on M5 on the same
+   bench, while the current-factor part (0.78 mV) was small. A forward run of the square-law
+   half circuit against ngspice with 0.5 mV steps showed M5's own response right to 2 % and the
+   input's 19 % short, because the square law, fitted in saturation between 0.45 V and 0.85 V,
+   loses the input's transfer in the first nanosecond after the clock edge. It also had M7/M8 at
+   0.11 of the input against 0.39 and M10/M11 at 1.37 against 0.65. The sources of the analog
+   top do not raise M5's gain, since the kick that a differential at XS leaves on CINP and REFN
+   behind 1 pF is about 3 % of it.
+
+   The method now takes each device's conductances and charge derivatives from the kit's own
+   operating-point data along the same trajectory, adds the extracted capacitors of the inner
+   nets, and counts the charge that a threshold shift moves through its time derivative, from
+   CLKI at 5 % of VDD. The charge term carries the channel of M7 forming on the clock edge and
+   that of M10 as it turns on. Every measured gain is now met to 2 % except M10's (0.72 against
+   0.65), and the bench reads 6.37 % (M2/M3 2.084 against 1.960 mV, M5/M6 3.121 against
+   3.042 mV).
+
+   The sizing step, which scales the kit's data with width on one trajectory, made the
+   comparator worse in Monte Carlo, because the trajectory moves with the sizes (Horvik data
+   slicer, section 5.1). A sizing step must rerun the trajectory for each candidate and be confirmed by
+   Monte Carlo.
 
 1.3 Output load balance
    Widening M5 by 1 % moved the trip point by 29 mV on the first cut, because the gate load on

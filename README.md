@@ -202,30 +202,113 @@ written by `make pictures`.
 
 ## 5 Balanced method
 
-sizing/balanced.py solves the balanced state of the comparator at the instant CLKI reaches VDD,
-with device parameters that sizing/fit.py fits to the kit by short pair benches (`make fit`,
-which writes sizing/fit.json), and derives each pair's input-referred offset from its threshold
-and current-factor mismatch. `make table` writes the per-pair table for the present sizes:
+sizing/balanced.py predicts the input-referred offset sigma of every pair from its threshold and
+current-factor mismatch, with AVT and A_beta fitted to the kit by short pair benches
+(sizing/fit.py, `make fit`, which writes sizing/fit.json). The prediction follows the decision
+along a trajectory without mismatch, which the bench runs at the trip point, from the instant
+CLKI passes 5 % of VDD until SB and RB are 50 mV apart. Every 2 ps the half circuit (XS, DS and
+SB less their mirrors) is linearised, and an adjoint run backwards from the split gives the
+weight that a current at each node and instant has on the final output difference. A pair's
+gain is its weighted injection over that of the input. The conductances and charge derivatives
+of every device come from the kit's own operating-point data along the same trajectory, saved
+for each finger and summed by role. The extracted capacitors between the inner nets are added,
+and the charge that a threshold shift moves enters as a current through its time derivative.
+The window starts early because the channel of M7 forms while CLKI rises.
 
-| Pair      | W/L (um)  | Balanced method (mV) | Share of variance | Monte Carlo, one pair drawn (mV) |
-|-----------|-----------|----------------------|-------------------|----------------------------------|
-| M1/M4     | 4/2       | 2.27                 | 0.9 %             | 2.53                             |
-| M2/M3     | 4/2       | 2.24                 | 0.9 %             | 2.45                             |
-| M5/M6     | 8/0.5     | 22.95                | 92.7 %            | 3.01                             |
-| M7/M8     | 32/0.5    | 4.14                 | 3.0 %             | 1.09                             |
-| M10/M11   | 16/1      | 3.76                 | 2.5 %             | 1.73                             |
-| total     |           | 23.84                |                   | 3.77 (all pairs drawn)           |
+The bench is benches/balanced_mc.py, a command bench of signoff/horvik.toml:
 
-The Monte Carlo column comes from transient runs of the comparator alone at tt on the schematic,
-20 fixed seeds a pair and 30 for the total, with ideal input sources. These runs were made while
-sizing and are not yet a bench of the project, which the pending list says.
+    make balanced      # signoff sim signoff/horvik.toml balanced --corner tt --samples 0
 
-The method agrees with Monte Carlo for the triode pairs but puts 93 % of the variance in M5 and
-M6, where Monte Carlo finds 3 mV. The decision forms while the common mode still falls from VDD,
-where the inner-node capacitance and the strength of M5 set the gain, and a DC balanced state
-holds neither. The method therefore steered the wrong way for M5 (a longer M5 gave 14 mV in
-Monte Carlo), and the first-cut sizes were set by per-pair Monte Carlo instead. The stretch row
-that compares the method with Monte Carlo is unmet and stays on the pending list.
+It simulates the extracted comparator and SR latch with the schematic clock buffer at tt,
+behind the sources of the analog top (100 kOhm on CINP and CINN, 236 kOhm on REFP and REFN,
+1 pF of MIM on each). It finds the trip point without mismatch and runs the trajectory. It then
+draws one pair at a time, with the kit's mm_ok=0 on every other device, over 12 seeds a pair and
+8 decisions a trip point. worst_error_pct is the largest error of the method over the three
+pairs with the largest Monte Carlo sigma, and the stretch row holds it to 25 %. The last run
+made 488 decisions in 7.6 core-minutes.
+
+Three forms of the method have been held against this Monte Carlo. Solved at the DC balanced
+state, the method gave 22.95 mV for M5/M6 against 3.01 mV in a schematic Monte Carlo, because
+the decision forms while the common mode still falls from VDD. The other two forms follow the
+trajectory, first with square-law devices fitted to the kit and now with the kit's data. Their
+figures from `make balanced` on the extracted core, before and after the change to the kit's
+data, are listed below in mV. Both runs drew the same Monte Carlo.
+
+| Pair            | Square law | Kit data | Monte Carlo, 12 seeds | Monte Carlo, 36 seeds |
+|-----------------|------------|----------|-----------------------|-----------------------|
+| M1/M4           | 2.171      | 2.145    | 2.024                 | 2.164                 |
+| M2/M3           | 2.115      | 2.084    | 1.960                 |                       |
+| M5/M6           | 3.997      | 3.121    | 3.042                 | 3.255                 |
+| M7/M8           | 0.177      | 0.569    | 0.658                 |                       |
+| M10/M11         | 1.231      | 0.729    | 0.556                 |                       |
+| total           | 5.169      | 4.421    | 4.235 (rss)           |                       |
+| worst_error_pct | 31.4       | 6.37     |                       |                       |
+
+The 36-seed column adds seeds 13 to 36 (`balanced_mc.py --pairs M5/M6 M1/M4 --seeds 24
+--first-seed 13`) to the bench's own 12. A sigma from 12 seeds carries about 20 % of sampling
+error, and every pair takes its draws from the same seeds, so M1/M4 and M2/M3 move together.
+On the schematic comparator the same method reads 3.237 mV and 2.144 mV for M5/M6 and M1/M4,
+against 2.109 mV and 1.747 mV over seeds 1 to 12 and 3.208 mV and 2.219 mV over seeds 1 to 36.
+
+With square-law devices the method put the threshold part of M5/M6 at 3.92 mV and its
+current-factor part at 0.78 mV. The bench measures both gains directly without mismatch, by
+stepping delvto by +/-5 mV and factuo by +/-2 % on every SB-side finger of one device
+(`balanced_mc.py --gains M1 M2 M5 M7 M10`, extracted core, 14 decisions a trip point). The
+gains are listed below as magnitudes, the threshold gain in trip shift per threshold shift and
+the current-factor gain in V per unit of relative current factor.
+
+| Device | Threshold, measured | Square law | Kit data | Current factor, measured | Square law | Kit data |
+|--------|---------------------|------------|----------|--------------------------|------------|----------|
+| M1     | 1.000               | 1.000      | 1.000    | 0.210                    | 0.243      | 0.217    |
+| M2     | 0.977               | 0.980      | 0.977    | 0.193                    | 0.225      | 0.199    |
+| M5     | 1.045               | 1.357      | 1.064    | 0.088                    | 0.129      | 0.091    |
+| M7     | 0.388               | 0.113      | 0.392    | 0.011                    | 0.014      | 0.010    |
+| M10    | 0.651               | 1.369      | 0.718    | 0.129                    | 0.162      | 0.141    |
+
+The threshold part of M5 was the one in error. The square law, fitted in saturation between
+0.45 V and 0.85 V, loses 19 % of the input's transfer in the first nanosecond after the clock
+edge, which inflates every gain against the input. The kit's data remove that error. The charge
+term then brings M7 from 0.09 to 0.39 and M10 from 1.19 to 0.72, and a window started at
+0.99 VDD instead of 5 % leaves M7 at 0.07. M10 still reads 10 % high, and M10/M11 is the
+smallest pair.
+
+### 5.1 Sizing step
+
+The method's sizing step moves gate area between the quad, M5/M6, M7/M8 and M10/M11 at
+constant total area, while the regeneration time constant of the DC state does not grow. Each
+group stays within a factor of 1.5 of its area, and the kit's data of each device are scaled
+with its width on the trajectory of the product sizes:
+
+    python3 sizing/balanced.py --trajectory build/balanced/trajectory.txt \
+        --devices build/balanced/devices.txt --wires build/balanced/extracted_cells.spice \
+        --optimise --trust 1.5 --write build/balanced/sized_comparator.spice
+
+The step widened M1 to M4 to 5.99 um and M5/M6 to 11.90 um, narrowed M7/M8 to 21.44 um and
+M10/M11 to 11.37 um, and predicted a total of 3.44 mV against 4.42 mV. The product comparator
+keeps its sizes, and the sized copy is written under build/ only. Both comparators were put
+through the bench as schematics (`balanced_mc.py --comparator FILE --total`, tt, seeds 1 to 12,
+with every device drawn at once for the total), and the result is listed below in mV.
+
+| Pair              | Before, Monte Carlo | After, step's prediction | After, Monte Carlo | After, method on its own trajectory |
+|-------------------|---------------------|--------------------------|--------------------|-------------------------------------|
+| M1/M4             | 1.747               | 1.75                     | 1.418              | 1.766                               |
+| M2/M3             | 1.684               | 1.70                     | 1.392              | 1.734                               |
+| M5/M6             | 2.109               | 2.38                     | 3.882              | 5.134                               |
+| M7/M8             | 0.735               | 0.29                     | 1.014              | 0.830                               |
+| M10/M11           | 0.824               | 0.29                     | 0.896              | 0.667                               |
+| rss of the pairs  | 3.399               | 3.44                     | 4.566              | 5.798                               |
+| all devices drawn | 5.078               |                          | 6.864              |                                     |
+
+Over seeds 1 to 36, M5/M6 reads 3.208 mV before and 5.891 mV after in Monte Carlo, against
+3.237 mV and 5.134 mV from the method on each comparator's own trajectory. M1/M4 reads 2.219 mV
+and 1.793 mV, against 2.144 mV and 1.766 mV.
+
+The step made the comparator worse. The same seeds give the same draws before and after, and the
+five largest M5/M6 samples grew by factors of 1.3 to 2.6. With M7 and M10 narrower and M5 wider,
+the trajectory itself moves, and M5's threshold gain doubles (1.10 to 2.13 on the schematic from
+the kit's data on each trajectory), which a width scaling at fixed node voltages cannot see. A
+sizing step must therefore rerun the trajectory for every candidate (`balanced_mc.py --size
+TRUST`), and its result must be confirmed by Monte Carlo before any size is changed.
 
 ## 6 Sign-off status
 
