@@ -41,9 +41,9 @@ bench named in the note, except where a note says the drawn core was extracted.
    operating-point data along the same trajectory, adds the extracted capacitors of the inner
    nets, and counts the charge that a threshold shift moves through its time derivative, from
    CLKI at 5 % of VDD. The charge term carries the channel of M7 forming on the clock edge and
-   that of M10 as it turns on. Every measured gain is now met to 2 % except M10's (0.72 against
-   0.65), and the bench reads 6.37 % (M2/M3 2.084 against 1.960 mV, M5/M6 3.121 against
-   3.042 mV).
+   that of M10 as it turns on. Every measured threshold gain is now met to 2 % except M10's
+   (0.72 against 0.65), the current-factor gains of M1, M2 and M5 to 4 %, and the bench reads
+   6.37 % (M2/M3 2.084 against 1.960 mV, M5/M6 3.121 against 3.042 mV).
 
    The sizing step, which scales the kit's data with width on one trajectory, made the
    comparator worse in Monte Carlo, because the trajectory moves with the sizes (Horvik data

@@ -306,9 +306,30 @@ and 1.793 mV, against 2.144 mV and 1.766 mV.
 The step made the comparator worse. The same seeds give the same draws before and after, and the
 five largest M5/M6 samples grew by factors of 1.3 to 2.6. With M7 and M10 narrower and M5 wider,
 the trajectory itself moves, and M5's threshold gain doubles (1.10 to 2.13 on the schematic from
-the kit's data on each trajectory), which a width scaling at fixed node voltages cannot see. A
-sizing step must therefore rerun the trajectory for every candidate (`balanced_mc.py --size
-TRUST`), and its result must be confirmed by Monte Carlo before any size is changed.
+the kit's data on each trajectory), which a width scaling at fixed node voltages cannot see.
+
+The bench's own sizing step reruns the trajectory for every candidate instead (`balanced_mc.py
+--size 1.5 --rounds 4`, schematic, 1.5 core-minutes). It narrowed M1 to M4 to 3.35 um, widened
+M5/M6 to 10.60 um and M10/M11 to 17.30 um, kept M7/M8, and predicted 4.07 mV against 4.51 mV.
+That comparator went through the same Monte Carlo, and the result is listed below in mV.
+
+| Pair              | Before, Monte Carlo | After, method | After, Monte Carlo, seeds 1 to 12 | After, Monte Carlo, seeds 1 to 36 |
+|-------------------|---------------------|---------------|-----------------------------------|-----------------------------------|
+| M1/M4             | 1.747               | 2.332         | 1.871                             | 2.377                             |
+| M2/M3             | 1.684               | 2.259         | 1.800                             |                                   |
+| M5/M6             | 2.109               | 2.270         | 1.867                             | 2.809                             |
+| M7/M8             | 0.735               | 0.598         | 0.634                             |                                   |
+| M10/M11           | 0.824               | 0.719         | 0.749                             |                                   |
+| rss of the pairs  | 3.399               | 4.071         | 3.345                             |                                   |
+| all devices drawn | 5.078               |               | 4.579                             |                                   |
+
+This step gains about 10 %: M5/M6 falls from 3.208 to 2.809 mV over seeds 1 to 36 and the
+total with every device drawn from 5.078 to 4.579 mV over seeds 1 to 12, while M1/M4 rises from
+2.219 to 2.377 mV. The method reads M5/M6 of the sized comparator 19 % low. Its gains there match
+the measured ones (`--gains M5` gives a threshold gain of 0.887 against 0.895 from the method,
+and a current-factor gain of 0.058 V against 0.059 V), so the difference lies between the gains and the Monte Carlo, in the sigma of the pair
+or in what a draw of W and L does beyond the current factor. A size taken from the method must
+therefore be confirmed by Monte Carlo before it is changed.
 
 ## 6 Sign-off status
 
