@@ -46,9 +46,11 @@ bench named in the note, except where a note says the drawn core was extracted.
    6.37 % (M2/M3 2.084 against 1.960 mV, M5/M6 3.121 against 3.042 mV).
 
    The sizing step, which scales the kit's data with width on one trajectory, made the
-   comparator worse in Monte Carlo, because the trajectory moves with the sizes (Horvik data
-   slicer, section 5.1). A sizing step must rerun the trajectory for each candidate and be confirmed by
-   Monte Carlo.
+   comparator worse in Monte Carlo (M5/M6 2.11 to 3.88 mV over the same 12 seeds), because the
+   trajectory moves with the sizes. Rerun with a trajectory for every candidate, the step
+   gained about 10 % (M5/M6 3.21 to 2.81 mV over 36 seeds), but the method read the sized
+   M5/M6 19 % low although its gains there match the measured ones (Horvik data slicer,
+   section 5.1). Sizes from the method must be confirmed by Monte Carlo.
 
 1.3 Output load balance
    Widening M5 by 1 % moved the trip point by 29 mV on the first cut, because the gate load on
