@@ -323,13 +323,14 @@ That comparator went through the same Monte Carlo, and the result is listed belo
 | rss of the pairs  | 3.399               | 4.071         | 3.345                             |                                   |
 | all devices drawn | 5.078               |               | 4.579                             |                                   |
 
-This step gains about 10 %: M5/M6 falls from 3.208 to 2.809 mV over seeds 1 to 36 and the
-total with every device drawn from 5.078 to 4.579 mV over seeds 1 to 12, while M1/M4 rises from
-2.219 to 2.377 mV. The method reads M5/M6 of the sized comparator 19 % low. Its gains there match
-the measured ones (`--gains M5` gives a threshold gain of 0.887 against 0.895 from the method,
-and a current-factor gain of 0.058 V against 0.059 V), so the difference lies between the gains and the Monte Carlo, in the sigma of the pair
-or in what a draw of W and L does beyond the current factor. A size taken from the method must
-therefore be confirmed by Monte Carlo before it is changed.
+This step gains about 10 %: M5/M6 falls from 3.208 to 2.809 mV over seeds 1 to 36 and the total
+with every device drawn from 5.078 to 4.579 mV over seeds 1 to 12, while M1/M4 rises from 2.219
+to 2.377 mV. The method reads M5/M6 of the sized comparator 19 % low. Its gains there match the
+measured ones (`--gains M5` gives a threshold gain of 0.887 against 0.895 from the method, and a
+current-factor gain of 0.058 V against 0.059 V), so the difference lies between the gains and
+the Monte Carlo, in the sigma of the pair or in what a draw of W and L does beyond the current
+factor. A size taken from the method must therefore be confirmed by Monte Carlo before it is
+changed.
 
 ## 6 Sign-off status
 
