@@ -52,10 +52,13 @@ $(BUILD)/rtl/horvik_ctrl_reset_tb.vvp: $(CTRL) tb/horvik_ctrl_reset_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -s horvik_ctrl_reset_tb -o $@ $^
 
-# gate-level controller on the kit's standard cells, for its supply current
-$(GATES).v: $(CTRL) flow/synth_gates.tcl
+# Controller as the stock flow builds it, clock tree included, for its supply current
+# in the slicer bench. Without the tree one weak gate drove all 21 flip-flops, and
+# the slow clock edge let data race through them in SPICE.
+$(GATES).v: $(CTRL) flow/config.mk flow/horvik_ctrl.sdc flow/run_flow.py
 	@mkdir -p $(@D)
-	SOURCE=$(CTRL) NETLIST=$@ yosys -q -l $(GATES).log -c flow/synth_gates.tcl
+	$(PYTHON) flow/run_flow.py --work $(BUILD)/rtl/flow > $(GATES).log
+	cp $(BUILD)/rtl/flow/results/ihp-sg13g2/horvik_ctrl/base/6_final.v $@
 
 $(GATES).spice: $(GATES).v flow/netlist_spice.py
 	$(PYTHON) flow/netlist_spice.py --top horvik_ctrl --wire-load 1f $< $(STDCELLS) $@

@@ -3,6 +3,7 @@
 # slicer_measure.py : residual, bit errors and power of a slicer run
 # ------------------------------------------------------------------------------
 
+import argparse
 import math
 import os
 import re
@@ -32,7 +33,18 @@ CONTROLLER_COLUMNS = ("time", "i(vcontrol)", "v(cal_done)",
                       "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)")
 CONTROLLER_TIMEOUT = 1800
 PWL_TOLERANCE = 2e-3
+COPY_RELTOL = 1e-3
 CAL_DONE_SKEW = 100e-9
+CONTROLLER_STATE = "controller_state.raw"
+DRIVEN_NODES = ("VDDC", "CLK", "RST_N", "DOUT")
+MAX_RESTARTS = 20
+IDLE_WAIT = 10e-6
+IDLE_SPAN = 50e-6
+# points of the logic inputs through their edges
+EDGE_NODES = ("CLK", "RST_N", "DOUT")
+EDGE_STEP = 0.5e-9
+EDGE_BEFORE = 5e-9
+EDGE_AFTER = 10e-9
 
 # loads of the real outputs: block input inverters with their wire estimate, and pins
 BLOCK_INPUTS = ("CAL", "HALF", "CODE5", "CODE4", "CODE3", "CODE2", "CODE1", "CODE0")
@@ -200,7 +212,7 @@ def measure(waves, vdd, copy=None):
     figures["analog_power_uw"] = analog * vdd * 1e6
     figures["ivcm_na"] = -average(time, waves["i(vvcm)"], start, stop) * 1e9
     if copy is not None:
-        calibrating, idle = controller_currents(copy, release[0], done[0], start, stop, figures["trim_code"], vdd)
+        calibrating, idle = controller_currents(copy, release[0], done[0], figures["trim_code"], vdd)
         figures["controller_cal_na"] = calibrating * 1e9
         figures["controller_idle_na"] = idle * 1e9
         figures["idd_na"] = (analog + idle) * 1e9
@@ -208,8 +220,8 @@ def measure(waves, vdd, copy=None):
     return figures
 
 
-def controller_currents(copy, release, done, start, stop, trim, vdd):
-    """Supply current of the controller copy during calibration and over the pattern window.
+def controller_currents(copy, release, done, trim, vdd):
+    """Supply current of the controller copy during calibration and once it is idle.
 
     The copy must end the calibration at the same falling edge and with the same code as the
     controller that ran the bench, or its current is not that of this run.
@@ -223,7 +235,8 @@ def controller_currents(copy, release, done, start, stop, trim, vdd):
     if (copy_trim := trim_code(copy, vdd)) != trim:
         raise MeasureError(f"the controller copy ended at trim {copy_trim}, the bench at {trim}")
     calibrating = -average(time, copy["i(vcontrol)"], release, done)
-    idle = -average(time, copy["i(vcontrol)"], start, stop)
+    # the clock is stopped after CAL_DONE, so a few periods stand for the whole operation
+    idle = -average(time, copy["i(vcontrol)"], done + IDLE_WAIT, time[-1])
     return calibrating, idle
 
 
@@ -253,10 +266,22 @@ def simplify(time, value, tolerance):
     return np.array(keep)
 
 
-def pwl_source(name, node, time, value, tolerance=PWL_TOLERANCE):
-    """A PWL voltage source that follows a recorded waveform."""
-    keep = simplify(time, value, tolerance)
-    pairs = [f"{time[index]:.10e} {value[index]:.6e}" for index in keep]
+def edge_times(time, value, level):
+    """Times every EDGE_STEP from EDGE_BEFORE before to EDGE_AFTER after each crossing of level,
+    within the waveform."""
+    found = [crossings(time, value, level, edge) for edge in ("rise", "fall")]
+    steps = np.arange(-EDGE_BEFORE, EDGE_AFTER + EDGE_STEP / 2, EDGE_STEP)
+    extra = np.concatenate([[]] + [at + steps for at in np.concatenate(found)])
+    return np.sort(extra[(extra > time[0]) & (extra < time[-1])])
+
+
+def pwl_source(name, node, time, value, tolerance=PWL_TOLERANCE, dense=()):
+    """A PWL voltage source that follows a recorded waveform, with points at the times in dense
+    as well as those of the fit."""
+    at = np.union1d(time[simplify(time, value, tolerance)], np.asarray(dense, dtype=float))
+    # points closer than a rounding step would make a PWL with time standing still
+    at = at[np.concatenate([[True], np.diff(at) > 1e-15])]
+    pairs = [f"{point:.10e} {level:.6e}" for point, level in zip(at, np.interp(at, time, value))]
     lines = [f"{name} {node} 0 PWL("]
     lines += [f"+ {' '.join(pairs[index:index + 4])}" for index in range(0, len(pairs), 4)]
     lines.append("+ )")
@@ -288,33 +313,126 @@ def model_lines(folder):
     return wanted
 
 
-def controller_deck(waves, header, netlist, stop):
-    """A deck of the controller copy alone, driven by the bench's own supply, CLK, RST_N and DOUT."""
+def subckt_ports(netlist, module="horvik_ctrl"):
+    """Ports of the copy's subcircuit in their SPICE order."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing; make rtl builds it")
+    text = re.sub(r"\n\+", " ", path.read_text())
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1] == module:
+            return fields[2:]
+    raise MeasureError(f"{path} holds no subcircuit {module}")
+
+
+def copy_connections(ports):
+    """Deck nodes for the copy's ports, matched by name."""
+    named = {"clk": "CLK", "rst_n": "RST_N", "dout": "DOUT", "cal": "CAL", "half": "HALF",
+             "cal_done": "CAL_DONE", "VDD": "VDDC", "VSS": "0"}
+    named |= {f"code_{bit}": f"CODE{bit}" for bit in range(6)}
+    named |= {f"trim_{bit}": f"TRIM{bit}" for bit in range(6)}
+    if missing := sorted(set(named) - set(ports)):
+        raise MeasureError(f"the controller netlist has no port {missing[0]}")
+    if unknown := sorted(set(ports) - set(named)):
+        raise MeasureError(f"the controller netlist has an unknown port {unknown[0]}")
+    return [named[port] for port in ports]
+
+
+def window(time, value, start, stop):
+    """A waveform from start to stop, moved to begin at zero."""
+    inside = (time > start) & (time < stop)
+    absolute = np.concatenate([[start], time[inside], [stop]])
+    moved = absolute - start
+    # samples a rounding step apart can coincide once moved
+    keep = np.concatenate([np.diff(moved) > 0, [True]])
+    keep[0] = True
+    return moved[keep], np.interp(absolute[keep], time, value)
+
+
+def controller_deck(waves, header, netlist, ports, start, stop, initial=None):
+    """A deck of the controller copy alone from start to stop, driven by the bench's own supply,
+    CLK, RST_N and DOUT, and started from the node voltages in initial where given."""
     time = waves["time"]
-    outputs = BLOCK_INPUTS[:2] + ("CAL_DONE",) + BLOCK_INPUTS[2:] + READBACK_PINS[:6]
+    sources = [("VCONTROL", "VDDC", "v(vdd)"), ("VCLK", "CLK", "v(clk)"), ("VRST", "RST_N", "v(rst_n)"),
+               ("VDOUT", "DOUT", "v(dout)")]
+    # Rail-to-rail logic needs no more than the usual relative tolerance for an average current
+    # within 1 %, and the analog bench's 1e-4 takes 1.6 times as long.
     lines = ["Horvik controller on the kit's standard cells, supply current", *header,
-             f".include {netlist}", "",
-             pwl_source("VCONTROL", "VDDC", time, waves["v(vdd)"]),
-             pwl_source("VCLK", "CLK", time, waves["v(clk)"]),
-             pwl_source("VRST", "RST_N", time, waves["v(rst_n)"]),
-             pwl_source("VDOUT", "DOUT", time, waves["v(dout)"]), "",
-             f"XCONTROL CLK RST_N DOUT {' '.join(outputs)} VDDC 0 horvik_ctrl"]
+             f".option reltol={COPY_RELTOL:g}", f".include {netlist}", ""]
+    # The logic inputs get a point every EDGE_STEP through each edge, so that the solver takes
+    # short steps there (design failures, section 5.7).
+    level = np.max(waves["v(vdd)"]) / 2
+    for name, node, column in sources:
+        moved, value = window(time, waves[column], start, stop)
+        dense = edge_times(moved, value, level) if node in EDGE_NODES else ()
+        lines.append(pwl_source(name, node, moved, value, dense=dense))
+    lines += ["", f"XCONTROL {' '.join(copy_connections(ports))} horvik_ctrl"]
     lines += [f"XL{node} {node} 0 cparasitic c={BLOCK_INPUT_LOAD}" for node in BLOCK_INPUTS]
     lines += [f"CL{node} {node} 0 {READBACK_LOAD}" for node in READBACK_PINS]
+    if initial:
+        lines += [""] + [f".nodeset v({node})={value:.9g}" for node, value in sorted(initial.items())]
+    span = stop - start
     saved = " ".join(CONTROLLER_COLUMNS[1:])
-    lines += ["", f".tran 1u {stop:.6e}", "", ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames", "run", f"wrdata {CONTROLLER_WAVES} {saved}", ".endc", ".end"]
+    lines += ["", f".tran 1u {span:.9e}", "", ".control", "set num_threads=1",
+              "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {CONTROLLER_WAVES} {saved}",
+              "let last = time[length(time) - 1]", f"if last < {span * (1 - 1e-9):.9e}",
+              "set filetype=binary", f"write {CONTROLLER_STATE}", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_controller(folder, waves):
-    """Run the controller copy in its own ngspice job and return its waveforms."""
-    if not CONTROLLER_NETLIST.is_file():
-        raise MeasureError(f"{CONTROLLER_NETLIST} is missing; make rtl builds it")
-    folder = Path(folder)
-    stop = waves["time"][-1]
-    (folder / CONTROLLER_DECK).write_text(controller_deck(waves, model_lines(folder), CONTROLLER_NETLIST, stop))
-    (folder / CONTROLLER_WAVES).unlink(missing_ok=True)
+def read_state(path, at):
+    """Time and node voltages of the last point at or before at in a binary raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    data = path.read_bytes()
+    mark = data.find(b"Binary:\n")
+    if mark < 0:
+        raise MeasureError(f"{path} is not a binary raw file")
+    header = data[:mark].decode(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
+        listing = header[header.index("Variables:") + 1:][:count]
+        names = [line.split()[1] for line in listing]
+        kinds = [line.split()[2] for line in listing]
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path}: garbled header") from None
+    if len(names) != count or names[0] != "time":
+        raise MeasureError(f"{path}: garbled variable list")
+    body = data[mark + len(b"Binary:\n"):]
+    if len(body) < points * count * 8:
+        raise MeasureError(f"{path} ends before its {points} points")
+    values = np.frombuffer(body, dtype="<f8", count=points * count).reshape(points, count)
+    earlier = np.nonzero(values[:, 0] <= at)[0]
+    if not len(earlier):
+        raise MeasureError(f"{path} holds no point before {at:.6g} s")
+    row = values[earlier[-1]]
+    state = {}
+    for name, kind, value in zip(names, kinds, row):
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        # driven nodes keep their sources, and the OSDI models' own nodes take no initial value
+        if kind != "voltage" or "#" in node or node.upper() in DRIVEN_NODES:
+            continue
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: node {node} is not finite at {row[0]:.6g} s")
+        state[node] = float(value)
+    return float(row[0]), state
+
+
+def quiet_times(waves, vdd):
+    """Instants halfway between successive CLK edges, away from every switching event."""
+    time, clock = waves["time"], waves["v(clk)"]
+    edges = np.sort(np.concatenate([crossings(time, clock, vdd / 2, "rise"), crossings(time, clock, vdd / 2, "fall")]))
+    return (edges[:-1] + edges[1:]) / 2
+
+
+def simulate(folder, deck):
+    """One ngspice run of a copy deck: exit code, log and core seconds."""
+    (folder / CONTROLLER_DECK).write_text(deck)
+    for name in (CONTROLLER_WAVES, CONTROLLER_STATE):
+        (folder / name).unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         done = subprocess.run(["ngspice", "-b", CONTROLLER_DECK], cwd=folder, capture_output=True, text=True,
@@ -323,27 +441,93 @@ def run_controller(folder, waves):
         raise MeasureError(f"the controller copy did not run: {error}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    print(f"slicer_measure: controller copy took {seconds:.0f} s of core time", file=sys.stderr)
-    log = done.stdout + done.stderr
-    (folder / "controller.log").write_text(log)
-    if done.returncode != 0 or re.search(r"timestep too small|aborted|error", log, re.I):
-        reason = next((line for line in log.splitlines() if re.search(r"too small|aborted|error", line, re.I)), "")
-        raise MeasureError(f"the controller copy failed (exit {done.returncode}) {reason.strip()}")
-    copy = load_waves(folder / CONTROLLER_WAVES, CONTROLLER_COLUMNS)
-    if copy["time"][-1] < stop * (1 - 1e-9):
-        raise MeasureError(f"the controller copy stopped at {copy['time'][-1]:.6g} s of {stop:.6g} s")
-    return copy
+    return done.returncode, done.stdout + done.stderr, seconds
 
 
-def main():
+def run_controller(folder, waves, vdd):
+    """Run the controller copy in its own ngspice jobs and return its waveforms and restarts.
+
+    The kit's MOS models are OSDI devices, which ngspice evaluates at the last Newton iterate
+    even on a retry with a shorter step, so one iterate that turns into a NaN stops the run.
+    The copy then restarts from the last quiet instant before the stop, with an operating
+    point that the node voltages saved there select, as a retry from the last accepted point
+    would. The copy ends IDLE_SPAN after the bench's CAL_DONE.
+    """
+    folder = Path(folder)
+    ports = subckt_ports(CONTROLLER_NETLIST)
+    header = model_lines(folder)
+    done = crossings(waves["time"], waves["v(cal_done)"], vdd / 2, "rise")
+    if len(done) != 1:
+        raise MeasureError(f"CAL_DONE rose {len(done)} times, not once")
+    stop = min(waves["time"][-1], done[0] + IDLE_SPAN)
+    quiet = quiet_times(waves, vdd)
+    pieces, restarts, start, initial, seconds, logs = [], [], 0.0, None, 0.0, []
+    instant = 0.0
+    while True:
+        code, log, spent = simulate(folder, controller_deck(waves, header, CONTROLLER_NETLIST, ports, start, stop,
+                                                           initial))
+        seconds += spent
+        logs.append(log)
+        (folder / "controller.log").write_text("\n".join(logs))
+        stopped = re.search(r"timestep too small", log, re.I)
+        other = [line for line in log.splitlines() if re.search(r"error|aborted", line, re.I)
+                 and not re.search(r"simulation\(s\) aborted|incomplete or empty netlist", line, re.I)]
+        if other or (code != 0 and not stopped):
+            raise MeasureError(f"the controller copy failed (exit {code}) {(other or [''])[0].strip()}")
+        piece = load_waves(folder / CONTROLLER_WAVES, CONTROLLER_COLUMNS)
+        piece["time"] = piece["time"] + start
+        end = piece["time"][-1]
+        if end >= stop * (1 - 1e-9):
+            pieces.append(piece)
+            break
+        if not stopped:
+            raise MeasureError(f"the controller copy ended at {end:.6g} s of {stop:.6g} s without a reason")
+        later = quiet[(quiet > instant) & (quiet < end)]
+        if not len(later):
+            raise MeasureError(f"the controller copy stopped at {end:.6g} s with no quiet instant since {start:.6g} s")
+        if len(restarts) == MAX_RESTARTS:
+            raise MeasureError(f"the controller copy stopped {MAX_RESTARTS + 1} times, the last at {end:.6g} s")
+        instant = later[-1]
+        offset, initial = read_state(folder / CONTROLLER_STATE, instant - start)
+        restart = start + offset
+        pieces.append({name: column[piece["time"] < restart] for name, column in piece.items()})
+        restarts.append(restart)
+        start = restart
+    (folder / CONTROLLER_STATE).unlink(missing_ok=True)
+    copy = {name: np.concatenate([piece[name] for piece in pieces]) for name in pieces[0]}
+    # the whole copy in one file, in place of its last piece
+    table = np.column_stack([copy[name] for name in CONTROLLER_COLUMNS])
+    (folder / CONTROLLER_WAVES).write_text(" ".join(CONTROLLER_COLUMNS) + "\n" + "\n".join(
+        " ".join(f"{value:.10e}" for value in row) for row in table) + "\n")
+    print(f"slicer_measure: controller copy took {seconds:.0f} s of core time and {len(restarts)} restarts"
+          + "".join(f", {time * 1e6:.1f} us" for time in restarts), file=sys.stderr)
+    return copy, restarts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of a slicer run")
+    parser.add_argument("--copy-corners", default="tt",
+                        help="corners, comma-separated, at which the controller copy runs; none for none")
+    arguments = parser.parse_args(argv)
+    copy_corners = [] if arguments.copy_corners == "none" else arguments.copy_corners.split(",")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         waves = load_waves(folder / WAVES)
-        # The copy costs several core-minutes, so it runs only without mismatch, where the
-        # power row reads. Runs with a seed print the analog blocks' power alone.
-        copy = None if os.environ.get("SIGNOFF_SEED") else run_controller(folder, waves)
-        figures = measure(waves, vdd, copy)
+        # The copy costs about 10 core-minutes, so it runs only without mismatch and by
+        # default only at tt, where the power row binds. Other runs print the analog
+        # blocks' power alone.
+        figures = measure(waves, vdd)
+        corner = os.environ.get("SIGNOFF_CORNER")
+        if not os.environ.get("SIGNOFF_SEED") and corner in copy_corners:
+            try:
+                copy, restarts = run_controller(folder, waves, vdd)
+                figures = measure(waves, vdd, copy) | {"controller_restarts": len(restarts)}
+            except MeasureError as error:
+                # Without a copy that ran as the bench's controller did, the run prints no
+                # supply power, so the power row fails as not measured while the run's other
+                # rows keep their figures.
+                print(f"slicer_measure: error: controller copy: {error}", file=sys.stderr)
     except (MeasureError, KeyError, ValueError) as error:
         print(f"slicer_measure: error: {error}", file=sys.stderr)
         return 1

@@ -226,8 +226,9 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 figures below are estimates from .noise (benches/noise.sp, ``make datasheet``). The comparator's
 own noise is the input-referred density at its symmetric DC state with the clock high,
 integrated from 1 kHz to 250 MHz, the bandwidth of a decision that forms in about 2 ns. At that
-state the latch devices weigh several times more than in the transient (section 5 of the
-README), so this figure overstates them. The sampled noise of the input and reference nodes is
+state the latch devices weigh several times more than during the decision, where the balanced
+bench measures input-referred threshold gains of 1.05 for M5, 0.39 for M7 and 0.65 for M10
+against 7.8, 1.9 and 3.9 at the DC state, so this figure overstates them. The sampled noise of the input and reference nodes is
 the total differential noise across CINP and CINN and across REFP and REFN with the clock low.
 
 ================================================ ========= ========= =========
@@ -283,7 +284,69 @@ model too: with both DAC loads drawn 12.8 um long instead of 17.8 um (the plante
 tests/faults/dac_load_length.patch), STEP falls from 1.225 to 0.890 mV at tt and the trim
 range from 38.2 to 28.0 mV, which the trim rows catch.
 
-10 Area
+10 Controller
+=============
+
+The controller (rtl/horvik_ctrl.sv) is synthesisable SystemVerilog with 21 flip-flops and one
+clock-gate latch, clocked on the falling edge of CLK. The gated clock stops after CAL_DONE, so
+in operation only the latch and the clock buffers ahead of the gate toggle.
+
+10.1 Logic checks
+-----------------
+
+The control bench (tb/horvik_ctrl_model_tb.sv, ``make control``) runs the controller around
+the real-number model in Icarus and checks every decision, trial code and kept bit against
+the recorded votes, the final code and residual, CAL_DONE and the TRIM readback. Its cases are
+offsets across the trim range and beyond both ends, ties of two votes, a reset during the
+search and after CAL_DONE, the release swept across one clock period, the clock stopped after
+CAL_DONE and seeded noise on every decision. The reset test (tb/horvik_ctrl_reset_tb.sv,
+``make reset``) checks every output for unknowns after reset.
+
+============================================ ============ ========= ===========================
+Check                                        Result       Limit     Run, source
+============================================ ============ ========= ===========================
+Control bench, checks                        CTRL_CHECKS  100 min   control, model
+Control bench, failures                      CTRL_FAILS   0         control, model
+Unknown outputs after reset                  0            0         reset, register transfer
+============================================ ============ ========= ===========================
+
+10.2 Place and route
+--------------------
+
+flow/run_flow.py takes the controller through the kit's stock OpenROAD flow for ihp-sg13g2,
+from synthesis to the routed netlist with its clock tree, and times it at the slow and fast
+corners with a 5 % derate. The netlist after clock-tree synthesis (165 cells, 11 buf_4 in the
+tree) is also the one whose transistor copy gives the supply current below.
+
+============================================ ============ ========= ===========================
+Figure                                       Value        Limit     Run, source
+============================================ ============ ========= ===========================
+Timing violations                            FLOW_VIOL    0         flow
+Worst slack, slow corner                     FLOW_SLOW    0 min     flow
+Worst slack, fast corner                     FLOW_FAST    0 min     flow
+Cell area                                    2408 um2               flow, placed cells
+Core area of the flow's floorplan            9765 um2               flow, 100 um by 100 um
+============================================ ============ ========= ===========================
+
+10.3 Supply current
+-------------------
+
+The slicer bench records VDD, CLK, RST_N and DOUT, and its post step runs the controller's
+routed netlist on the kit's standard-cell SPICE in a second ngspice run at the same corner,
+driven by those waveforms and loaded like the real outputs. The copy must raise CAL_DONE within
+100 ns of the bench's controller and end at the same code, or the run prints no power. The
+copy runs only at tt without mismatch, where the power row binds, so slow and fast are not
+simulated.
+
+============================================ ============ ===========================
+Controller supply current, tt                Value        Run, source
+============================================ ============ ===========================
+During calibration, release to CAL_DONE      CTRL_CAL     slicer, standard cells
+After CAL_DONE, clock stopped                CTRL_TT      slicer, standard cells
+Restarts of the copy                         CTRL_RESTART slicer (design failures 5.7)
+============================================ ============ ===========================
+
+11 Area
 =======
 
 The drawn core's areas come from signoff/core.toml. The blocks that are not drawn are estimated
@@ -305,7 +368,7 @@ Decoupling MIM       0            2700 um2 of MIM placed over the DAC array
 Total                TOTAL_AREA   about
 ==================== ============ ===================================================
 
-11 Curves
+12 Curves
 =========
 
 The curves below are made by doc/plots.py (``make datasheet``) from the sign-off run and the

@@ -180,6 +180,14 @@ bench named in the note, except where a note says the drawn core was extracted.
    model tests a reduction XOR of the same bits for X instead. The reset test applies
    $isunknown to one bit of a packed vector, which Icarus answers correctly.
 
+4.4 Clock of the controller copy without a tree
+   The first transistor copy of the controller took its netlist from synthesis alone, where
+   one nor2b_1 drove the clock of all 21 flip-flops. Its edge took about 2 ns, data raced
+   through the flops (count bits changed on rising edges and missed falling ones), and the copy
+   never left its wait: TRIM stayed at 100000 and CAL_DONE never rose, so the controller
+   currents of those runs belong to a wrong state. The copy now takes the netlist of the stock
+   flow after clock-tree synthesis (165 instances, 11 buf_4 in the tree).
+
 5 Benches and solver
 ====================
 
@@ -238,3 +246,41 @@ bench named in the note, except where a note says the drawn core was extracted.
    3.6 core-minutes instead of 6.5, but slow samples 1 and 2 stopped in place of 3 and 4, and
    tt samples 1 and 2 stopped at 260 and 410 us (node vcm), so the cap stays. The rows that
    lose a run are listed as unmet.
+
+   The mechanism that keeps a NaN alive lies in the simulator. ngspice evaluates a compiled
+   Verilog-A (OSDI) device at its previous Newton iterate even when it predicts the first
+   iterate of a retried step, where built-in devices predict from the accepted states, and
+   the kit's PSP source bounds no Newton step with $limit. One NaN iterate at a regenerating
+   node therefore poisons every retry at every smaller step. This is an inference from the
+   source of both, and no run has yet shown it apart from the rest.
+
+   A clock written as a PWL with a point every 0.5 ns through each edge and 10 ns after it,
+   which cured the controller copy (5.7), made slow samples 1 and 5 of the slicer stop exactly
+   at the start of a rising edge (20 and 70 us, node vcm and cause unrecorded), where the 20 ns
+   step cap had let them finish. The co-simulation's own breakpoints (5.2) meet the PWL's there,
+   so the slicer keeps its pulse clock and its step cap.
+
+5.7 Timestep too small in the controller copy
+   The standard-cell copy of the controller, on ideal sources, stopped with 'timestep too
+   small' 2 to 4 ns into a clock edge under every setting tried in about ten runs: gear at
+   reltol 1e-4 and 1e-3, trapezoidal, no shunt, a 1 GOhm shunt, ngspice defaults and an ideal
+   pulse clock. The stops fell between 30 and 695 us, at node code5, _054_ or _058_, and debug
+   output showed 'node _058_ is nan', as in 5.6. A run restarted with initial conditions 0.5 us
+   before a stop passed it, but left the devices' internal nodes at 0 V, which made a 243 uA
+   glitch and a wrong state (CAL_DONE at 351.8 us). A restart from an operating point with every
+   node of the last quiet instant as a nodeset got past three stops, but the copy then never left
+   code 100000 and the run failed its check against the bench.
+
+   Short decks of the copy alone with a 1 us clock showed the cause to lie in the step size
+   through the edge: with a 1 ns or 2 ns step cap, a 1 kOhm clock source, no wire loads, a tie
+   cell replaced by a resistor or gmin of 1e-10 they stopped at the first rising edges after
+   reset, while a 0.1 ns cap or a PWL point every 0.1, 0.25 or 0.5 ns from the start of each edge
+   to 5 ns after it ran 24 cycles without a stop, and 70 cycles to the right CAL_DONE and code.
+   The copy's CLK, RST_N and DOUT now carry a point every 0.5 ns from 5 ns before to 10 ns after
+   each crossing, read from the bench's own waveform, and the tt copy ran to CAL_DONE and 50 us
+   beyond without a restart in 633 s of core time. The restart stays in the measurement for a
+   stop that still occurs, and a copy that does not match the bench still prints no power.
+
+   One of those short decks drove the copy with 20 ns clock edges instead of 5 ns and ran
+   without a stop, but raised CAL_DONE three cycles after the release. The datasheet therefore
+   gives CLK with 5 ns edges, and slower edges are not characterised.

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 SUPPLIES = ("VDD", "VSS")
+OPEN_OUTPUTS = ("Y", "X", "Q", "Q_N")
 IDENTIFIER = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)"
 NET = re.compile(rf"^({IDENTIFIER})\s*(?:\[\s*(\d+)\s*\])?$")
 RANGE = re.compile(r"^\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*(.*)$", re.S)
@@ -224,12 +225,18 @@ def to_spice(module, ports, instances, cells, source="", wire_load=None):
             raise NetlistError(f"instance {name}: cell {cell} has no pin {wrong[0]}")
         if supplies := sorted(set(pins) & set(SUPPLIES)):
             raise NetlistError(f"instance {name}: supply pin {supplies[0]} is connected in the netlist")
-        if missing := [pin for pin in order if pin not in pins and pin not in SUPPLIES]:
-            raise NetlistError(f"instance {name}: pin {missing[0]} of {cell} is not connected")
+        missing = [pin for pin in order if pin not in pins and pin not in SUPPLIES]
+        if inputs := [pin for pin in missing if pin not in OPEN_OUTPUTS]:
+            raise NetlistError(f"instance {name}: pin {inputs[0]} of {cell} is not connected")
         instance = "X" + node(name)
         if instance in names:
             raise NetlistError(f"instance names {name} and another both become {instance}")
         names.add(instance)
+        # the clock tree's load cells leave their output open, so it gets a node of its own
+        pins = pins | {pin: f"{name}_{pin}" for pin in missing}
+        for pin in missing:
+            if nodes.setdefault(node(pins[pin]), pins[pin]) != pins[pin]:
+                raise NetlistError(f"the open pin {pin} of {name} takes the node of net {nodes[node(pins[pin])]}")
         connections = [node(pins[pin]) if pin not in SUPPLIES else pin for pin in order]
         lines.append(f"{instance} {' '.join(connections)} {cell}")
         if cell not in used:
@@ -245,7 +252,7 @@ def to_spice(module, ports, instances, cells, source="", wire_load=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("netlist", help="gate-level Verilog written by Yosys")
+    parser.add_argument("netlist", help="gate-level Verilog from Yosys or the stock flow")
     parser.add_argument("cells", help="the kit's standard-cell SPICE")
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--top", help="module expected in the netlist")

@@ -95,6 +95,17 @@ def test_open_pin_fails():
         convert("netlist_open_pin.v")
 
 
+def test_open_output_of_a_clock_load_gets_its_own_node():
+    text = convert("netlist_clock_load.v")
+    assert lines_of(text, "Xclkload0") == ["Xclkload0 clkload0_Y clknet VDD VSS sg13g2_inv_1"]
+    assert lines_of(text, "Xclkbuf") == ["Xclkbuf clknet clk VDD VSS sg13g2_inv_1"]
+
+
+def test_input_left_out_of_an_instance_fails():
+    with pytest.raises(ns.NetlistError, match="pin A of sg13g2_inv_1 is not connected"):
+        convert("netlist_open_input.v")
+
+
 def test_assign_fails(tmp_path):
     path = tmp_path / "assign.v"
     path.write_text("module top(a, y);\n  input a;\n  output y;\n  assign y = a;\nendmodule\n")

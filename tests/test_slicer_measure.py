@@ -2,6 +2,7 @@
 # test_slicer_measure.py : known answers for the slicer figures
 # ------------------------------------------------------------------------------
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -335,24 +336,201 @@ def test_missing_models_fail(tmp_path, monkeypatch):
         sm.model_lines(tmp_path)
 
 
+PORTS = ROOT / "tests" / "cases" / "controller_ports.spice"
+
+
 def test_copy_deck_is_driven_by_the_bench(tmp_path):
     waves = synthetic()
-    deck = sm.controller_deck(waves, [".lib x mos_tt", ".temp 27"], Path("/gates.spice"), waves["time"][-1])
-    assert "XCONTROL CLK RST_N DOUT CAL HALF CAL_DONE CODE5" in deck
+    ports = sm.subckt_ports(PORTS)
+    deck = sm.controller_deck(waves, [".lib x mos_tt", ".temp 27"], Path("/gates.spice"), ports, 0.0,
+                              waves["time"][-1])
+    assert ("XCONTROL CAL CAL_DONE CLK DOUT HALF RST_N CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 "
+            "TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDC 0 horvik_ctrl") in deck
+    lines = deck.splitlines()
+    assert lines.index(".option reltol=0.001") == lines.index(".temp 27") + 1
     assert deck.count("PWL(") == 4
     assert "XLCODE0 CODE0 0 cparasitic c=6f" in deck
     assert "CLTRIM0 TRIM0 0 10f" in deck
     assert "wrdata controller_waves.txt i(vcontrol) v(cal_done)" in deck
+    assert f"write {sm.CONTROLLER_STATE}" in deck
+    assert ".nodeset" not in deck
 
 
-def test_command_fails_when_the_copy_cannot_run(tmp_path):
+def test_restarted_deck_begins_at_its_state():
+    waves = synthetic()
+    stop = waves["time"][-1]
+    deck = sm.controller_deck(waves, [".temp 27"], Path("/gates.spice"), sm.subckt_ports(PORTS), 102.5e-6, stop,
+                              {"xcontrol.count_0": 1.2, "cal": 1.19})
+    assert ".nodeset v(cal)=1.19" in deck and ".nodeset v(xcontrol.count_0)=1.2" in deck
+    assert f".tran 1u {stop - 102.5e-6:.9e}\n" in deck and "uic" not in deck
+    words = [word for word in deck.split("VCLK CLK 0 PWL(")[1].split("+ )")[0].split() if word != "+"]
+    time, clock = np.array(words[0::2], dtype=float), np.array(words[1::2], dtype=float)
+    # the moved clock starts high, halfway through the high phase that began at 100 us
+    assert time[0] == 0.0 and clock[0] == pytest.approx(VDD)
+    assert sm.crossings(time, clock, VDD / 2, "fall")[0] == pytest.approx(2.5e-6, abs=5e-9)
+
+
+def test_ports_are_matched_by_name():
+    ports = ["clk", "rst_n", "dout", "cal", "half", "cal_done"] + [f"code_{bit}" for bit in range(5, -1, -1)]
+    ports += [f"trim_{bit}" for bit in range(5, -1, -1)] + ["VDD", "VSS"]
+    nodes = sm.copy_connections(ports)
+    assert nodes[:6] == ["CLK", "RST_N", "DOUT", "CAL", "HALF", "CAL_DONE"]
+    assert nodes[-2:] == ["VDDC", "0"]
+    assert sm.copy_connections(list(reversed(ports)))[:2] == ["0", "VDDC"]
+
+
+def test_missing_or_unknown_port_fails(tmp_path):
+    ports = sm.subckt_ports(PORTS)
+    with pytest.raises(sm.MeasureError, match="no port half"):
+        sm.copy_connections([port for port in ports if port != "half"])
+    with pytest.raises(sm.MeasureError, match="unknown port spare"):
+        sm.copy_connections(ports + ["spare"])
+    (tmp_path / "other.spice").write_text(".subckt counter clk q VDD VSS\n.ends\n")
+    with pytest.raises(sm.MeasureError, match="no subcircuit horvik_ctrl"):
+        sm.subckt_ports(tmp_path / "other.spice")
+    with pytest.raises(sm.MeasureError, match="missing"):
+        sm.subckt_ports(tmp_path / "absent.spice")
+
+
+# ------------------------------------------------------------------------------
+# Restarts of the copy
+# ------------------------------------------------------------------------------
+
+RAW_NAMES = [("time", "time"), ("v(xcontrol.count_0)", "voltage"), ("v(clk)", "voltage"),
+             ("v(xcontrol.xn0.n#gp)", "voltage"), ("i(vclk)", "current"), ("v(cal)", "voltage")]
+
+
+def write_raw(path, rows, names=RAW_NAMES, points=None):
+    header = ["Title: copy", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.array(rows, dtype="<f8").tobytes())
+
+
+def test_state_is_the_last_point_before_the_instant(tmp_path):
+    write_raw(tmp_path / "state.raw", [[0, 0.1, 0, 5, 1e-6, 0.2], [1e-6, 1.1, 1.2, 6, 2e-6, 0.3],
+                                       [2e-6, 0.7, 0, 7, 3e-6, 0.4]])
+    at, state = sm.read_state(tmp_path / "state.raw", 1.5e-6)
+    assert at == pytest.approx(1e-6)
+    assert state == {"xcontrol.count_0": pytest.approx(1.1), "cal": pytest.approx(0.3)}
+    assert sm.read_state(tmp_path / "state.raw", 2e-6)[1]["cal"] == pytest.approx(0.4)
+
+
+def test_missing_short_or_garbled_state_fails(tmp_path):
+    with pytest.raises(sm.MeasureError, match="missing"):
+        sm.read_state(tmp_path / "absent.raw", 1e-6)
+    write_raw(tmp_path / "short.raw", [[0, 0.1, 0, 5, 1e-6, 0.2]], points=2)
+    with pytest.raises(sm.MeasureError, match="ends before"):
+        sm.read_state(tmp_path / "short.raw", 1e-6)
+    (tmp_path / "text.raw").write_text("Title: copy\nValues:\n0 0\n")
+    with pytest.raises(sm.MeasureError, match="not a binary raw"):
+        sm.read_state(tmp_path / "text.raw", 1e-6)
+    write_raw(tmp_path / "nan.raw", [[0, float("nan"), 0, 5, 1e-6, 0.2]])
+    with pytest.raises(sm.MeasureError, match="not finite"):
+        sm.read_state(tmp_path / "nan.raw", 1e-6)
+    write_raw(tmp_path / "late.raw", [[1e-6, 0.1, 0, 5, 1e-6, 0.2]])
+    with pytest.raises(sm.MeasureError, match="no point before"):
+        sm.read_state(tmp_path / "late.raw", 0.5e-6)
+
+
+def test_quiet_instants_lie_halfway_between_edges():
+    quiet = sm.quiet_times(synthetic(), VDD)
+    assert quiet[:3] == pytest.approx([12.5e-6, 17.5e-6, 22.5e-6], abs=5e-9)
+
+
+def copy_columns(time, done=605e-6, trim=-6):
+    code = trim & 0x3F
+    columns = {"time": time, "i(vcontrol)": np.full_like(time, -20e-9),
+               "v(cal_done)": np.where(time > done, VDD, 0.0)}
+    for bit in range(6):
+        columns[f"v(trim{bit})"] = np.full_like(time, VDD * ((code >> bit) & 1))
+    return columns
+
+
+def write_copy(path, columns):
+    names = list(sm.CONTROLLER_COLUMNS)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows))
+
+
+def fake_copy(monkeypatch, tmp_path, stops):
+    """A copy whose runs stop at the given absolute times, one a run, and then finish."""
+    waves = synthetic()
+    end = 605e-6 + sm.IDLE_SPAN
+    (tmp_path / "run.sp").write_text(HEADER)
+    monkeypatch.setattr(sm, "CONTROLLER_NETLIST", PORTS)
+    decks = []
+
+    def simulate(folder, deck):
+        decks.append(deck)
+        start = end - float(re.search(r"^\.tran 1u (\S+)", deck, re.M).group(1))
+        stop = stops[len(decks) - 1] if len(decks) <= len(stops) else end
+        time = np.linspace(start, stop, 200)
+        write_copy(folder / sm.CONTROLLER_WAVES, copy_columns(time - start) | {"time": time - start})
+        if stop < end:
+            rows = [[t - start, 1.2, 0, 0, 0, 0.6] for t in time]
+            write_raw(folder / sm.CONTROLLER_STATE, rows)
+            return 1, "doAnalyses: TRAN:  Timestep too small; time = 1e-5\nrun simulation(s) aborted", 1.0
+        return 0, "", 1.0
+
+    monkeypatch.setattr(sm, "simulate", simulate)
+    return waves, decks
+
+
+def test_copy_restarts_at_the_last_quiet_instant(monkeypatch, tmp_path):
+    waves, decks = fake_copy(monkeypatch, tmp_path, [43e-6])
+    copy, restarts = sm.run_controller(tmp_path, waves, VDD)
+    assert len(decks) == 2 and restarts == [pytest.approx(42.5e-6, abs=0.3e-6)]
+    assert ".nodeset v(xcontrol.count_0)=1.2" in decks[1] and ".nodeset v(clk)" not in decks[1]
+    assert ".nodeset" not in decks[0]
+    assert copy["time"][0] == 0 and copy["time"][-1] == pytest.approx(605e-6 + sm.IDLE_SPAN, rel=1e-6)
+    assert np.all(np.diff(copy["time"]) > 0)
+    assert copy["time"][copy["time"] < restarts[0]][-1] < restarts[0] <= copy["time"][copy["time"] >= restarts[0]][0]
+    # the whole copy, both pieces, is left in the folder
+    whole = sm.load_waves(tmp_path / sm.CONTROLLER_WAVES, sm.CONTROLLER_COLUMNS)
+    assert whole["time"] == pytest.approx(copy["time"], rel=1e-9)
+
+
+def test_copy_that_stops_again_before_a_quiet_instant_fails(monkeypatch, tmp_path):
+    waves, _ = fake_copy(monkeypatch, tmp_path, [43e-6, 43.5e-6])
+    with pytest.raises(sm.MeasureError, match="no quiet instant"):
+        sm.run_controller(tmp_path, waves, VDD)
+
+
+def test_copy_that_keeps_stopping_fails(monkeypatch, tmp_path):
+    stops = [43e-6 + 20e-6 * index for index in range(sm.MAX_RESTARTS + 1)]
+    waves, decks = fake_copy(monkeypatch, tmp_path, stops)
+    with pytest.raises(sm.MeasureError, match="stopped 21 times"):
+        sm.run_controller(tmp_path, waves, VDD)
+    assert len(decks) == sm.MAX_RESTARTS + 1
+
+
+def test_copy_with_another_error_fails(monkeypatch, tmp_path):
+    waves, _ = fake_copy(monkeypatch, tmp_path, [])
+    monkeypatch.setattr(sm, "simulate", lambda folder, deck: (1, "Error: unknown subckt horvik_ctrl", 1.0))
+    with pytest.raises(sm.MeasureError, match="unknown subckt"):
+        sm.run_controller(tmp_path, waves, VDD)
+
+
+def test_copy_that_cannot_run_withholds_only_the_power(tmp_path):
     write(synthetic(), tmp_path / sm.WAVES)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "slicer_measure.py")], cwd=tmp_path,
+                          env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "tt",
+                               "PATH": "/usr/bin:/bin"},
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "error: controller copy:" in done.stderr
+    assert "\npower_uw" not in done.stdout and "idd_na" not in done.stdout
+    assert "residual_mv = " in done.stdout and "bit_errors = " in done.stdout
+
+
+def test_garbled_waves_still_fail_the_run(tmp_path):
+    (tmp_path / sm.WAVES).write_text("time v(clk)\n0 x\n")
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "slicer_measure.py")], cwd=tmp_path,
                           env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "PATH": "/usr/bin:/bin"},
                           capture_output=True, text=True)
     assert done.returncode != 0
-    assert "error" in done.stderr
-    assert "power_uw" not in done.stdout and "residual_mv" not in done.stdout
+    assert "residual_mv" not in done.stdout
 
 
 def test_run_without_copy_gives_no_supply_power():
@@ -370,3 +548,79 @@ def test_mismatch_sample_runs_without_the_copy(tmp_path):
     assert done.returncode == 0
     assert "residual_mv = " in done.stdout and "analog_power_uw = 0.6" in done.stdout
     assert "\npower_uw" not in done.stdout
+
+
+def test_edge_points_follow_both_edges():
+    time = np.array([0, 5e-6, 5.005e-6, 10e-6, 10.005e-6, 20e-6])
+    clock = np.array([0, 0, VDD, VDD, 0, 0])
+    points = sm.edge_times(time, clock, VDD / 2)
+    steps = int(round((sm.EDGE_BEFORE + sm.EDGE_AFTER) / sm.EDGE_STEP)) + 1
+    assert len(points) == 2 * steps
+    assert points[0] == pytest.approx(5.0025e-6 - sm.EDGE_BEFORE)
+    assert points[steps - 1] == pytest.approx(5.0025e-6 + sm.EDGE_AFTER)
+    assert points[steps] == pytest.approx(10.0025e-6 - sm.EDGE_BEFORE)
+    assert np.diff(points[:steps]) == pytest.approx(np.full(steps - 1, sm.EDGE_STEP))
+    assert len(sm.edge_times(time, np.zeros_like(time), VDD / 2)) == 0
+
+
+def pwl_points(deck, name):
+    words = [word for word in deck.split(f"{name} 0 PWL(")[1].split("+ )")[0].split() if word != "+"]
+    return np.array(words[0::2], dtype=float), np.array(words[1::2], dtype=float)
+
+
+def test_copy_deck_steps_through_the_logic_edges():
+    waves = synthetic()
+    deck = sm.controller_deck(waves, [".temp 27"], Path("/gates.spice"), sm.subckt_ports(PORTS), 0.0,
+                              waves["time"][-1])
+    time, clock = pwl_points(deck, "VCLK CLK")
+    rise = sm.crossings(waves["time"], waves["v(clk)"], VDD / 2, "rise")[3]
+    near = time[(time > rise - sm.EDGE_BEFORE / 2) & (time < rise + sm.EDGE_AFTER / 2)]
+    assert len(near) >= 10 and np.max(np.diff(near)) <= sm.EDGE_STEP * 1.001
+    # the points follow the recorded clock
+    assert clock == pytest.approx(np.interp(time, waves["time"], waves["v(clk)"]), abs=sm.PWL_TOLERANCE)
+    assert np.all(np.diff(time) > 0)
+    # the supply has no edges to follow
+    supply, _ = pwl_points(deck, "VCONTROL VDDC")
+    assert len(supply) < 10
+
+
+def test_copy_that_disagrees_withholds_only_the_power(monkeypatch, tmp_path, capsys):
+    waves = synthetic(trim=-6)
+    write(waves, tmp_path / sm.WAVES)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    monkeypatch.setattr(sm, "run_controller", lambda folder, waves, vdd: (copy_of(waves, trim=5), [40e-6]))
+    assert sm.main([]) == 0
+    out, err = capsys.readouterr()
+    assert "controller copy: the controller copy ended at trim 5" in err
+    assert "\npower_uw" not in out and "controller_restarts" not in out
+    assert "trim_code = -6" in out and "bit_errors = 0" in out
+
+
+def copy_run(monkeypatch, tmp_path, corner, argv):
+    """main() at a corner with a copy that matches the bench; the corners the copy ran at."""
+    waves = synthetic(trim=-6)
+    write(waves, tmp_path / sm.WAVES)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    ran = []
+    monkeypatch.setattr(sm, "run_controller",
+                        lambda folder, waves, vdd: (ran.append(corner), (copy_of(waves, trim=-6), []))[1])
+    assert sm.main(argv) == 0
+    return ran
+
+
+def test_copy_runs_at_tt_only_by_default(monkeypatch, tmp_path, capsys):
+    assert copy_run(monkeypatch, tmp_path, "tt", []) == ["tt"]
+    assert "\npower_uw = " in capsys.readouterr().out
+    assert copy_run(monkeypatch, tmp_path, "slow", []) == []
+    assert "\npower_uw" not in capsys.readouterr().out
+
+
+def test_copy_corners_are_chosen_on_the_command_line(monkeypatch, tmp_path):
+    assert copy_run(monkeypatch, tmp_path, "fast", ["--copy-corners", "slow,fast"]) == ["fast"]
+    assert copy_run(monkeypatch, tmp_path, "tt", ["--copy-corners", "none"]) == []

@@ -153,6 +153,10 @@ ASTIM [d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
 + [d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] stim_out
 .model stim_out dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1u t_fall=1u
 
+* The controller's own supply current comes from its gate-level netlist on the
+* kit's standard cells, which the post step simulates in a second ngspice run at
+* this corner, driven by the VDD, CLK, RST_N and DOUT recorded here. Inside this
+* deck the copy had not finished after 17 core-minutes, against 6 without it.
 .save v(clk) v(rst_n) v(dout) v(cal_done) v(phase1) v(phase0) v(inp) v(inn) i(vsupply) i(vvcm)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
 * A clock edge after a long step can stop the run with "timestep too small",
@@ -163,5 +167,5 @@ ASTIM [d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
 set wr_singlescale
 set wr_vecnames
 run
-wrdata slicer_waves.txt v(clk) v(rst_n) v(dout) v(cal_done) v(phase1) v(phase0) v(inp) v(inn) i(vsupply) i(vvcm) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata slicer_waves.txt v(clk) v(rst_n) v(dout) v(cal_done) v(phase1) v(phase0) v(inp) v(inn) i(vsupply) i(vvcm) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
 .endc
