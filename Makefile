@@ -8,7 +8,7 @@ CONFIG  := signoff/horvik.toml
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all setup rtl control reset test fit table balanced layout rules pictures slicer offset trim startup delay drift drift_mc model dac_temp dac_mc crossings datasheet slow_time flow signoff clean
+.PHONY: all setup rtl control reset test fit table balanced layout rules pictures slicer offset trim startup delay drift drift_mc model dac_temp dac_mc crossings datasheet controller_corners slow_time flow signoff clean
 
 all: rtl layout
 
@@ -175,6 +175,23 @@ datasheet: setup rtl layout
 	signoff sim $(CONFIG) startup power kickback noise --corner tt,slow,fast --samples 0 -j 3 \
 	  --out $(DATASHEET)/blocks
 	$(PYTHON) doc/plots.py $(BUILD)/signoff/horvik $(DATASHEET) doc
+
+# controller copy at slow and fast, which the sign-off runs at tt only, driven by
+# the waves of mismatch sample CONTROLLER_SAMPLE of the last whole sign-off's
+# slicer runs; about 10 core-minutes a corner, both at once
+SLICER_RUNS       := $(BUILD)/signoff/horvik/spec/slicer
+CONTROLLER_SAMPLE ?= 1
+
+controller_corners:
+	for run in slow:1.08 fast:1.32; do \
+	  corner=$${run%:*}; folder=$(SLICER_RUNS)/$${corner}_sample_$(CONTROLLER_SAMPLE); \
+	  HOME=$(abspath $(BUILD)/signoff/horvik/spice) SIGNOFF_DIR=$$folder SIGNOFF_VDD=$${run#*:} \
+	    SIGNOFF_CORNER=$$corner $(PYTHON) benches/slicer_measure.py --copy-corners $$corner \
+	    > $$folder/controller_figures.txt 2> $$folder/controller_figures.log & \
+	done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	for corner in slow fast; do folder=$(SLICER_RUNS)/$${corner}_sample_$(CONTROLLER_SAMPLE); \
+	  echo "$$corner, sample $(CONTROLLER_SAMPLE):"; cat $$folder/controller_figures.log $$folder/controller_figures.txt; \
+	done; exit $$status
 
 # core time of one slicer run at the slow corner, without mismatch
 slow_time: setup rtl layout

@@ -138,7 +138,7 @@ Calibration cycles                 58        58        58        64        slice
 Delay, 1 mV overdrive, 20 fF       9.6 ns    10.90 ns  9.95 ns   20 ns     delay at slow, model bench
                                                                            at tt and fast, extracted
 Bit errors, 5 mV pattern           0         0         0         0         slicer, extracted (1)
-Supply power after calibration     PWR_TT    PWR_SLOW  PWR_FAST  1.5 uW    slicer, extracted (3)
+Supply power after calibration     0.638 uW  n/a (4)   2.73 uW   1.5 uW    slicer, extracted (3)
 Current from VCM                   165 nA    132 nA    230 nA              slicer, extracted
 Energy per decision, 1 mV          0.86 pJ   at slow                       delay, extracted
 ================================== ========= ========= ========= ========= ==========================
@@ -146,7 +146,11 @@ Energy per decision, 1 mV          0.86 pJ   at slow                       delay
 (1) Two of the six slow runs stop with 'timestep too small' at a clock edge (Horvik design
 failures, section 5.6), so the slow figure covers four seeds and the rows stay on the pending
 list. (2) A row of the project's own. (3) The row binds at tt. The figure includes the
-controller's current from its synthesized netlist on the kit's standard cells.
+controller's current from its routed netlist on the kit's standard cells (section 10.3); the
+sign-off runs that copy at tt, and the fast figure comes from ``make controller_corners`` on the
+waves of fast sample 1 of the sign-off run. (4) The controller copy at slow stopped during the
+supply ramp (design failures, section 5.7), so slow has no figure with the controller; the analog
+blocks alone draw 0.360 to 0.368 uW there.
 
 6 Supply current by block
 =========================
@@ -168,12 +172,21 @@ Bias               264.0 nA   205.9 nA   381.7 nA
 Trim DAC           16.5 nA    12.6 nA    48.9 nA
 Analog total       462.9 nA   336.3 nA   1157.4 nA
 Analog power       0.556 uW   0.363 uW   1.528 uW
-Controller         CTRL_TT    CTRL_SLOW  CTRL_FAST
+Controller         66.5 nA    n/a        901.3 nA
+Macro total        531.7 nA   n/a        2065 nA
+Macro power        0.638 uW   n/a        2.73 uW
 ================== ========== ========== ==========
 
 At fast the comparator's wide latch devices leak at 70 C, and the comparator and the clock
-buffer together draw about four times their tt current. The row of the specification binds at
-tt, where the macro draws PWR_TT in all.
+buffer together draw about four times their tt current. The controller's standard cells leak far
+more: its current after CAL_DONE rises from 66.5 nA at tt, of which about 39 nA is leakage
+between clock edges, to 901 nA at fast, more than all the analog blocks together. The row of the
+specification binds at tt, where the macro draws 0.638 uW in all, but an integrator who runs the
+part hot at the fast corner should budget about 2.7 uW. The controller and macro rows come from
+the slicer bench and its copy, at tt without mismatch and at fast from ``make
+controller_corners`` (fast sample 1 of the sign-off run, whose analog blocks drew 1.536 uW), so
+they differ from the sum of the power bench's rows by the few nA between the two benches. The
+copy at slow stopped during the supply ramp.
 
 7 Input pins
 ============
@@ -305,8 +318,8 @@ CAL_DONE and seeded noise on every decision. The reset test (tb/horvik_ctrl_rese
 ============================================ ============ ========= ===========================
 Check                                        Result       Limit     Run, source
 ============================================ ============ ========= ===========================
-Control bench, checks                        CTRL_CHECKS  100 min   control, model
-Control bench, failures                      CTRL_FAILS   0         control, model
+Control bench, checks                        3068         100 min   control, model
+Control bench, failures                      0            0         control, model
 Unknown outputs after reset                  0            0         reset, register transfer
 ============================================ ============ ========= ===========================
 
@@ -321,9 +334,9 @@ tree) is also the one whose transistor copy gives the supply current below.
 ============================================ ============ ========= ===========================
 Figure                                       Value        Limit     Run, source
 ============================================ ============ ========= ===========================
-Timing violations                            FLOW_VIOL    0         flow
-Worst slack, slow corner                     FLOW_SLOW    0 min     flow
-Worst slack, fast corner                     FLOW_FAST    0 min     flow
+Timing violations                            0            0         flow
+Worst slack, slow corner                     0.363 ns     0 min     flow
+Worst slack, fast corner                     0.089 ns     0 min     flow
 Cell area                                    2408 um2               flow, placed cells
 Core area of the flow's floorplan            9765 um2               flow, 100 um by 100 um
 ============================================ ============ ========= ===========================
@@ -335,16 +348,23 @@ The slicer bench records VDD, CLK, RST_N and DOUT, and its post step runs the co
 routed netlist on the kit's standard-cell SPICE in a second ngspice run at the same corner,
 driven by those waveforms and loaded like the real outputs. The copy must raise CAL_DONE within
 100 ns of the bench's controller and end at the same code, or the run prints no power. The
-copy runs only at tt without mismatch, where the power row binds, so slow and fast are not
-simulated.
+sign-off runs the copy at tt without mismatch, where the power row binds, and ``make
+controller_corners`` runs it at slow and fast on the waves of mismatch sample 1 of the last
+sign-off run.
 
-============================================ ============ ===========================
-Controller supply current, tt                Value        Run, source
-============================================ ============ ===========================
-During calibration, release to CAL_DONE      CTRL_CAL     slicer, standard cells
-After CAL_DONE, clock stopped                CTRL_TT      slicer, standard cells
-Restarts of the copy                         CTRL_RESTART slicer (design failures 5.7)
-============================================ ============ ===========================
+============================================ ========== ========== ========== ======================
+Controller supply current                    tt         slow       fast       Run, source
+============================================ ========== ========== ========== ======================
+During calibration, release to CAL_DONE      153.0 nA   n/a        1008 nA    slicer, standard cells
+After CAL_DONE, clock stopped                66.5 nA    n/a        901.3 nA   slicer, standard cells
+Restarts of the copy                         0          stopped    2          (design failures 5.7)
+Core time of the copy                        563 s      n/a        813 s
+============================================ ========== ========== ========== ======================
+
+At slow the copy stopped with 'timestep too small' 3.5 us into the supply ramp, before the
+first clock edge, where it has no quiet instant to restart from, so slow has no figure. At fast
+it stopped twice and restarted from the quiet instants at 37.3 us and 297.3 us, and it still
+ended at the bench's CAL_DONE and code.
 
 11 Area
 =======
@@ -363,9 +383,9 @@ Input switches       302 um2      drawn, signoff/core.toml
 Bias                 8500 um2     estimate: 2620 um2 of gate, 1090 um2 of rhigh
 Trim DAC             8300 um2     estimate: 3990 um2 of gate, 71 um2 of rhigh
 Clock buffer         20 um2       estimate
-Controller           CTRL_AREA    placed and routed by the stock flow
+Controller           2408 um2     cells placed and routed by the stock flow, 9765 um2 core
 Decoupling MIM       0            2700 um2 of MIM placed over the DAC array
-Total                TOTAL_AREA   about
+Total                21600 um2    about, with the controller at its cell area
 ==================== ============ ===================================================
 
 12 Curves
@@ -381,7 +401,8 @@ datasheet runs.
 .. figure:: plot_offset_histogram.png
 
    Figure 3. Offset before trim (offset bench, tt, 30 samples) and residual after trim (slicer
-   bench, six samples at each corner), sign-off run, extracted.
+   bench, the 16 of 18 mismatch samples that finished at the three corners), sign-off run,
+   extracted.
 
 .. figure:: plot_startup.png
 

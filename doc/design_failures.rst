@@ -281,6 +281,11 @@ bench named in the note, except where a note says the drawn core was extracted.
    beyond without a restart in 633 s of core time. The restart stays in the measurement for a
    stop that still occurs, and a copy that does not match the bench still prints no power.
 
+   The cure is partial. At fast (``make controller_corners``, waves of fast sample 1) the copy
+   stopped at 40.0 us and near 300 us and restarted from quiet instants, this time to the
+   bench's CAL_DONE and code. At slow it stopped 3.5 us into the supply ramp, before the first
+   clock edge, where no quiet instant exists to restart from, so the copy has no slow figure.
+
    One of those short decks drove the copy with 20 ns clock edges instead of 5 ns and ran
    without a stop, but raised CAL_DONE three cycles after the release. The datasheet therefore
    gives CLK with 5 ns edges, and slower edges are not characterised.

@@ -88,7 +88,7 @@ later part that will.
        the search's trip point, lands one code off on about half the samples.
      - moderate
      - HALF is a net of its own, held on its calibration side by the model bench.
-     - Row model_code, with the model bench (not built yet).
+     - Row model_code, with the model bench (met, at most one code over 3 corners and 3 seeds).
    * - R10
      - RST_N released on a clock edge makes the first synchroniser count depend on the event
        order of the bridges, so cal_cycles reads 58 or 59.
@@ -100,10 +100,10 @@ later part that will.
      - The controller runs in Icarus, so its current never reaches the supply that the bench
        averages.
      - moderate
-     - The controller stops its clock after CAL_DONE. Its current will be added from its
-       synthesized netlist on the standard cells. VCM current is printed beside the power.
-     - Row power (analog blocks only until the controller netlist exists, which the pending
-       list says).
+     - The controller stops its clock after CAL_DONE. Its routed netlist on the standard cells
+       runs beside the slicer bench, and its current after CAL_DONE is added to the supply
+       (finding C5). VCM current is printed beside the power.
+     - Row power at tt, 0.638 uW with the controller's 66.5 nA.
    * - R12
      - Slow corner at VCM of 0.5 V. The reference pair's overdrive falls to about its drain
        voltage and the range to about 28.6 mV.
@@ -223,7 +223,8 @@ plan was fixed before the parts were built.
      - moderate
      - The model takes offset, mean step and G, delay and current, and is compared with a
        transistor search.
-     - Row model_code, not built yet (pending list).
+     - Row model_code (met), and the planted fault dac_load_length, which moves the model's
+       step and fails the trim range.
 
 4 Review of the first cut
 =========================
@@ -378,3 +379,28 @@ more. The findings and their state are listed below.
      - minor
      - None yet. The residual budget holds it, and the model carries the measured figure.
      - Model bench parameter half_mv at every corner.
+   * - C5
+     - The controller's supply current came from a transistor copy that was functionally
+       wrong. The netlist of synthesis alone drove all 21 flip-flops from one nor2b_1, whose
+       2 ns edge let data race through them, so the copy never left its wait; and the copy
+       stopped with 'timestep too small' at clock edges, where restarts from a nodeset left
+       it at code 100000.
+     - major
+     - The copy takes the routed netlist after clock-tree synthesis, its CLK, RST_N and DOUT
+       carry a point every 0.5 ns through each edge, and a copy whose CAL_DONE or final code
+       differs from the bench's prints no power (design failures 4.4 and 5.7). The tt copy
+       now ends at the bench's CAL_DONE and code without a restart, and the fast copy with two
+       restarts. The slow copy still stops during the supply ramp, which stays open.
+     - Row power at tt, with controller_cal_na, controller_idle_na and controller_restarts
+       beside it.
+   * - C6
+     - The controller's standard cells leak 901 nA after CAL_DONE at fast (ff, 1.32 V, 70 C)
+       against 66.5 nA at tt, more than the analog blocks together, so the macro draws about
+       2.7 uW hot at the fast corner. The specification's power row binds at tt only.
+     - moderate
+     - None in the circuit yet. The datasheet gives the controller's current by corner. The
+       routed netlist holds 26 buf_1, 11 buf_4 and 3 hold delay cells besides the logic, so a
+       flow setting with fewer buffers, or code registers held by the DAC's own latches with
+       the rest of the controller's supply switched off after CAL_DONE, would cut it.
+     - ``make controller_corners`` on the sign-off's slicer runs, and the datasheet's sections 6
+       and 10.3.

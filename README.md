@@ -12,7 +12,7 @@ both on rhigh, feed a current-steering trim DAC that sinks into rhigh loads retu
 the trip points of a trimmed part move by little more than 1 mV from 0 C to 70 C. A SystemVerilog controller
 runs the calibration on the falling clock edge and stops its own clock when it is done. The
 comparator, the SR latch and the input switches are drawn, and every whole-circuit figure comes
-from their extracted netlists.
+from their extracted netlists. The datasheet is doc/datasheet.rst.
 
 ```
           +-----------------+        +-------------------+      +-------------+
@@ -34,13 +34,14 @@ from their extracted netlists.
 
 ## 1 Results
 
-The figures below come from one whole `.ci/run` on a fresh clone (commit dde25c2, whose circuits
-and benches are those of this commit), with the corners of the specification: tt (1.2 V, 27 C),
-slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). Every
+The figures below come from one whole `.ci/run` on a fresh clone (commit e1c6eb5, whose circuits,
+benches and logic are those of this commit), with the corners of the specification: tt (1.2 V,
+27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). Every
 whole-circuit figure simulates the extracted comparator, SR latch and input switches with the
 bias, trim DAC and clock buffer as schematics (hand-written transistor netlists with estimated
 wire loads) and the controller in Icarus through d_cosim. The bias and DAC benches hold no drawn
-block, so their figures are schematic.
+block, so their figures are schematic. The controller's own current comes from its routed
+netlist on the kit's standard-cell SPICE (section 3.1).
 
 | Row of the specification                | Limit    | tt        | slow      | fast      | Status  |
 |-----------------------------------------|----------|-----------|-----------|-----------|---------|
@@ -52,15 +53,26 @@ block, so their figures are schematic.
 | Reference current settled (10 %)        | 200 us   | 53.1 us   | 84.6 us   | 36.4 us   | met, schematic |
 | Calibration cycles                      | 64       | 58        | 58        | 58        | pending, 2 of 18 runs stop |
 | Delay at 1 mV overdrive into 20 fF      | 20 ns    |           | 10.90 ns  |           | met     |
-| Supply power after calibration          | 1.5 uW   | 0.558 uW  |           |           | met, analog blocks only |
+| Supply power after calibration          | 1.5 uW   | 0.638 uW  |           |           | met, controller included |
 | Bit errors, 5 mV pattern, no mismatch   | 0        | 0         |           |           | met     |
 | Bit errors, 5 mV pattern, mismatch      | 0        | 0         | 0         | 0         | pending, 2 of 18 runs stop |
+| Model code against the transistors      | 1 code   | 1         | 1         | 0         | met, model bench |
+| Controller bench failures               | 0        | 0         |           |           | met, model in Icarus |
+| Controller bench checks                 | 100 min  | 3068      |           |           | met     |
 | Unknown outputs after reset (Icarus)    | 0        | 0         |           |           | met     |
+| Controller timing violations            | 0        | 0         |           |           | met, stock flow |
+| Controller worst slack, slow, 5 % derate| 0 ns min | 0.363 ns  |           |           | met, stock flow |
+| Controller worst slack, fast, 5 % derate| 0 ns min | 0.089 ns  |           |           | met, stock flow |
+| Balanced method against Monte Carlo     | 25 %     | 6.37 %    |           |           | met (stretch) |
+| Residual offset, stretch                | 1.5 mV   | 0.53 mV   | 0.77 mV   | 0.42 mV   | not judged, same stopped runs |
 
 The residual, calibration-cycle and bit-error figures with mismatch are the worst of six fixed
 seeds a corner over the runs that finish. At slow, samples 3 and 4 stop on the numerical
-failure of section 6, so four of the six finish there. Rows of the model, the controller bench
-around the model and the controller's flow are not built yet.
+failure of section 6 (at 120.002 us and later), so four of the six finish there. The model row
+is the largest difference between the model's final code and that of a transistor search on the
+same netlist and seed, three seeds a corner. The power row binds at tt, where the analog blocks
+draw 0.558 uW and the controller 66.5 nA after CAL_DONE (0.080 uW); the controller draws 153 nA
+during calibration.
 
 The project's own rows, in the same run, are listed below.
 
@@ -93,7 +105,9 @@ More figures are listed below.
 
 | Figure                                                | Value                 | Run                                    |
 |-------------------------------------------------------|-----------------------|----------------------------------------|
-| Supply power with mismatch, six seeds                 | 0.553 to 0.566 uW (tt), 0.360 to 0.368 uW (slow), 1.518 to 1.536 uW (fast) | slicer bench in CI |
+| Analog supply power with mismatch, six seeds          | 0.553 to 0.566 uW (tt), 0.360 to 0.368 uW (slow), 1.518 to 1.536 uW (fast) | slicer bench in CI |
+| Controller current, calibration and after CAL_DONE    | 153 nA and 66.5 nA (tt) | slicer bench in CI, standard cells   |
+| Controller current at fast, calibration and after CAL_DONE | 1008 nA and 901 nA, 2 restarts; slow: the copy stopped in the supply ramp | `make controller_corners` on the CI runs, sample 1 |
 | Current drawn from VCM by the DAC loads               | 165 nA (tt), 130 to 133 nA (slow), 226 to 236 nA (fast) | slicer bench in CI |
 | Cycles with more than one DOUT transition             | 0 in every run that finished | slicer bench in CI |
 | Final TRIM code without mismatch                      | -1 (tt)               | slicer bench in CI, tt                 |
@@ -101,26 +115,32 @@ More figures are listed below.
 | Reference-to-input gain G                             | 0.970 (tt), 0.958 (slow), 0.973 (fast) | trim bench in CI  |
 | Bias and DAC supply current                           | 281 nA (tt), 218 nA (slow), 431 nA (fast) | start-up bench in CI, schematic |
 | Area of the drawn core                                | 1393.5 um2 comparator, 659.7 um2 SR latch, 301.7 um2 switches | signoff/core.toml in CI |
+| Controller cell area                                  | 2408 um2 in a 9765 um2 core | flow bench in CI                 |
 
-The fast corner draws 1.52 to 1.54 uW, above the 1.5 uW that the specification sets at tt only.
-It drew 1.35 uW before the CTAT loop was added, and leakage of the wide latch devices at 70 C
-makes most of the rest. The integrator needs the breakdown by block, which the datasheet will
-give.
+The fast corner's analog blocks draw 1.52 to 1.54 uW, above the 1.5 uW that the specification
+sets at tt only, and leakage of the comparator's wide latch devices at 70 C makes most of it. The
+controller's standard cells leak more still at fast: 901 nA after CAL_DONE against 66.5 nA at
+tt, so the macro draws about 2.7 uW there. The datasheet (doc/datasheet.rst, section 6) gives the
+supply current of every block at each corner.
 
 ### 1.1 Run time
 
 One slicer run simulates 880 us: power-up, calibration until CAL_DONE at 605 us, ten bisection
-decisions and the 16-bit pattern. With the drawn core extracted, one slicer run at tt without
-mismatch took 472 s of core time (schematic: 440 s, both with four other jobs on the machine).
-The whole `.ci/run` on a fresh clone took 27 minutes on 8 cores and 183
-core-minutes, so about 92 minutes on 2 cores, within the 120 minutes that CI allows. The
-offset and trim bisections take one clock edge a decision, which cut an offset sample from about
-125 s to about 45 s of core time.
+decisions and the 16-bit pattern, in about 6 core-minutes with the drawn core extracted. At tt
+without mismatch its post step then runs the controller copy up to 50 us past CAL_DONE, which
+took 563 s of core time without a restart in the CI run. The whole `.ci/run` on a fresh clone took
+35.5 minutes on 8 cores and 176 core-minutes (174.0 user, 1.7 system), so about 90 minutes on 2
+cores, within the 120 minutes that CI allows. The wall time is above the 30 minutes that CI
+aims at, because the copy runs after the tt slicer run and ends the sign-off alone; the
+sign-off's spec group took 30 minutes of it and its planted faults 3. The offset and trim
+bisections take one clock edge a decision, which cut an offset sample from about 125 s to about
+45 s of core time.
 
 ## 2 Running it
 
 The project needs the tools of the chip machine image on the PATH: ngspice 45 with XSPICE
-d_cosim, Icarus Verilog 13, Yosys, Python 3 with numpy, and `signoff`, the sign-off command of
+d_cosim, Icarus Verilog 13, Yosys, KLayout, Magic and Netgen, Python 3 with numpy and
+matplotlib, the kit's stock OpenROAD flow at $FLOW_HOME, and `signoff`, the sign-off command of
 this workplace, which judges every figure against the specification. Only a run whose last line
 reads SIGNOFF PASS is signed off.
 
@@ -134,12 +154,18 @@ balanced-method measurements, the kit fit):
 
     make test
 
-`make test` also builds the GDS of the drawn core (`make layout`), which the sign-off extracts.
+`make test` also builds the GDS of the drawn core (`make layout`), which the sign-off extracts,
+and the controller's routed netlist (`make rtl`): flow/run_flow.py takes the controller through
+the stock flow in about a minute, and flow/netlist_spice.py writes the netlist after clock-tree
+synthesis as a subcircuit on the kit's standard-cell SPICE, which the slicer bench's post step
+simulates for the controller's supply current.
 Every bench runs alone at one corner as `make BENCH CORNER=slow` (slicer, offset, trim, startup,
-delay, drift). `make signoff` runs the whole sign-off, which `.ci/run` also does for every
+delay, drift, model, balanced), and `make control` and `make reset` run the controller bench
+and the reset test in Icarus. `make signoff` runs the whole sign-off, which `.ci/run` also does for every
 configuration in signoff/ before it prints signoff/pending. Longer runs outside CI are
 `make crossings` (each block's shortest bench at the corner crossings), `make dac_mc`, `make
-drift_mc`, `make dac_temp` and `make pictures` (the layout views in doc/).
+drift_mc`, `make dac_temp`, `make pictures` (the layout views in doc/) and `make datasheet`
+(the power, kickback and noise benches and the plots of doc/datasheet.rst).
 
 ## 3 Blocks
 
@@ -171,6 +197,32 @@ edges after RST_N is released.
 TRIM[5:0] reads CODE back in two's complement. A high decision keeps the trial bit, and a 1 in
 CODE steers its units to REFN, so the trip point rises with the code. The half-unit cell sits on
 REFP during calibration and on REFN afterwards, which centres the residual on zero.
+
+### 3.1 Controller checks, flow and supply current
+
+The control bench (tb/horvik_ctrl_model_tb.sv, `make control`) runs the controller around the
+real-number model (model/horvik_slicer_model.sv) in Icarus and checks every trial code, vote,
+kept bit, CAL_DONE, the final residual and the TRIM readback: offsets across the range and
+beyond both ends, ties of two votes, resets during the search and after CAL_DONE, the release
+swept across one clock period, the clock stopped after CAL_DONE and seeded noise on every
+decision. It made 3068 checks without a failure in the CI run. The reset test
+(tb/horvik_ctrl_reset_tb.sv) finds no unknown output after reset.
+
+flow/run_flow.py takes the controller through the kit's stock OpenROAD flow for ihp-sg13g2 and
+reads the timing of the routed design at the slow and fast corners with a 5 % derate: no
+violation, 0.363 ns of worst slack at slow and 0.089 ns at fast (flow bench in CI). The
+routed netlist after clock-tree synthesis has 165 cells with 2408 um2 of cell area.
+
+The slicer bench records VDD, CLK, RST_N and DOUT, and its post step (benches/slicer_measure.py)
+runs that netlist on the kit's standard-cell SPICE in a second ngspice run at the same corner,
+on its own supply source, driven by the recorded waveforms and with its outputs loaded like the
+real ones. The copy must raise CAL_DONE within 100 ns of the bench's controller and end at the
+same code, or the run prints no supply power. Its current after CAL_DONE is added to the analog
+supply for the power row, and its current during calibration is printed beside it. The copy's
+logic inputs carry a point every 0.5 ns through each edge, without which it stopped with
+'timestep too small' at clock edges (design failures 4.4 and 5.7). It runs at tt only, where
+the power row binds; `make controller_corners` runs it at slow and fast on the last sign-off's
+slicer runs.
 
 ## 4 Layout
 
@@ -229,7 +281,8 @@ made 488 decisions in 7.6 core-minutes.
 
 Three forms of the method have been held against this Monte Carlo. Solved at the DC balanced
 state, the method gave 22.95 mV for M5/M6 against 3.01 mV in a schematic Monte Carlo, because
-the decision forms while the common mode still falls from VDD. The other two forms follow the
+the decision forms while the common mode still falls from VDD; sizing/pair_table.md (`make
+table`) is that DC form, kept for its balanced state and not for its sigmas. The other two forms follow the
 trajectory, first with square-law devices fitted to the kit and now with the kit's data. Their
 figures from `make balanced` on the extracted core, before and after the change to the kit's
 data, are listed below in mV. Both runs drew the same Monte Carlo.
@@ -336,21 +389,28 @@ changed.
 
 `signoff run` passes signoff/core.toml (DRC, LVS, extraction, one row on each drawn block and
 the own rule measurement) and signoff/crossing.toml, and ends SIGNOFF OPEN on
-signoff/horvik.toml. Every row that is not met is listed in signoff/pending with its best
-figure, and so is every part of the specification that is not built yet: the real-number model
-and its bench, the controller bench around it, the controller's flow and supply current, the
-datasheet, the balanced-method bench and the planted model and logic faults. Only SIGNOFF PASS
-signs the macro off.
+signoff/horvik.toml. Every part of the specification is built: the analog blocks, the drawn and
+extracted core, the controller with its bench around the real-number model, its reset test, its
+stock flow and its transistor copy for the supply current, the model and its bench, the
+balanced-method bench, the datasheet and the four planted faults. Only SIGNOFF PASS signs the
+macro off.
 
-The open numerical failure is the main item. Whole-circuit runs still stop now and then with
-'timestep too small' at a clock edge, where a Newton iterate of the kit's OSDI models turns into
-a NaN that every smaller retry inherits, so the rows of the slicer bench lose the stopped runs.
-The attempts so far are listed in the design failures (section 5.6). The planted faults that
-exist are a layout slip in signoff/core.toml, caught by LVS, and a CTAT start-up wired to the
-wrong net in signoff/horvik.toml, caught by the loop-share row.
+What keeps the run open is listed in signoff/pending with its best figure. The main item is the
+numerical failure: whole-circuit runs still stop now and then with 'timestep too small' at a
+clock edge, where a Newton iterate of the kit's OSDI models turns into a NaN that every smaller
+retry inherits, so the residual, calibration-cycle and bit-error rows with mismatch lose the
+stopped runs. The attempts so far are in the design failures (sections 5.1 to 5.7). The other
+item is one crossing outside CI, the trim bench at slow with VCM of 0.5 V, which stops at its
+first clock edge.
 
-The reviews of the plan and of the first cut, with the run that covers each finding, are in
-doc/design_review.rst.
+The planted faults are a layout slip in signoff/core.toml (M10's gate on SB, caught by LVS), a
+CTAT start-up wired to the wrong net (caught by the loop-share row), DAC loads of the wrong
+length (caught by the trim range) and a controller tie that drops a bit (caught by the control
+bench), each a patch in tests/faults/ that signoff applies to a copy.
+
+The reviews of the plan, of the first cut and of the completed macro, with the run that covers
+each finding, are in doc/design_review.rst, and the failures met on the way, with their causes
+and fixes, in doc/design_failures.rst.
 
 ## 7 Files
 
@@ -360,10 +420,12 @@ The repository is arranged by the flow of the design.
 |-----------|------------------------------------------------------------------------|
 | spice/    | one hand-written subcircuit a block, and the analog top                 |
 | rtl/      | controller                                                             |
+| model/    | real-number model of the analog top                                    |
+| flow/     | stock OpenROAD flow of the controller and its standard-cell SPICE      |
 | tb/       | controller testbenches and the logic of the whole-circuit bench        |
 | sizing/   | balanced method, its kit fit and pair benches                          |
-| benches/  | ngspice decks and the script that measures the slicer run              |
+| benches/  | ngspice decks, the model bench and the script that measures the slicer run |
 | signoff/  | configuration, locked limits copy, pending list                        |
 | layout/   | drawing script of the core, its pictures and the own rule measurement  |
 | tests/    | unit tests, tests/cases, tests/faults                                  |
-| doc/      | design review, design failures, crossings, layout pictures             |
+| doc/      | datasheet and its plots, design review, design failures, crossings, layout pictures |
