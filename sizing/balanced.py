@@ -336,14 +336,17 @@ def linearise(devices, vdd, clki, cinp, refn, x, d, o):
     return jacobian, injection
 
 
+def read_columns(path, names):
+    """Time and the named value columns of a wrdata file written without wr_singlescale."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names) or len(data) < 10:
+        raise ValueError(f"{path}: {data.shape[1]} columns and {len(data)} rows")
+    return {"time": data[:, 0]} | {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
 def read_trajectory(path):
     """Node voltages of a wrdata file whose columns follow TRAJECTORY_COLUMNS."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * len(TRAJECTORY_COLUMNS) or len(data) < 10:
-        raise ValueError(f"{path}: {data.shape[1]} columns and {len(data)} rows")
-    trajectory = {"time": data[:, 0]}
-    for index, name in enumerate(TRAJECTORY_COLUMNS):
-        trajectory[name] = data[:, 2 * index + 1]
+    trajectory = read_columns(path, TRAJECTORY_COLUMNS)
     check_trajectory(trajectory)
     return trajectory
 
@@ -511,12 +514,7 @@ SIDES = {"xs": ("x", 1.0), "ds": ("d", 1.0), "sb": ("o", 1.0), "xr": ("x", -1.0)
 
 def read_devices(path):
     """Operating-point data of a wrdata file whose columns follow KIT_COLUMNS."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * len(KIT_COLUMNS) or len(data) < 10:
-        raise ValueError(f"{path}: {data.shape[1]} columns and {len(data)} rows")
-    devices = {"time": data[:, 0]}
-    for index, name in enumerate(KIT_COLUMNS):
-        devices[name] = data[:, 2 * index + 1]
+    devices = read_columns(path, KIT_COLUMNS)
     check_devices(devices)
     return devices
 
