@@ -34,8 +34,10 @@ from their extracted netlists. The datasheet is doc/datasheet.rst.
 
 ## 1 Results
 
-The figures below come from one whole `.ci/run` on a fresh clone (commit e1c6eb5, whose circuits,
-benches and logic are those of this commit), with the corners of the specification: tt (1.2 V,
+The figures below come from one whole `.ci/run` on a fresh clone (commit e1c6eb5; the commits
+after it changed documentation and plots, added `make controller_corners`, which CI does not
+call, and merged the balanced method's two file readers into one without changing what they
+read), with the corners of the specification: tt (1.2 V,
 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). Every
 whole-circuit figure simulates the extracted comparator, SR latch and input switches with the
 bias, trim DAC and clock buffer as schematics (hand-written transistor netlists with estimated
