@@ -146,10 +146,10 @@ build/crossings/vcm, drawn core extracted, bias and DAC schematic).
      - Range above (mV)
      - Step (mV)
    * - slow, 0.5 V
-     - stopped
-     - stopped
-     - stopped
-     - stopped
+     - 0.913
+     - 38.18
+     - 37.01
+     - 1.195
    * - slow, 0.75 V
      - 1.008
      - 42.29
@@ -166,9 +166,11 @@ build/crossings/vcm, drawn core extracted, bias and DAC schematic).
      - 35.94
      - 1.159
 
-The run at slow with VCM of 0.5 V stopped with 'timestep too small' at the first clock edge
-(2.50211 us, node clk), the open numerical failure of the design failures (section 5.6), so the
-case of review finding R12 has no figure yet and the pending list says so.
+The run at slow with VCM of 0.5 V first stopped with 'timestep too small' at its first clock
+edge (2.50211 us, node clk). After the trim bench took its clock edge in short steps (design
+failures, section 5.6), that case was run again alone with the command of make crossings
+(signoff sim benches/crossings.toml trim --corner slow --at vcm=0.5 --samples 0) and gave the
+row above. The other three rows come from the run before that change.
 
 Every start-up, loop share and delay meets its row at every crossing. The DAC step varies with
 the passive corner because the CTAT half of the unit current depends on the gate-source voltage

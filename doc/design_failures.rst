@@ -224,8 +224,8 @@ bench named in the note, except where a note says the drawn core was extracted.
    0.23 V on gate leakage and the PMOS switch wells were forward-biased. The detector common
    mode now ramps with VDD, and the operating point converges directly.
 
-5.6 Timestep too small at clock edges, open
-   Runs still stop with 'timestep too small' 0 to 2.5 ns into a clock edge, and the start-up
+5.6 Timestep too small at clock edges
+   Runs stopped with 'timestep too small' 0 to 2.5 ns into a clock edge, and the start-up
    bench once stopped during the supply ramp. With debug output the failing step's Newton
    solution is NaN, and ngspice starts each smaller retry from that iterate, so no step size
    recovers (an iteration limit of 20000 stopped at the same time point). The kit's PSP model
@@ -251,14 +251,49 @@ bench named in the note, except where a note says the drawn core was extracted.
    Verilog-A (OSDI) device at its previous Newton iterate even when it predicts the first
    iterate of a retried step, where built-in devices predict from the accepted states, and
    the kit's PSP source bounds no Newton step with $limit. One NaN iterate at a regenerating
-   node therefore poisons every retry at every smaller step. This is an inference from the
-   source of both, and no run has yet shown it apart from the rest.
+   node therefore poisons every retry at every smaller step. This was inferred from the source
+   of both, and the runs below bear it out.
 
    A clock written as a PWL with a point every 0.5 ns through each edge and 10 ns after it,
    which cured the controller copy (5.7), made slow samples 1 and 5 of the slicer stop exactly
    at the start of a rising edge (20 and 70 us, node vcm and cause unrecorded), where the 20 ns
    step cap had let them finish. The co-simulation's own breakpoints (5.2) meet the PWL's there,
    so the slicer keeps its pulse clock and its step cap.
+
+   The stops 2 ns into an edge come from the length of the step that meets the comparator's
+   decision. In slow sample 3 the step doubled from 9 ps to 0.91 ns over the first 1.85 ns of
+   the rising edge at 120 us, while CLK rose to 0.40 V, so the next step of about 1.8 ns spanned
+   the clock buffer's switching and the decision. Its Newton iteration failed, and ngspice's
+   loader of compiled Verilog-A models evaluates each device at the last iterate, with no
+   prediction from the accepted states for a retried step, so every retry down to the minimum
+   step started from the failed iterate and failed as well. The run reached the same point
+   with a 1 ns adc_bridge delay or narrower bridge thresholds, and passed it with a breakpoint
+   every 0.25 ns through the edge. With such a breakpoint from 0.5 ns to 10 ns after the start
+   of every clock edge, all 18 mismatch samples of the slicer bench finished (the sign-off
+   netlists run outside signoff, 357 to 386 s of core time each against about 390 s before),
+   and slow samples 3 and 4 gave a residual of 0.23 and 0.78 mV. The trim bench at slow then
+   stopped 13 ns after its edge, in a decision near the trip point, which regenerates from a
+   smaller imbalance and takes longer. The slicer and trim benches therefore take every edge
+   in steps of at most 0.25 ns up to 10 ns after its start and of 0.5 ns on to 40 ns.
+
+   Ruled out on 18 runs of the slicer without the co-simulation and without the 20 ns cap (six
+   samples a corner, 400 us, 4 stops): the 55 mOhm series resistor of the MIM model (plain
+   capacitors, 4 stops), the rhigh model (ideal resistors of the same value, 4 stops) and the
+   shunt (a stop at the same point without it). Without the co-simulation ngspice keeps its
+   truncation tolerance at 7 instead of 1, so those runs step differently from the bench.
+
+   The 20 ns cap stays. Without it, tt samples 1 and 2 stop at the first step of a rising edge
+   (260 and 420 us), where debug output reports a NaN iterate from the first failed iteration
+   on, although every node stayed between -0.41 and 1.40 V over the 10 us before. The stop at
+   260 us also occurs without the co-simulation, moves to 17 us with plain capacitors in place
+   of the MIM model, and its cause is not known.
+
+   Those runs also showed the trim DAC's sink drains far above the supply during start-up (DH
+   at 3.0 V and DT0 to DT6 at 1.55 V near 16 us), while VC is still below a threshold, every
+   steering switch is off and the drains have no DC path. A deck of the half unit alone (its
+   180 um sink and two switches, both switch drains at 0.6 V, VBN ramped) puts DH at 1.44 V.
+   The quasi-static charge partition of the long sink pushes its floating drain, which a real
+   drain would not follow. No stop of the sign-off runs has been traced to it.
 
 5.7 Timestep too small in the controller copy
    The standard-cell copy of the controller, on ideal sources, stopped with 'timestep too
