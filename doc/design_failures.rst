@@ -273,8 +273,16 @@ bench named in the note, except where a note says the drawn core was extracted.
    netlists run outside signoff, 357 to 386 s of core time each against about 390 s before),
    and slow samples 3 and 4 gave a residual of 0.23 and 0.78 mV. The trim bench at slow then
    stopped 13 ns after its edge, in a decision near the trip point, which regenerates from a
-   smaller imbalance and takes longer. The slicer and trim benches therefore take every edge
-   in steps of at most 0.25 ns up to 10 ns after its start and of 0.5 ns on to 40 ns.
+   smaller imbalance and takes longer, so the trim bench takes its edge in steps of at most
+   0.25 ns up to 10 ns after its start and of 0.5 ns on to 40 ns.
+
+   The sign-off run of the slicer with a breakpoint every 0.25 ns (commit 49dc552) ended
+   SIGNOFF PASS, but took 209 core-minutes against a budget of 200, and its slicer runs spent
+   half their time points inside the windows. The slicer bench now sets a breakpoint every
+   0.5 ns from 0.5 ns to 10 ns after the start of every edge, which still keeps each step
+   through the decision below about 0.3 ns, and holds its step to 50 ns instead of 20 ns. Its
+   19 sign-off runs then finished in about 280 s of core time each instead of 375 s, with the
+   same residuals.
 
    Ruled out on 18 runs of the slicer without the co-simulation and without the 20 ns cap (six
    samples a corner, 400 us, 4 stops): the 55 mOhm series resistor of the MIM model (plain
@@ -282,11 +290,12 @@ bench named in the note, except where a note says the drawn core was extracted.
    shunt (a stop at the same point without it). Without the co-simulation ngspice keeps its
    truncation tolerance at 7 instead of 1, so those runs step differently from the bench.
 
-   The 20 ns cap stays. Without it, tt samples 1 and 2 stop at the first step of a rising edge
+   A step cap stays. Without one, tt samples 1 and 2 stop at the first step of a rising edge
    (260 and 420 us), where debug output reports a NaN iterate from the first failed iteration
    on, although every node stayed between -0.41 and 1.40 V over the 10 us before. The stop at
    260 us also occurs without the co-simulation, moves to 17 us with plain capacitors in place
-   of the MIM model, and its cause is not known.
+   of the MIM model, and its cause is not known. With a 50 ns cap the run without the
+   co-simulation passed it, and every sign-off run finished.
 
    Those runs also showed the trim DAC's sink drains far above the supply during start-up (DH
    at 3.0 V and DT0 to DT6 at 1.55 V near 16 us), while VC is still below a threshold, every

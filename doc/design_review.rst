@@ -112,8 +112,9 @@ later part that will.
        voltage at ss, 0 C and VCM of 0.5 V.
      - A transient of the comparator alone at ss, 0 C and VCM of 0.5 V, made while sizing,
        gave an overdrive 2.34 times the drain voltage. The trim bench at VCM of 0.5 V is a
-       crossing run (Horvik corner crossings, section 2): 34.67 and 33.55 mV at fast, while
-       the run at slow stopped on the open numerical failure, which the pending list says.
+       crossing run (Horvik corner crossings, section 2): 34.67 and 33.55 mV at fast, and
+       38.18 and 37.01 mV at slow, run alone after the trim bench took its clock edge in
+       short steps.
 
 2 Second review of the plan
 ===========================
@@ -245,22 +246,25 @@ findings and their state are listed below.
      - Whole-circuit runs stop with 'timestep too small' at a clock edge (slow sample 6 at
        485.002 us, cause unrecorded), so three rows lose a run.
      - serious
-     - Open. The failing step's Newton iterate is NaN, and ngspice starts every smaller retry
-       from it, while the kit's OSDI models have no limiting that pulls it back. MIM
-       decoupling, KLU, trapezoidal integration, breakpoints along the clock edge and an
-       iteration limit of 20000 each left stops. The step caps stay, because without them 5
-       of 20 offset runs stopped against 1 of 30 with them, and a 100 GOhm shunt on every node
-       in place of 1 TOhm let the trim and start-up benches finish, but not every slicer run
-       (Horvik design failures, section 5.6).
-     - Rows residual_offset, cal_cycles and function, and the pending list.
+     - The stops 2 ns into an edge came from a step of about 1.8 ns across the clock
+       buffer's switching and the decision. Its Newton iteration failed, and ngspice starts
+       every retry of a compiled Verilog-A device from the failed iterate, so no smaller step
+       recovered. The slicer bench sets a breakpoint every 0.5 ns through the first 10 ns of
+       every clock edge, and the trim bench every 0.25 ns and then every 0.5 ns on to 40 ns,
+       for decisions near the trip point. MIM, rhigh and the shunt were ruled out on 18 runs
+       each. The slicer keeps a 50 ns step cap, because without one two tt samples stop at
+       the first step of an edge, for a reason not known (Horvik design failures, section
+       5.6).
+     - Rows residual_offset, cal_cycles and function, all 18 samples and the nominal run.
    * - B2
      - Offset bisections stop at a clock edge (tt samples 8 and 23, node vcm), and a stopped
        run still printed a figure (sample 8 read 32.03 mV).
      - serious
-     - A run that stops before its end now voids the figure. The stop itself is open with B1.
+     - A run that stops before its end now voids the figure. The offset bench keeps its
+       10 ns cap and 100 GOhm shunt, with which all 30 samples finish.
        Offset and trim decisions now take one clock edge each, which halves the edges that a
        bisection crosses.
-     - Row offset_sigma and the pending list.
+     - Row offset_sigma, 30 samples.
    * - B3
      - The trim step grew with temperature (1.070, 1.182 and 1.373 mV at 0, 27 and 70 C), so a
        part trimmed cold missed the residual limit hot.

@@ -119,24 +119,18 @@ CDOUT DOUT 0 20f
 * Step through the clock edges
 * ------------------------------------------------------------------------------
 
-* Every clock edge is taken in steps of at most 0.25 ns from 0.5 ns to 10 ns
+* Every clock edge is taken in steps of at most 0.5 ns from 0.5 ns to 10 ns
 * after its start, through the comparator's decision. A longer step across the
 * decision can fail its Newton iteration, and a step that fails there is never
 * recovered, because ngspice starts every retry of a compiled Verilog-A (OSDI)
 * device from the failed iterate. This source only sets the breakpoints.
 VSTEP STEP 0 PWL(0 0 10000n 0
-+ 10000.50n 0 10000.75n 0 10001.00n 0 10001.25n 0 10001.50n 0 10001.75n 0 10002.00n 0
-+ 10002.25n 0 10002.50n 0 10002.75n 0 10003.00n 0 10003.25n 0 10003.50n 0 10003.75n 0
-+ 10004.00n 0 10004.25n 0 10004.50n 0 10004.75n 0 10005.00n 0 10005.25n 0 10005.50n 0
-+ 10005.75n 0 10006.00n 0 10006.25n 0 10006.50n 0 10006.75n 0 10007.00n 0 10007.25n 0
-+ 10007.50n 0 10007.75n 0 10008.00n 0 10008.25n 0 10008.50n 0 10008.75n 0 10009.00n 0
-+ 10009.25n 0 10009.50n 0 10009.75n 0 10010.00n 0 15000.50n 0 15000.75n 0 15001.00n 0
-+ 15001.25n 0 15001.50n 0 15001.75n 0 15002.00n 0 15002.25n 0 15002.50n 0 15002.75n 0
-+ 15003.00n 0 15003.25n 0 15003.50n 0 15003.75n 0 15004.00n 0 15004.25n 0 15004.50n 0
-+ 15004.75n 0 15005.00n 0 15005.25n 0 15005.50n 0 15005.75n 0 15006.00n 0 15006.25n 0
-+ 15006.50n 0 15006.75n 0 15007.00n 0 15007.25n 0 15007.50n 0 15007.75n 0 15008.00n 0
-+ 15008.25n 0 15008.50n 0 15008.75n 0 15009.00n 0 15009.25n 0 15009.50n 0 15009.75n 0
-+ 15010.00n 0
++ 10000.50n 0 10001.00n 0 10001.50n 0 10002.00n 0 10002.50n 0 10003.00n 0 10003.50n 0
++ 10004.00n 0 10004.50n 0 10005.00n 0 10005.50n 0 10006.00n 0 10006.50n 0 10007.00n 0
++ 10007.50n 0 10008.00n 0 10008.50n 0 10009.00n 0 10009.50n 0 10010.00n 0 15000.50n 0
++ 15001.00n 0 15001.50n 0 15002.00n 0 15002.50n 0 15003.00n 0 15003.50n 0 15004.00n 0
++ 15004.50n 0 15005.00n 0 15005.50n 0 15006.00n 0 15006.50n 0 15007.00n 0 15007.50n 0
++ 15008.00n 0 15008.50n 0 15009.00n 0 15009.50n 0 15010.00n 0
 + 20000n 0) r=10000n
 RSTEP STEP 0 1g
 
@@ -185,8 +179,8 @@ ASTIM [d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
 .save v(clk) v(rst_n) v(dout) v(cal_done) v(phase1) v(phase0) v(inp) v(inn) i(vsupply) i(vvcm)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
 * The first step of a clock edge after a long quiet stretch can stop the run
-* with "timestep too small", so the step is held to 20 ns.
-.tran 100n 880u 0 20n
+* with "timestep too small", so the step is held to 50 ns.
+.tran 100n 880u 0 50n
 
 .control
 set wr_singlescale
