@@ -123,34 +123,33 @@ seeds a corner in the sign-off run. Offsets are input referred.
 ================================== ========= ========= ========= ========= ==========================
 Parameter                          tt        slow      fast      Limit     Run, source
 ================================== ========= ========= ========= ========= ==========================
-Residual offset after calibration  0.53 mV   0.77 mV   0.42 mV   2.5 mV    slicer, extracted (1)
+Residual offset after calibration  0.53 mV   0.78 mV   0.42 mV   2.5 mV    slicer, extracted
 Offset sigma before trim           4.05 mV                       8 mV      offset, 30 seeds, extracted
-Offset at mid code, no mismatch    0.84 mV   0.97 mV   0.72 mV   11.5 mV   offset, extracted (2)
+Offset at mid code, no mismatch    0.84 mV   0.97 mV   0.72 mV   11.5 mV   offset, extracted (1)
 Trim range below mid code          38.23 mV  40.14 mV  35.94 mV  30 mV min trim, extracted
 Trim range above mid code          37.01 mV  38.87 mV  34.81 mV  30 mV min trim, extracted
 Largest trim step                  1.195 mV  1.255 mV  1.123 mV  1.6 mV    trim, extracted
-Largest DAC step, six seeds, G = 1 1.380 mV  1.489 mV  1.270 mV  1.6 mV    dac_step, schematic (2)
+Largest DAC step, six seeds, G = 1 1.380 mV  1.489 mV  1.270 mV  1.6 mV    dac_step, schematic (1)
 Reference-to-input gain G          0.970     0.958     0.973               trim, extracted
-Trip drift, 0 C to 70 C, trim ends 0.051 mV  0.165 mV  0.065 mV  1.2 mV    drift, extracted (2)
-Residual at 70 C after trim at 0 C 0.68 mV   0.68 mV   0.40 mV   2.5 mV    drift, three seeds (2)
+Trip drift, 0 C to 70 C, trim ends 0.051 mV  0.165 mV  0.065 mV  1.2 mV    drift, extracted (1)
+Residual at 70 C after trim at 0 C 0.68 mV   0.68 mV   0.40 mV   2.5 mV    drift, three seeds (1)
 Reference current within 10 %      53.1 us   84.6 us   36.4 us   200 us    startup, schematic
-Calibration cycles                 58        58        58        64        slicer, extracted (1)
+Calibration cycles                 58        58        58        64        slicer, extracted
 Delay, 1 mV overdrive, 20 fF       9.6 ns    10.90 ns  9.95 ns   20 ns     delay at slow, model bench
                                                                            at tt and fast, extracted
-Bit errors, 5 mV pattern           0         0         0         0         slicer, extracted (1)
-Supply power after calibration     0.638 uW  n/a (4)   2.73 uW   1.5 uW    slicer, extracted (3)
+Bit errors, 5 mV pattern           0         0         0         0         slicer, extracted
+Supply power after calibration     0.639 uW  n/a (3)   2.73 uW   1.5 uW    slicer, extracted (2)
 Current from VCM                   165 nA    132 nA    230 nA              slicer, extracted
 Energy per decision, 1 mV          0.86 pJ   at slow                       delay, extracted
 ================================== ========= ========= ========= ========= ==========================
 
-(1) Two of the six slow runs stop with 'timestep too small' at a clock edge (Horvik design
-failures, section 5.6), so the slow figure covers four seeds and the rows stay on the pending
-list. (2) A row of the project's own. (3) The row binds at tt. The figure includes the
-controller's current from its routed netlist on the kit's standard cells (section 10.3); the
-sign-off runs that copy at tt, and the fast figure comes from ``make controller_corners`` on the
-waves of fast sample 1 of the sign-off run. (4) The controller copy at slow stopped during the
-supply ramp (design failures, section 5.7), so slow has no figure with the controller; the analog
-blocks alone draw 0.360 to 0.368 uW there.
+(1) A row of the project's own. (2) The row binds at tt. The figure includes the controller's
+current from its routed netlist on the kit's standard cells (section 10.3). The sign-off runs
+that copy at tt, and the fast figure comes from ``make controller_corners`` on the waves of fast
+sample 1 of the sign-off run of commit e1c6eb5, because on those of the current sign-off run the
+copy stopped at 610 us, after CAL_DONE (design failures, section 5.7). (3) The controller copy
+at slow stopped during the supply ramp (design failures, section 5.7), so slow has no figure
+with the controller. The analog blocks alone draw 0.361 to 0.370 uW there.
 
 6 Supply current by block
 =========================
@@ -172,19 +171,20 @@ Bias               264.0 nA   205.9 nA   381.7 nA
 Trim DAC           16.5 nA    12.6 nA    48.9 nA
 Analog total       462.9 nA   336.3 nA   1157.4 nA
 Analog power       0.556 uW   0.363 uW   1.528 uW
-Controller         66.5 nA    n/a        901.3 nA
-Macro total        531.7 nA   n/a        2065 nA
-Macro power        0.638 uW   n/a        2.73 uW
+Controller         66.3 nA    n/a        901.3 nA
+Macro total        532.3 nA   n/a        2065 nA
+Macro power        0.639 uW   n/a        2.73 uW
 ================== ========== ========== ==========
 
 At fast the comparator's wide latch devices leak at 70 C, and the comparator and the clock
 buffer together draw about four times their tt current. The controller's standard cells leak far
-more: its current after CAL_DONE rises from 66.5 nA at tt, of which about 39 nA is leakage
+more: its current after CAL_DONE rises from 66.3 nA at tt, of which about 39 nA is leakage
 between clock edges, to 901 nA at fast, more than all the analog blocks together. The row of the
-specification binds at tt, where the macro draws 0.638 uW in all, but an integrator who runs the
+specification binds at tt, where the macro draws 0.639 uW in all, but an integrator who runs the
 part hot at the fast corner should budget about 2.7 uW. The controller and macro rows come from
 the slicer bench and its copy, at tt without mismatch and at fast from ``make
-controller_corners`` (fast sample 1 of the sign-off run, whose analog blocks drew 1.536 uW), so
+controller_corners`` (fast sample 1 of the sign-off run of commit e1c6eb5, whose analog blocks
+drew 1.536 uW), so
 they differ from the sum of the power bench's rows by the few nA between the two benches. The
 copy at slow stopped during the supply ramp.
 
@@ -355,16 +355,18 @@ sign-off run.
 ============================================ ========== ========== ========== ======================
 Controller supply current                    tt         slow       fast       Run, source
 ============================================ ========== ========== ========== ======================
-During calibration, release to CAL_DONE      153.0 nA   n/a        1008 nA    slicer, standard cells
-After CAL_DONE, clock stopped                66.5 nA    n/a        901.3 nA   slicer, standard cells
+During calibration, release to CAL_DONE      152.8 nA   n/a        1008 nA    slicer, standard cells
+After CAL_DONE, clock stopped                66.3 nA    n/a        901.3 nA   slicer, standard cells
 Restarts of the copy                         0          stopped    2          (design failures 5.7)
-Core time of the copy                        563 s      n/a        813 s
+Core time of the copy                        648 s      n/a        813 s
 ============================================ ========== ========== ========== ======================
 
 At slow the copy stopped with 'timestep too small' 3.5 us into the supply ramp, before the
-first clock edge, where it has no quiet instant to restart from, so slow has no figure. At fast
-it stopped twice and restarted from the quiet instants at 37.3 us and 297.3 us, and it still
-ended at the bench's CAL_DONE and code.
+first clock edge, where it has no quiet instant to restart from, so slow has no figure. At fast,
+on the waves of the sign-off run of commit e1c6eb5, it stopped twice and restarted from the
+quiet instants at 37.3 us and 297.3 us, and it still ended at the bench's CAL_DONE and code. On
+the waves of the current sign-off run it stopped at 610 us, after CAL_DONE, with no quiet
+instant to restart from, so the fast column keeps the earlier figures.
 
 11 Area
 =======
@@ -401,8 +403,7 @@ datasheet runs.
 .. figure:: plot_offset_histogram.png
 
    Figure 3. Offset before trim (offset bench, tt, 30 samples) and residual after trim (slicer
-   bench, the 16 of 18 mismatch samples that finished at the three corners), sign-off run,
-   extracted.
+   bench, the 18 mismatch samples at the three corners), sign-off run, extracted.
 
 .. figure:: plot_startup.png
 

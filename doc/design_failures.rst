@@ -281,8 +281,8 @@ bench named in the note, except where a note says the drawn core was extracted.
    half their time points inside the windows. The slicer bench now sets a breakpoint every
    0.5 ns from 0.5 ns to 10 ns after the start of every edge, which still keeps each step
    through the decision below about 0.3 ns, and holds its step to 50 ns instead of 20 ns. Its
-   19 sign-off runs then finished in about 280 s of core time each instead of 375 s, with the
-   same residuals.
+   19 runs then took about 280 s of core time each instead of 375 s, with the same residuals,
+   and the sign-off run of commit f260214 ended SIGNOFF PASS in 171 core-minutes.
 
    Ruled out on 18 runs of the slicer without the co-simulation and without the 20 ns cap (six
    samples a corner, 400 us, 4 stops): the 55 mOhm series resistor of the MIM model (plain
@@ -329,6 +329,9 @@ bench named in the note, except where a note says the drawn core was extracted.
    stopped at 40.0 us and near 300 us and restarted from quiet instants, this time to the
    bench's CAL_DONE and code. At slow it stopped 3.5 us into the supply ramp, before the first
    clock edge, where no quiet instant exists to restart from, so the copy has no slow figure.
+   On the waves of the sign-off run of commit f260214, whose slicer bench steps through the
+   clock edges (5.6), the fast copy stopped again at 610.003 us, 5 us after CAL_DONE, with no
+   quiet instant since 607.2 us, so the fast figures stay those of the earlier waves.
 
    One of those short decks drove the copy with 20 ns clock edges instead of 5 ns and ran
    without a stop, but raised CAL_DONE three cycles after the release. The datasheet therefore

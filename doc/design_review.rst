@@ -393,8 +393,10 @@ more. The findings and their state are listed below.
      - The copy takes the routed netlist after clock-tree synthesis, its CLK, RST_N and DOUT
        carry a point every 0.5 ns through each edge, and a copy whose CAL_DONE or final code
        differs from the bench's prints no power (design failures 4.4 and 5.7). The tt copy
-       now ends at the bench's CAL_DONE and code without a restart, and the fast copy with two
-       restarts. The slow copy still stops during the supply ramp, which stays open.
+       now ends at the bench's CAL_DONE and code without a restart, and the fast copy did with
+       two restarts on the waves of commit e1c6eb5. The slow copy still stops during the supply
+       ramp, and the fast copy on the waves of commit f260214 stops 5 us after CAL_DONE, which
+       the pending list keeps open.
      - Row power at tt, with controller_cal_na, controller_idle_na and controller_restarts
        beside it.
    * - C6
@@ -408,3 +410,14 @@ more. The findings and their state are listed below.
        the rest of the controller's supply switched off after CAL_DONE, would cut it.
      - ``make controller_corners`` on the sign-off's slicer runs, and the datasheet's sections 6
        and 10.3.
+   * - C7
+     - The trim DAC's unit-sink drains have no DC path during start-up, while VC is still
+       below a threshold and every steering switch is off. In simulation the quasi-static
+       charge partition of the long sinks then pushes them far above the supply (DH at
+       3.0 V near 16 us in a slicer run at tt), which a real drain would not follow.
+     - minor
+     - None in the circuit yet. No stop of the sign-off runs has been traced to it. A start-up
+       path that holds VC above a switch threshold from the start of the supply ramp would
+       give every drain a path to REFP or REFN.
+     - Runs of the slicer netlist outside signoff with every node saved, and a deck of the
+       half unit alone (Horvik design failures, section 5.6).

@@ -34,11 +34,10 @@ from their extracted netlists. The datasheet is doc/datasheet.rst.
 
 ## 1 Results
 
-The figures below come from one whole `.ci/run` on a fresh clone (commit e1c6eb5; the commits
-after it changed documentation and plots, added `make controller_corners`, which CI does not
-call, and merged the balanced method's two file readers into one without changing what they
-read), with the corners of the specification: tt (1.2 V,
-27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). Every
+The figures below come from one whole `.ci/run` on a fresh clone (commit f260214; the commits
+after it changed documentation, plots and the wording of the pending list's own row), with the
+corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast
+(ff, 1.32 V, 70 C, passives bcs). Every
 whole-circuit figure simulates the extracted comparator, SR latch and input switches with the
 bias, trim DAC and clock buffer as schematics (hand-written transistor netlists with estimated
 wire loads) and the controller in Icarus through d_cosim. The bias and DAC benches hold no drawn
@@ -47,17 +46,17 @@ netlist on the kit's standard-cell SPICE (section 3.1).
 
 | Row of the specification                | Limit    | tt        | slow      | fast      | Status  |
 |-----------------------------------------|----------|-----------|-----------|-----------|---------|
-| Residual offset after calibration       | 2.5 mV   | 0.53 mV   | 0.77 mV   | 0.42 mV   | pending, 2 of 18 runs stop |
+| Residual offset after calibration       | 2.5 mV   | 0.53 mV   | 0.78 mV   | 0.42 mV   | met     |
 | Offset sigma before trim, 30 samples    | 8 mV     | 4.05 mV   |           |           | met     |
 | Trim range below mid code               | 30 mV    | 38.23 mV  | 40.14 mV  | 35.94 mV  | met     |
 | Trim range above mid code               | 30 mV    | 37.01 mV  | 38.87 mV  | 34.81 mV  | met     |
 | Largest trim step                       | 1.6 mV   | 1.195 mV  | 1.255 mV  | 1.123 mV  | met     |
 | Reference current settled (10 %)        | 200 us   | 53.1 us   | 84.6 us   | 36.4 us   | met, schematic |
-| Calibration cycles                      | 64       | 58        | 58        | 58        | pending, 2 of 18 runs stop |
+| Calibration cycles                      | 64       | 58        | 58        | 58        | met     |
 | Delay at 1 mV overdrive into 20 fF      | 20 ns    |           | 10.90 ns  |           | met     |
-| Supply power after calibration          | 1.5 uW   | 0.638 uW  |           |           | met, controller included |
+| Supply power after calibration          | 1.5 uW   | 0.639 uW  |           |           | met, controller included |
 | Bit errors, 5 mV pattern, no mismatch   | 0        | 0         |           |           | met     |
-| Bit errors, 5 mV pattern, mismatch      | 0        | 0         | 0         | 0         | pending, 2 of 18 runs stop |
+| Bit errors, 5 mV pattern, mismatch      | 0        | 0         | 0         | 0         | met     |
 | Model code against the transistors      | 1 code   | 1         | 1         | 0         | met, model bench |
 | Controller bench failures               | 0        | 0         |           |           | met, model in Icarus |
 | Controller bench checks                 | 100 min  | 3068      |           |           | met     |
@@ -66,14 +65,13 @@ netlist on the kit's standard-cell SPICE (section 3.1).
 | Controller worst slack, slow, 5 % derate| 0 ns min | 0.363 ns  |           |           | met, stock flow |
 | Controller worst slack, fast, 5 % derate| 0 ns min | 0.089 ns  |           |           | met, stock flow |
 | Balanced method against Monte Carlo     | 25 %     | 6.37 %    |           |           | met (stretch) |
-| Residual offset, stretch                | 1.5 mV   | 0.53 mV   | 0.77 mV   | 0.42 mV   | not judged, same stopped runs |
+| Residual offset, stretch                | 1.5 mV   | 0.53 mV   | 0.78 mV   | 0.42 mV   | met (stretch) |
 
 The residual, calibration-cycle and bit-error figures with mismatch are the worst of six fixed
-seeds a corner over the runs that finish. At slow, samples 3 and 4 stop on the numerical
-failure of section 6 (at 120.002 us and later), so four of the six finish there. The model row
+seeds a corner, and every one of the 18 runs finishes. The model row
 is the largest difference between the model's final code and that of a transistor search on the
 same netlist and seed, three seeds a corner. The power row binds at tt, where the analog blocks
-draw 0.558 uW and the controller 66.5 nA after CAL_DONE (0.080 uW); the controller draws 153 nA
+draw 0.559 uW and the controller 66.3 nA after CAL_DONE (0.080 uW); the controller draws 153 nA
 during calibration.
 
 The project's own rows, in the same run, are listed below.
@@ -107,11 +105,11 @@ More figures are listed below.
 
 | Figure                                                | Value                 | Run                                    |
 |-------------------------------------------------------|-----------------------|----------------------------------------|
-| Analog supply power with mismatch, six seeds          | 0.553 to 0.566 uW (tt), 0.360 to 0.368 uW (slow), 1.518 to 1.536 uW (fast) | slicer bench in CI |
-| Controller current, calibration and after CAL_DONE    | 153 nA and 66.5 nA (tt) | slicer bench in CI, standard cells   |
-| Controller current at fast, calibration and after CAL_DONE | 1008 nA and 901 nA, 2 restarts; slow: the copy stopped in the supply ramp | `make controller_corners` on the CI runs, sample 1 |
-| Current drawn from VCM by the DAC loads               | 165 nA (tt), 130 to 133 nA (slow), 226 to 236 nA (fast) | slicer bench in CI |
-| Cycles with more than one DOUT transition             | 0 in every run that finished | slicer bench in CI |
+| Analog supply power with mismatch, six seeds          | 0.554 to 0.567 uW (tt), 0.361 to 0.370 uW (slow), 1.520 to 1.537 uW (fast) | slicer bench in CI |
+| Controller current, calibration and after CAL_DONE    | 153 nA and 66.3 nA (tt) | slicer bench in CI, standard cells   |
+| Controller current at fast, calibration and after CAL_DONE | 1008 nA and 901 nA, 2 restarts; slow: the copy stopped in the supply ramp | `make controller_corners` on sample 1 of the sign-off run of commit e1c6eb5; on that of f260214 the fast copy stopped at 610 us |
+| Current drawn from VCM by the DAC loads               | 165 nA (tt), 130 to 136 nA (slow), 226 to 236 nA (fast) | slicer bench in CI |
+| Cycles with more than one DOUT transition             | 0 in every run        | slicer bench in CI                     |
 | Final TRIM code without mismatch                      | -1 (tt)               | slicer bench in CI, tt                 |
 | Offset before trim, 30 seeds                          | -7.03 to +10.53 mV    | offset bench in CI, tt                 |
 | Reference-to-input gain G                             | 0.970 (tt), 0.958 (slow), 0.973 (fast) | trim bench in CI  |
@@ -121,22 +119,23 @@ More figures are listed below.
 
 The fast corner's analog blocks draw 1.52 to 1.54 uW, above the 1.5 uW that the specification
 sets at tt only, and leakage of the comparator's wide latch devices at 70 C makes most of it. The
-controller's standard cells leak more still at fast: 901 nA after CAL_DONE against 66.5 nA at
-tt, so the macro draws about 2.7 uW there. The datasheet (doc/datasheet.rst, section 6) gives the
-supply current of every block at each corner.
+controller's standard cells leak more still at fast: 901 nA after CAL_DONE (copy on the waves
+of the sign-off run of commit e1c6eb5) against 66.3 nA at tt, so the macro draws about 2.7 uW
+there. The datasheet (doc/datasheet.rst, section 6) gives the supply current of every block at
+each corner.
 
 ### 1.1 Run time
 
 One slicer run simulates 880 us: power-up, calibration until CAL_DONE at 605 us, ten bisection
-decisions and the 16-bit pattern, in about 6 core-minutes with the drawn core extracted. At tt
-without mismatch its post step then runs the controller copy up to 50 us past CAL_DONE, which
-took 563 s of core time without a restart in the CI run. The whole `.ci/run` on a fresh clone took
-35.5 minutes on 8 cores and 176 core-minutes (174.0 user, 1.7 system), so about 90 minutes on 2
-cores, within the 120 minutes that CI allows. The wall time is above the 30 minutes that CI
-aims at, because the copy runs after the tt slicer run and ends the sign-off alone; the
-sign-off's spec group took 30 minutes of it and its planted faults 3. The offset and trim
-bisections take one clock edge a decision, which cut an offset sample from about 125 s to about
-45 s of core time.
+decisions and the 16-bit pattern, in about 4.7 core-minutes with the drawn core extracted (270
+to 290 s in runs of the sign-off netlists outside signoff). At tt without mismatch its post step
+then runs the controller copy up to 50 us past CAL_DONE, which took 648 s of core time without a
+restart in the CI run. The whole `.ci/run` on a fresh clone took 35.9 minutes on 8 cores and 171
+core-minutes (169.7 user, 1.7 system), so about 86 minutes on 2 cores, within the 120 minutes
+that CI allows. The wall time is above the 30 minutes that CI aims at, because the copy runs
+after the tt slicer run and ends the sign-off alone; the sign-off's spec group took 29 minutes
+of it and its planted faults 4. The offset and trim bisections take one clock edge a decision,
+which cut an offset sample from about 125 s to about 45 s of core time.
 
 ## 2 Running it
 
@@ -389,21 +388,21 @@ changed.
 
 ## 6 Sign-off status
 
-`signoff run` passes signoff/core.toml (DRC, LVS, extraction, one row on each drawn block and
-the own rule measurement) and signoff/crossing.toml, and ends SIGNOFF OPEN on
+`signoff run` ends SIGNOFF PASS on all three configurations: signoff/core.toml (DRC, LVS,
+extraction, one row on each drawn block and the own rule measurement), signoff/crossing.toml and
 signoff/horvik.toml. Every part of the specification is built: the analog blocks, the drawn and
 extracted core, the controller with its bench around the real-number model, its reset test, its
 stock flow and its transistor copy for the supply current, the model and its bench, the
-balanced-method bench, the datasheet and the four planted faults. Only SIGNOFF PASS signs the
-macro off.
+balanced-method bench, the datasheet and the four planted faults.
 
-What keeps the run open is listed in signoff/pending with its best figure. The main item is the
-numerical failure: whole-circuit runs still stop now and then with 'timestep too small' at a
-clock edge, where a Newton iterate of the kit's OSDI models turns into a NaN that every smaller
-retry inherits, so the residual, calibration-cycle and bit-error rows with mismatch lose the
-stopped runs. The attempts so far are in the design failures (sections 5.1 to 5.7). The other
-item is one crossing outside CI, the trim bench at slow with VCM of 0.5 V, which stops at its
-first clock edge.
+Whole-circuit runs used to stop now and then with 'timestep too small' at a clock edge. A step
+that failed its Newton iteration across the comparator's decision was never recovered, because
+ngspice starts every retry of a compiled Verilog-A device from the failed iterate. The slicer
+and trim benches now set breakpoints through the first 10 ns of every clock edge (the trim bench
+on to 40 ns), and every run finishes (design failures, section 5.6). signoff/pending holds one
+row of the project's own: outside CI, the controller's transistor copy still stops in the
+supply ramp at slow and, on the waves of this sign-off run, 5 us after CAL_DONE at fast, so the
+datasheet has no controller current at slow and keeps the fast figures of the earlier run.
 
 The planted faults are a layout slip in signoff/core.toml (M10's gate on SB, caught by LVS), a
 CTAT start-up wired to the wrong net (caught by the loop-share row), DAC loads of the wrong
