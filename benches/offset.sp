@@ -33,8 +33,31 @@ RINN INNS INN 100k
 XDUT INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DOUT VDD 0 horvik_analog
 CDOUT DOUT 0 20f
 
-* A 10 ns step cap keeps the step short into each clock edge.
-.tran 20n 5u 0 10n
+* The clock edge is taken in steps of at most 0.25 ns from 0.5 ns to 10 ns after
+* its start and of 0.5 ns on to 40 ns, through the slower decisions near the
+* trip point, because a step that fails its Newton iteration across a decision
+* is never recovered with the kit's compiled Verilog-A models. This source only
+* sets the breakpoints.
+VSTEP EDGES 0 PWL(0 0 2500n 0
++ 2500.50n 0 2500.75n 0 2501.00n 0 2501.25n 0 2501.50n 0 2501.75n 0 2502.00n 0
++ 2502.25n 0 2502.50n 0 2502.75n 0 2503.00n 0 2503.25n 0 2503.50n 0 2503.75n 0
++ 2504.00n 0 2504.25n 0 2504.50n 0 2504.75n 0 2505.00n 0 2505.25n 0 2505.50n 0
++ 2505.75n 0 2506.00n 0 2506.25n 0 2506.50n 0 2506.75n 0 2507.00n 0 2507.25n 0
++ 2507.50n 0 2507.75n 0 2508.00n 0 2508.25n 0 2508.50n 0 2508.75n 0 2509.00n 0
++ 2509.25n 0 2509.50n 0 2509.75n 0 2510.00n 0 2510.50n 0 2511.00n 0 2511.50n 0
++ 2512.00n 0 2512.50n 0 2513.00n 0 2513.50n 0 2514.00n 0 2514.50n 0 2515.00n 0
++ 2515.50n 0 2516.00n 0 2516.50n 0 2517.00n 0 2517.50n 0 2518.00n 0 2518.50n 0
++ 2519.00n 0 2519.50n 0 2520.00n 0 2520.50n 0 2521.00n 0 2521.50n 0 2522.00n 0
++ 2522.50n 0 2523.00n 0 2523.50n 0 2524.00n 0 2524.50n 0 2525.00n 0 2525.50n 0
++ 2526.00n 0 2526.50n 0 2527.00n 0 2527.50n 0 2528.00n 0 2528.50n 0 2529.00n 0
++ 2529.50n 0 2530.00n 0 2530.50n 0 2531.00n 0 2531.50n 0 2532.00n 0 2532.50n 0
++ 2533.00n 0 2533.50n 0 2534.00n 0 2534.50n 0 2535.00n 0 2535.50n 0 2536.00n 0
++ 2536.50n 0 2537.00n 0 2537.50n 0 2538.00n 0 2538.50n 0 2539.00n 0 2539.50n 0
++ 2540.00n 0
++ 5000n 0)
+RSTEP EDGES 0 1g
+
+.tran 20n 5u
 
 * ------------------------------------------------------------------------------
 * Bisection, eleven decisions from +/-64 mV down to 0.06 mV

@@ -60,9 +60,8 @@ VSTEP STEP 0 PWL(0 0 2500n 0
 + 2600n 0)
 RSTEP STEP 0 1g
 
-* A 10 ns step cap keeps the step short into each clock edge. DOUT is read
-* 100 ns after the edge, ten times the slow corner's delay.
-.tran 20n 2.6u 0 10n
+* DOUT is read 100 ns after the edge, ten times the slow corner's delay.
+.tran 20n 2.6u
 .save v(dout) v(vdd) v(xdut.refp) v(xdut.refn)
 
 .control
