@@ -124,7 +124,7 @@ seeds a corner in the sign-off run. Offsets are input referred.
 Parameter                          tt        slow      fast      Limit     Run, source
 ================================== ========= ========= ========= ========= ==========================
 Residual offset after calibration  0.53 mV   0.78 mV   0.42 mV   2.5 mV    slicer, extracted
-Offset sigma before trim           4.05 mV                       8 mV      offset, 30 seeds, extracted
+Offset sigma before trim           4.06 mV                       8 mV      offset, 30 seeds, extracted
 Offset at mid code, no mismatch    0.84 mV   0.97 mV   0.72 mV   11.5 mV   offset, extracted (1)
 Trim range below mid code          38.23 mV  40.14 mV  35.94 mV  30 mV min trim, extracted
 Trim range above mid code          37.01 mV  38.87 mV  34.81 mV  30 mV min trim, extracted
@@ -358,7 +358,7 @@ Controller supply current                    tt         slow       fast       Ru
 During calibration, release to CAL_DONE      152.8 nA   n/a        1008 nA    slicer, standard cells
 After CAL_DONE, clock stopped                66.3 nA    n/a        901.3 nA   slicer, standard cells
 Restarts of the copy                         0          stopped    2          (design failures 5.7)
-Core time of the copy                        648 s      n/a        813 s
+Core time of the copy                        624 s      n/a        813 s
 ============================================ ========== ========== ========== ======================
 
 At slow the copy stopped with 'timestep too small' 3.5 us into the supply ramp, before the
@@ -393,8 +393,9 @@ Total                21600 um2    about, with the controller at its cell area
 12 Curves
 =========
 
-The curves below are made by doc/plots.py (``make datasheet``) from the sign-off run and the
-datasheet runs.
+The curves below are made by doc/plots.py (``make datasheet``) from the sign-off run of commit
+f260214 and the datasheet runs made beside it. The later sign-off run changed only the offset
+bench's step control, and its slicer, trim, delay and start-up figures are the same.
 
 .. figure:: plot_trip_code.png
 
@@ -403,7 +404,8 @@ datasheet runs.
 .. figure:: plot_offset_histogram.png
 
    Figure 3. Offset before trim (offset bench, tt, 30 samples) and residual after trim (slicer
-   bench, the 18 mismatch samples at the three corners), sign-off run, extracted.
+   bench, the 18 mismatch samples at the three corners), sign-off run of commit f260214, whose
+   offset bench still had a 10 ns step cap (sigma 4.05 mV), extracted.
 
 .. figure:: plot_startup.png
 

@@ -284,6 +284,13 @@ bench named in the note, except where a note says the drawn core was extracted.
    19 runs then took about 280 s of core time each instead of 375 s, with the same residuals,
    and the sign-off run of commit f260214 ended SIGNOFF PASS in 171 core-minutes.
 
+   The offset bench then took its clock edge like the trim bench, and both dropped the 10 ns
+   step cap that had held their stops down. All 31 offset runs at tt (30 samples and the
+   nominal) finished, with a sigma of 4.058 mV against 4.049 mV, and the trim bench at the three
+   corners and at the four VCM crossings finished with the same figures as before. The
+   sign-off run of commit 364fe3e then ended SIGNOFF PASS in 174 core-minutes. The 100 GOhm
+   shunt on every node stays, and no run has tried the benches without it.
+
    Ruled out on 18 runs of the slicer without the co-simulation and without the 20 ns cap (six
    samples a corner, 400 us, 4 stops): the 55 mOhm series resistor of the MIM model (plain
    capacitors, 4 stops), the rhigh model (ideal resistors of the same value, 4 stops) and the
@@ -336,3 +343,8 @@ bench named in the note, except where a note says the drawn core was extracted.
    One of those short decks drove the copy with 20 ns clock edges instead of 5 ns and ran
    without a stop, but raised CAL_DONE three cycles after the release. The datasheet therefore
    gives CLK with 5 ns edges, and slower edges are not characterised.
+
+5.8 A node that hid a control vector
+   The first offset bench with the edge breakpoints named their node STEP, the name of the
+   bisection's own vector. After the first run the bisection took the node voltage v(step) of
+   the new plot in its place, and all 31 runs printed no offset. The node is named EDGES there.

@@ -250,8 +250,8 @@ findings and their state are listed below.
        buffer's switching and the decision. Its Newton iteration failed, and ngspice starts
        every retry of a compiled Verilog-A device from the failed iterate, so no smaller step
        recovered. The slicer bench sets a breakpoint every 0.5 ns through the first 10 ns of
-       every clock edge, and the trim bench every 0.25 ns and then every 0.5 ns on to 40 ns,
-       for decisions near the trip point. MIM, rhigh and the shunt were ruled out on 18 runs
+       every clock edge, and the offset and trim benches every 0.25 ns and then every 0.5 ns on
+       to 40 ns, for decisions near the trip point, and they no longer need a step cap. MIM, rhigh and the shunt were ruled out on 18 runs
        each. The slicer keeps a 50 ns step cap, because without one two tt samples stop at
        the first step of an edge, for a reason not known (Horvik design failures, section
        5.6).
@@ -260,8 +260,9 @@ findings and their state are listed below.
      - Offset bisections stop at a clock edge (tt samples 8 and 23, node vcm), and a stopped
        run still printed a figure (sample 8 read 32.03 mV).
      - serious
-     - A run that stops before its end now voids the figure. The offset bench keeps its
-       10 ns cap and 100 GOhm shunt, with which all 30 samples finish.
+     - A run that stops before its end now voids the figure. The offset bench takes its
+       clock edge in short steps like the trim bench (B1) and has no step cap, and all 30
+       samples finish. The 100 GOhm shunt stays.
        Offset and trim decisions now take one clock edge each, which halves the edges that a
        bisection crosses.
      - Row offset_sigma, 30 samples.

@@ -34,8 +34,8 @@ from their extracted netlists. The datasheet is doc/datasheet.rst.
 
 ## 1 Results
 
-The figures below come from one whole `.ci/run` on a fresh clone (commit f260214; the commits
-after it changed documentation, plots and the wording of the pending list's own row), with the
+The figures below come from one whole `.ci/run` on a fresh clone (commit 364fe3e; the commits
+after it changed documentation only), with the
 corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast
 (ff, 1.32 V, 70 C, passives bcs). Every
 whole-circuit figure simulates the extracted comparator, SR latch and input switches with the
@@ -47,7 +47,7 @@ netlist on the kit's standard-cell SPICE (section 3.1).
 | Row of the specification                | Limit    | tt        | slow      | fast      | Status  |
 |-----------------------------------------|----------|-----------|-----------|-----------|---------|
 | Residual offset after calibration       | 2.5 mV   | 0.53 mV   | 0.78 mV   | 0.42 mV   | met     |
-| Offset sigma before trim, 30 samples    | 8 mV     | 4.05 mV   |           |           | met     |
+| Offset sigma before trim, 30 samples    | 8 mV     | 4.06 mV   |           |           | met     |
 | Trim range below mid code               | 30 mV    | 38.23 mV  | 40.14 mV  | 35.94 mV  | met     |
 | Trim range above mid code               | 30 mV    | 37.01 mV  | 38.87 mV  | 34.81 mV  | met     |
 | Largest trim step                       | 1.6 mV   | 1.195 mV  | 1.255 mV  | 1.123 mV  | met     |
@@ -107,7 +107,7 @@ More figures are listed below.
 |-------------------------------------------------------|-----------------------|----------------------------------------|
 | Analog supply power with mismatch, six seeds          | 0.554 to 0.567 uW (tt), 0.361 to 0.370 uW (slow), 1.520 to 1.537 uW (fast) | slicer bench in CI |
 | Controller current, calibration and after CAL_DONE    | 153 nA and 66.3 nA (tt) | slicer bench in CI, standard cells   |
-| Controller current at fast, calibration and after CAL_DONE | 1008 nA and 901 nA, 2 restarts; slow: the copy stopped in the supply ramp | `make controller_corners` on sample 1 of the sign-off run of commit e1c6eb5; on that of f260214 the fast copy stopped at 610 us |
+| Controller current at fast, calibration and after CAL_DONE | 1008 nA and 901 nA, 2 restarts; slow: the copy stopped in the supply ramp | `make controller_corners` on sample 1 of the sign-off run of commit e1c6eb5; on that of f260214 and later the fast copy stopped at 610 us |
 | Current drawn from VCM by the DAC loads               | 165 nA (tt), 130 to 136 nA (slow), 226 to 236 nA (fast) | slicer bench in CI |
 | Cycles with more than one DOUT transition             | 0 in every run        | slicer bench in CI                     |
 | Final TRIM code without mismatch                      | -1 (tt)               | slicer bench in CI, tt                 |
@@ -129,9 +129,9 @@ each corner.
 One slicer run simulates 880 us: power-up, calibration until CAL_DONE at 605 us, ten bisection
 decisions and the 16-bit pattern, in about 4.7 core-minutes with the drawn core extracted (270
 to 290 s in runs of the sign-off netlists outside signoff). At tt without mismatch its post step
-then runs the controller copy up to 50 us past CAL_DONE, which took 648 s of core time without a
-restart in the CI run. The whole `.ci/run` on a fresh clone took 35.9 minutes on 8 cores and 171
-core-minutes (169.7 user, 1.7 system), so about 86 minutes on 2 cores, within the 120 minutes
+then runs the controller copy up to 50 us past CAL_DONE, which took 624 s of core time without a
+restart in the CI run. The whole `.ci/run` on a fresh clone took 35.6 minutes on 8 cores and 174
+core-minutes (172.0 user, 1.8 system), so about 87 minutes on 2 cores, within the 120 minutes
 that CI allows. The wall time is above the 30 minutes that CI aims at, because the copy runs
 after the tt slicer run and ends the sign-off alone; the sign-off's spec group took 29 minutes
 of it and its planted faults 4. The offset and trim bisections take one clock edge a decision,
@@ -397,9 +397,10 @@ balanced-method bench, the datasheet and the four planted faults.
 
 Whole-circuit runs used to stop now and then with 'timestep too small' at a clock edge. A step
 that failed its Newton iteration across the comparator's decision was never recovered, because
-ngspice starts every retry of a compiled Verilog-A device from the failed iterate. The slicer
-and trim benches now set breakpoints through the first 10 ns of every clock edge (the trim bench
-on to 40 ns), and every run finishes (design failures, section 5.6). signoff/pending holds one
+ngspice starts every retry of a compiled Verilog-A device from the failed iterate. The slicer,
+offset and trim benches now set breakpoints through the first 10 ns of every clock edge (the
+offset and trim benches on to 40 ns), and every run finishes (design failures, section 5.6).
+The offset and trim benches need no step cap any more, while the slicer keeps a 50 ns cap. signoff/pending holds one
 row of the project's own: outside CI, the controller's transistor copy still stops in the
 supply ramp at slow and, on the waves of this sign-off run, 5 us after CAL_DONE at fast, so the
 datasheet has no controller current at slow and keeps the fast figures of the earlier run.
