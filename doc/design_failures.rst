@@ -276,7 +276,7 @@ bench named in the note, except where a note says the drawn core was extracted.
    smaller imbalance and takes longer, so the trim bench takes its edge in steps of at most
    0.25 ns up to 10 ns after its start and of 0.5 ns on to 40 ns.
 
-   The sign-off run of the slicer with a breakpoint every 0.25 ns (commit 49dc552) ended
+   The sign-off run of the slicer with a breakpoint every 0.25 ns (commit 7a3a968) ended
    SIGNOFF PASS, but took 209 core-minutes against a budget of 200, and its slicer runs spent
    half their time points inside the windows. The slicer bench now sets a breakpoint every
    0.5 ns from 0.5 ns to 10 ns after the start of every edge, which still keeps each step
