@@ -64,6 +64,29 @@ def dummy(kind, w, l):
 PTAP = ("ptap1", 1.0, 1.0, None, None, "VSS")
 NTAP = ("ntap1", 1.0, 1.0, None, None, "VDD")
 
+# Common-centroid pair on a mirrored row. The right half repeats the left with
+# the pair swapped, so a unit of A at a distance d from the axis has a unit of
+# B at d on the other side. Both devices share one centroid only when A's and
+# B's distances within the left half add up alike, which ABBA does and ABAB
+# does not, so each device needs a multiple of four units.
+def centroid(a, b, units):
+    if units % 4:
+        raise SystemExit("a common-centroid pair needs a multiple of 4 units, not %d" % units)
+    return [a, b, b, a] * (units // 4)
+
+
+# comparator units: width and length of one unit in um, units a device
+LATCH_NMOS = (2.0, 0.5, 4)    # M5 and M6
+SWITCH     = (4.0, 0.5, 8)    # M7 and M8
+LATCH_PMOS = (4.0, 1.0, 4)    # M10 and M11
+PRECHARGE  = (2.0, 0.5)       # M9 and M12
+
+
+def pair_units(kind, size, left_a, gate_a, right_a, left_b, gate_b, right_b):
+    w, l, units = size
+    return centroid(mos(kind, w, l, left_a, gate_a, right_a), mos(kind, w, l, left_b, gate_b, right_b), units)
+
+
 COMPARATOR = {
     "ports": "CLKI CINP CINN REFP REFN SB RB VDD VSS".split(),
     "pairs": [("XS", "XR"), ("DS", "DR"), ("SB", "RB"), ("CINP", "CINN"), ("REFN", "REFP")],
@@ -72,19 +95,16 @@ COMPARATOR = {
         ("mirror", "nmos", [PTAP, mos("nmos", 4, 2, "VSS", "REFP", "XR")]),
         # quad, upper row
         ("mirror", "nmos", [PTAP, mos("nmos", 4, 2, "VSS", "CINP", "XS")]),
-        # M5 and M6 interdigitated
-        ("mirror", "nmos", [PTAP, dummy("nmos", 4, 0.5),
-                            mos("nmos", 4, 0.5, "XS", "RB", "DS"),
-                            mos("nmos", 4, 0.5, "XR", "SB", "DR")]),
-        # M7 and M8 interdigitated
-        ("mirror", "nmos", [PTAP, dummy("nmos", 4, 0.5)]
-                           + [mos("nmos", 4, 0.5, "DS", "CLKI", "SB"),
-                              mos("nmos", 4, 0.5, "DR", "CLKI", "RB")] * 4),
-        # M9, M12 and the interdigitated M10 and M11
-        ("mirror", "pmos", [NTAP, mos("pmos", 2, 0.5, "VDD", "CLKI", "SB"),
-                            dummy("pmos", 4, 1)]
-                           + [mos("pmos", 4, 1, "VDD", "RB", "SB"),
-                              mos("pmos", 4, 1, "VDD", "SB", "RB")] * 2),
+        # M5 and M6
+        ("mirror", "nmos", [PTAP, dummy("nmos", *LATCH_NMOS[:2])]
+                           + pair_units("nmos", LATCH_NMOS, "XS", "RB", "DS", "XR", "SB", "DR")),
+        # M7 and M8
+        ("mirror", "nmos", [PTAP, dummy("nmos", *SWITCH[:2])]
+                           + pair_units("nmos", SWITCH, "DS", "CLKI", "SB", "DR", "CLKI", "RB")),
+        # M9, M12 and M10, M11
+        ("mirror", "pmos", [NTAP, mos("pmos", *PRECHARGE, "VDD", "CLKI", "SB"),
+                            dummy("pmos", *LATCH_PMOS[:2])]
+                           + pair_units("pmos", LATCH_PMOS, "VDD", "RB", "SB", "VDD", "SB", "RB")),
     ],
 }
 
