@@ -8,7 +8,7 @@ CONFIG  := signoff/horvik.toml
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all setup rtl control reset test fit table balanced layout rules pictures slicer offset trim startup delay drift drift_mc model dac_temp dac_mc crossings datasheet controller_corners slow_time flow signoff clean
+.PHONY: all setup rtl control reset test fit table balanced decision_noise noise_check layout rules pictures slicer offset trim startup delay drift drift_mc model dac_temp dac_mc crossings datasheet controller_corners slow_time flow signoff clean
 
 all: rtl layout
 
@@ -91,6 +91,14 @@ table:
 # method against per-pair Monte Carlo of the extracted comparator, tt only
 balanced: setup layout
 	signoff sim $(CONFIG) balanced --corner tt --samples 0
+
+# noise of one decision along the trajectory, an estimate, and its check by
+# seeded transient noise, about 20 core-minutes on two cores
+decision_noise: setup layout
+	signoff sim $(CONFIG) decision_noise --corner $(CORNER) --samples 0
+
+noise_check: setup layout
+	signoff sim $(CONFIG) noise_check --corner $(CORNER) --samples 0
 
 # ------------------------------------------------------------------------------
 # Layout of the core: comparator, SR latch, input switches

@@ -6,7 +6,8 @@
 # Every figure here is an estimate: the kit's white and flicker densities of each
 # device, taken from its operating-point data along a noiseless trajectory at the
 # trip point, weighted by the balanced method's adjoint and referred to the input.
-# ngspice's transient itself carries no device noise.
+# ngspice's transient itself carries no device noise. The flicker part is a slowly
+# drifting offset over 1 Hz to 50 MHz, printed apart and kept out of the error rate.
 
 import argparse
 import math
@@ -218,9 +219,10 @@ def main():
         trajectory, devices, densities_along = bench.noise_trajectory(nominal)
         caps = method.wire_caps(bench.text)
         offsets = method.kit_offsets(fit, design, trajectory, devices, vdd, caps=caps)
-        result = noise.decision_noise(trajectory, devices, densities_along, vdd, caps=caps)
-        if abs(result["m1_gain"] - offsets["pairs"]["M1/M4"]["gain_vt"]) > GAIN_TOLERANCE:
+        same_window = noise.trajectory_weights(trajectory, devices, vdd, caps)
+        if abs(same_window["m1_gain"] - offsets["pairs"]["M1/M4"]["gain_vt"]) > GAIN_TOLERANCE:
             raise ValueError("the weights differ from those of the balanced method")
+        result = noise.decision_noise(trajectory, devices, densities_along, vdd, caps=caps)
         gain = offsets["pairs"]["M2/M3"]["gain_vt"]
         kt_c = noise.sampled_noise(sampled["inputs_rms"], sampled["references_rms"], gain)
         total = noise.rss([result["comparator"], kt_c])
@@ -242,9 +244,8 @@ def main():
     print(f"margin_sigma = {(BIT - RESIDUAL) / total:.3f}")
     print(f"flicker_mv = {1e3 * result['flicker']:.4f}")
     print(f"flicker_decade_mv = {1e3 * result['flicker_decade']:.4f}")
-    print(f"flicker_band_high_mhz = {1e-6 * result['band'][1]:.1f}")
     print(f"reference_gain = {gain:.4f}")
-    print(f"window_ns = {1e9 * (result['end'] - result['start']):.4f}")
+    print(f"window_ns = {1e9 * (same_window['end'] - same_window['start']):.4f}")
     print(f"density_error_pct = {100 * worst_density:.3f}")
     print(f"nominal_trip_mv = {1e3 * nominal:.3f}")
     print(f"decisions = {bench.decisions}")

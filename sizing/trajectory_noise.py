@@ -18,6 +18,12 @@ BOLTZMANN = 1.380649e-23
 NOISE_QUANTITIES = ("sid", "sfl")
 NOISE_COLUMNS = tuple(f"{role.lower()}_{quantity}" for role in method.KIT_ROLES for quantity in NOISE_QUANTITIES)
 
+# Noise injected while the outputs precharge leaves its own spread on the state
+# at the clock edge, which the decision then amplifies, so the integral starts at
+# the trajectory's first point, not where the offset window starts.
+FROM_PRECHARGE = -math.inf
+FLICKER_BAND = (1.0, 50e6)
+
 # R-side twin of every SB-side role
 TWINS = {"M1": "M4", "M2": "M3", "M5": "M6", "M7": "M8", "M9": "M12", "M10": "M11"}
 
@@ -158,17 +164,17 @@ def flicker_amplitude(weight, density_1hz, step):
     return trapezoid(weight * np.sqrt(density_1hz), step)
 
 
-def decision_noise(trajectory, devices, noise, vdd, caps=(), band=None, **options):
+def decision_noise(trajectory, devices, noise, vdd, caps=(), band=FLICKER_BAND, start=FROM_PRECHARGE, **options):
     """Input-referred white noise of each pair and its flicker part over a band.
 
     Every SB-side role has an R-side twin with the same density and the
     opposite weight, so each pair counts its SB-side variance twice. band is
-    (low, high) in Hz for the flicker part, high being 1 / (2 window) when None.
+    (low, high) in Hz for the flicker part.
     """
     check_noise(noise)
-    found = trajectory_weights(trajectory, devices, vdd, caps, **options)
+    found = trajectory_weights(trajectory, devices, vdd, caps, start=start, **options)
     grid, weights, gain = found["grid"], found["weights"], found["reference_gain"]
-    low, high = band or (1.0, 1 / (2 * (found["end"] - found["start"])))
+    low, high = band
     if not (0 < low < high):
         raise ValueError("the flicker band must rise from a positive frequency")
     times = np.asarray(noise["time"], dtype=float)

@@ -107,9 +107,9 @@ def held_case(points=200, step=10e-12):
     return trajectory, devices, noise, caps, g, a, b
 
 
-def run_held(trajectory, devices, noise, caps, band=None):
-    return decision_noise.decision_noise(trajectory, devices, noise, 1.2, caps=caps, band=band, wire=0.0,
-                                         latch_gate_um2=0.0)
+def run_held(trajectory, devices, noise, caps, band=decision_noise.FLICKER_BAND):
+    return decision_noise.decision_noise(trajectory, devices, noise, 1.2, caps=caps, band=band, start=0.05,
+                                         wire=0.0, latch_gate_um2=0.0)
 
 
 def test_input_pair_noise_is_root_s_over_t_over_g():
@@ -123,6 +123,19 @@ def test_input_pair_noise_is_root_s_over_t_over_g():
     assert result["pairs"]["M5/M6"] == 0.0
     assert result["comparator"] == pytest.approx(result["pairs"]["M1/M4"], rel=1e-12)
     assert result["m1_gain"] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_integral_starts_at_the_first_point_by_default():
+    # the precharge phase counts too, so the held case averages over every point
+    trajectory, devices, noise, caps, g, _, _ = held_case()
+    density = 4e-24
+    noise["m1_sid"][:] = density
+    result = decision_noise.decision_noise(trajectory, devices, noise, 1.2, caps=caps, wire=0.0,
+                                           latch_gate_um2=0.0)
+    assert result["start"] == trajectory["time"][0]
+    window = result["grid"][-1] - result["grid"][0]
+    assert window == pytest.approx(trajectory["time"][-1], rel=0.01)
+    assert result["pairs"]["M1/M4"] == pytest.approx(math.sqrt(density / window) / g, rel=1e-6)
 
 
 def test_output_noise_is_referred_through_the_coupling():
