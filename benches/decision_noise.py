@@ -25,6 +25,7 @@ import balanced as method  # noqa: E402
 import balanced_mc  # noqa: E402
 import trajectory_noise as noise  # noqa: E402
 
+# bit of the error rate, against the worst residual after calibration (slow)
 BIT = 5e-3
 RESIDUAL = 0.78e-3
 DENSITY_TOLERANCE = 0.03
@@ -227,6 +228,7 @@ def main():
         kt_c = noise.sampled_noise(sampled["inputs_rms"], sampled["references_rms"], gain)
         total = noise.rss([result["comparator"], kt_c])
         rate = noise.error_rate(BIT, RESIDUAL, total)
+        capacitance = noise.sampled_capacitance(sampled["inputs_rms"], temperature)
     except (balanced_mc.SimulationError, balanced_mc.NetlistError, ValueError, KeyError, OSError) as error:
         print(f"decision_noise: {error}", file=sys.stderr)
         print("noise_mv = failed")
@@ -239,7 +241,7 @@ def main():
     print(f"ktc_mv = {1e3 * kt_c:.4f}")
     print(f"ktc_inputs_mv = {1e3 * sampled['inputs_rms']:.4f}")
     print(f"ktc_references_mv = {1e3 * sampled['references_rms']:.4f}")
-    print(f"sampled_capacitance_pf = {1e12 * 2 * noise.BOLTZMANN * (temperature + 273.15) / sampled['inputs_rms'] ** 2:.4f}")
+    print(f"sampled_capacitance_pf = {1e12 * capacitance:.4f}")
     print(f"error_rate = {rate:.3e}")
     print(f"margin_sigma = {(BIT - RESIDUAL) / total:.3f}")
     print(f"flicker_mv = {1e3 * result['flicker']:.4f}")

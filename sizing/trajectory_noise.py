@@ -199,11 +199,11 @@ def rss(values):
     return math.sqrt(math.fsum(value ** 2 for value in values))
 
 
-def ktc(capacitance, temperature):
-    """RMS of kT/C in V."""
-    if not (capacitance > 0 and temperature > 0):
-        raise ValueError("kT/C needs a positive capacitance and temperature")
-    return math.sqrt(BOLTZMANN * (temperature + 273.15) / capacitance)
+def sampled_capacitance(difference_rms, temperature):
+    """Capacitance of each of two nodes whose difference carries the given kT/C noise."""
+    if not (difference_rms > 0 and math.isfinite(difference_rms) and temperature > -273.15):
+        raise ValueError("the sampled capacitance needs a positive noise and a temperature above zero kelvin")
+    return 2 * BOLTZMANN * (temperature + 273.15) / difference_rms ** 2
 
 
 def sampled_noise(inputs, references, gain):

@@ -211,10 +211,12 @@ def test_noise_file_is_read_in_column_order(tmp_path):
 # ------------------------------------------------------------------------------
 
 
-def test_ktc_of_one_picofarad():
-    assert decision_noise.ktc(1e-12, 27.0) == pytest.approx(64.36e-6, rel=1e-3)
+def test_two_picofarad_nodes_from_their_difference():
+    # kT/C of 1 pF at 27 C is 64.36 uV a node, 91.02 uV between two
+    assert decision_noise.sampled_capacitance(91.02e-6, 27.0) == pytest.approx(1e-12, rel=1e-3)
+    assert decision_noise.sampled_capacitance(64.36e-6, 27.0) == pytest.approx(2e-12, rel=1e-3)
     with pytest.raises(ValueError):
-        decision_noise.ktc(0.0, 27.0)
+        decision_noise.sampled_capacitance(0.0, 27.0)
 
 
 def test_references_enter_through_g():
