@@ -124,9 +124,9 @@ the trip point, with seeds 101 to 107, two ngspice runs at a time. The fraction 
 is fitted with the erf by maximum likelihood, and the 95 % interval of the sigma follows from that
 of the slope. The estimate beside it is taken for the held sequences as simulated, and differs
 from the white estimate by about 1 %. The resistors are silent in the transient, so neither
-figure holds kT/C. The result of ``make noise_check`` with the bench of commit 1dd6b72 at tt and
-slow (extracted comparator and latch) is listed below. The fit of commit 950bf56 gives the same
-figures from the logs of both runs.
+figure holds kT/C. The bench ran at slow on commit 950bf56, and at tt on the files of commit
+1dd6b72 before its fit halved steps that lower the likelihood (extracted comparator and latch).
+The fit of commit 950bf56 gives the same figures from the logs of both runs, listed below.
 
 .. list-table::
    :header-rows: 1
