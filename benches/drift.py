@@ -144,19 +144,19 @@ def read_references(text):
 STOP = 250e-9
 
 CIRCUIT = """\
-.param vcm=0.6
-VSUPPLY VDD   0 {{vdd}}
-VCAL    CAL   0 {{vdd*{cal}}}
-VHALF   HALF  0 {{vdd*{half}}}
-VCODE5  CODE5 0 {{vdd*{b5}}}
-VCODE4  CODE4 0 {{vdd*{b4}}}
-VCODE3  CODE3 0 {{vdd*{b3}}}
-VCODE2  CODE2 0 {{vdd*{b2}}}
-VCODE1  CODE1 0 {{vdd*{b1}}}
-VCODE0  CODE0 0 {{vdd*{b0}}}
+.param vcm={vcm}
+VSUPPLY VDD   0 {{{supply}}}
+VCAL    CAL   0 {{{supply}*{cal}}}
+VHALF   HALF  0 {{{supply}*{half}}}
+VCODE5  CODE5 0 {{{supply}*{b5}}}
+VCODE4  CODE4 0 {{{supply}*{b4}}}
+VCODE3  CODE3 0 {{{supply}*{b3}}}
+VCODE2  CODE2 0 {{{supply}*{b2}}}
+VCODE1  CODE1 0 {{{supply}*{b1}}}
+VCODE0  CODE0 0 {{{supply}*{b0}}}
 
 * clock, 5 ns edges through 1 kOhm, one rising edge
-VCLK CLKS 0 PULSE(0 {{vdd}} 100n 5n 5n 4.995u 10u)
+VCLK CLKS 0 PULSE(0 {{{supply}}} 100n 5n 5n 4.995u 10u)
 RCLK CLKS CLK 1k
 
 * detector, common mode through 20 kOhm and inputs through 100 kOhm
@@ -172,8 +172,18 @@ CDOUT DOUT 0 20f
 """
 
 
+VCM = 0.6
+
+
 def code_bits(code):
     return {f"b{bit}": (code >> bit) & 1 for bit in range(6)}
+
+
+def circuit(code, vin, cal=0, half=0, supply=None, vcm=None):
+    """The bench circuit at a supply and VCM, the corner's vdd and VCM where not given."""
+    supply = "vdd" if supply is None else f"{supply:.6g}"
+    vcm = VCM if vcm is None else vcm
+    return CIRCUIT.format(cal=cal, half=half, vin=vin, supply=supply, vcm=f"{vcm:.6g}", **code_bits(code))
 
 
 class Bench:
@@ -208,12 +218,13 @@ class Bench:
             raise SimulationError(f"ngspice exited with {result.returncode} on {path.name}, {stop}")
         return result.stdout
 
-    def decide(self, temp, code, vin, cal=0, half=0):
-        """One comparator decision on a single rising clock edge."""
+    def decide(self, temp, code, vin, cal=0, half=0, supply=None, vcm=None):
+        """One comparator decision on a single rising clock edge, at the corner's supply and
+        VCM unless others are given."""
         self.decisions += 1
-        circuit = CIRCUIT.format(cal=cal, half=half, vin=vin, **code_bits(code))
+        circuit_text = circuit(code, vin, cal, half, supply, vcm)
         try:
-            return self._decide(temp, circuit, 10e-9)
+            return self._decide(temp, circuit_text, 10e-9)
         except SimulationError as error:
             if "Timestep too small" not in str(error):
                 raise
@@ -221,9 +232,9 @@ class Bench:
         # decision is repeated once with half the step, which only moves the
         # time points, and the repeat is counted.
         self.repeats += 1
-        return self._decide(temp, circuit, 5e-9)
+        return self._decide(temp, circuit_text, 5e-9)
 
-    def _decide(self, temp, circuit, step):
+    def _decide(self, temp, circuit_text, step):
         analysis = (f".tran 20n {STOP:.3g} 0 {step:.3g}\n"
                     ".save v(dout) v(vdd)\n"
                     ".control\nrun\n"
@@ -237,14 +248,14 @@ class Bench:
                     + (f"let probe = {self.probe}\necho \"probe = $&probe\"\n" if self.probe else "")
                     + ".endc")
         output = self._run("decision", self._deck(f"decision {self.decisions}", temp,
-                                                  circuit, analysis))
+                                                  circuit_text, analysis))
         if self.probe:
             self.probed = read_figures(output, ["probe"])["probe"]
         return read_decision(output, STOP)
 
     def references(self, temp):
         """REFP - REFN from operating points at the low, mid and high codes."""
-        circuit = CIRCUIT.format(cal=0, half=0, vin=0.0, **code_bits(MID_CODE))
+        circuit_text = circuit(MID_CODE, 0.0)
         lines = [".control"]
         for name, code in (("dv_low", LOW_CODE), ("dv_mid", MID_CODE), ("dv_high", HIGH_CODE)):
             for bit, value in code_bits(code).items():
@@ -253,7 +264,7 @@ class Bench:
                       f"echo \"{name} = $&{name}\"", "destroy"]
         lines.append(".endc")
         output = self._run(f"references_{temp}", self._deck(f"references at {temp} C", temp,
-                                                            circuit, "\n".join(lines)))
+                                                            circuit_text, "\n".join(lines)))
         return read_references(output)
 
 
@@ -287,11 +298,21 @@ def measure_span(bench):
     return trips, gain, cold, hot
 
 
+def trim(bench, temp, supply=None, vcm=None):
+    """Code that the controller finds, inputs shorted and HALF on its calibration side."""
+    return sar(lambda trial: bench.decide(temp, trial, 0.0, cal=1, half=1, supply=supply, vcm=vcm))
+
+
+def operating_trip(bench, temp, code, supply=None, vcm=None):
+    """Trip point in operation with the code held, inputs released and HALF moved."""
+    trip, _ = find_trip(lambda vin: bench.decide(temp, code, vin, supply=supply, vcm=vcm), 0.0, 3e-3)
+    return trip
+
+
 def measure_residual(bench, trim_temp=COLD, measure_temp=HOT):
     """Trim as the controller does, then the trip in operation with that code."""
-    code = sar(lambda trial: bench.decide(trim_temp, trial, 0.0, cal=1, half=1))
-    trip, _ = find_trip(lambda vin: bench.decide(measure_temp, code, vin), 0.0, 3e-3)
-    return code, trip
+    code = trim(bench, trim_temp)
+    return code, operating_trip(bench, measure_temp, code)
 
 
 def main():

@@ -150,7 +150,7 @@ class ModelBench(drift.Bench):
     def references(self, temp):
         """REFP - REFN at codes 0, 32 and 63 with HALF high, 32 with HALF low,
         the VCM current at code 32 with HALF low, and the probed threshold."""
-        circuit = drift.CIRCUIT.format(cal=0, half=1, vin=0.0, **drift.code_bits(drift.MID_CODE))
+        circuit = drift.circuit(drift.MID_CODE, 0.0, cal=0, half=1)
         points = []
         for code, half in ((0, 1), (32, 1), (63, 1), (32, 0)):
             codes = "\n".join(f"alter vcode{bit[1]} dc = {value * self.vdd:.4f}"
@@ -174,7 +174,7 @@ class ModelBench(drift.Bench):
         """Delay at 1 mV of overdrive both ways, and the supply current over
         the clock period that holds the rising decision."""
         low, high = trip - OVERDRIVE, trip + OVERDRIVE
-        circuit = drift.CIRCUIT.format(cal=0, half=0, vin=0.0, **drift.code_bits(drift.MID_CODE))
+        circuit = drift.circuit(drift.MID_CODE, 0.0)
         circuit = re.sub(r"^VINP .*$", f"VINP INPS 0 PWL(0 {{vcm + {low / 2:.9e}}} 5.1u "
                          f"{{vcm + {low / 2:.9e}}} 5.2u {{vcm + {high / 2:.9e}}} 15.1u "
                          f"{{vcm + {high / 2:.9e}}} 15.2u {{vcm + {low / 2:.9e}}})",
