@@ -10,7 +10,8 @@
 //
 //   inputs   0 clk      1 rst_n     2 dout
 //   outputs  0 cal      1 half      2-7 code[5:0]     8-13 trim[5:0]
-//            14 cal_done            15-16 phase[1:0]  17-27 diff_code[10:0]
+//            14 cal_done            15-17 phase[2:0]  18-28 diff_code[10:0]
+//            29 supply_move         30 vcm_move
 //
 // so the instance lists code5 before code0 and d10 before d0. The inputs start
 // at 0 before the first bridge event, and this module must stay the only root
@@ -30,24 +31,35 @@ module horvik_slicer_logic (
   output logic [5:0]  code,
   output logic [5:0]  trim,
   output logic        cal_done,
-  output logic [1:0]  phase,
-  output logic [10:0] diff_code
+  output logic [2:0]  phase,
+  output logic [10:0] diff_code,
+  output logic        supply_move,
+  output logic        vcm_move
 );
 
   // -----------------------------------------------------------------------------
   // Stimulus constants, diff_code LSB 0.05 mV
   // -----------------------------------------------------------------------------
 
-  localparam logic [1:0]  IDLE        = 2'd0;
-  localparam logic [1:0]  BISECT      = 2'd1;
-  localparam logic [1:0]  PATTERN     = 2'd2;
-  localparam logic [1:0]  FINISHED    = 2'd3;
+  localparam logic [2:0]  IDLE           = 3'd0;
+  localparam logic [2:0]  BISECT         = 3'd1;
+  localparam logic [2:0]  PATTERN        = 3'd2;
+  localparam logic [2:0]  SUPPLY_SETTLE  = 3'd3;
+  localparam logic [2:0]  SUPPLY_BISECT  = 3'd4;
+  localparam logic [2:0]  VCM_SETTLE     = 3'd5;
+  localparam logic [2:0]  VCM_BISECT     = 3'd6;
+  localparam logic [2:0]  FINISHED       = 3'd7;
 
-  localparam int          DECISIONS   = 10;
-  localparam logic [10:0] FIRST_STEP  = 11'd256;
-  localparam logic [15:0] BITS        = 16'b1011_0010_0111_0001;
-  localparam logic [10:0] HIGH_LEVEL  = 11'd100;
-  localparam logic [10:0] LOW_LEVEL   = -11'sd100;
+  localparam int          DECISIONS      = 10;
+  localparam logic [10:0] FIRST_STEP     = 11'd256;
+  localparam logic [15:0] BITS           = 16'b1011_0010_0111_0001;
+  localparam logic [10:0] HIGH_LEVEL     = 11'd100;
+  localparam logic [10:0] LOW_LEVEL      = -11'sd100;
+
+  // bisections after the supply and common-mode moves, around the first trip
+  localparam int          HOLD_DECISIONS = 9;
+  localparam logic [10:0] HOLD_STEP      = 11'd128;
+  localparam int          SETTLE_PERIODS = 2;
 
   // -----------------------------------------------------------------------------
   // Inputs held through the bridge's unknown band
@@ -77,8 +89,10 @@ module horvik_slicer_logic (
   logic        cal_done_now;
   logic [5:0]  code_now;
   logic [5:0]  trim_now;
-  logic [1:0]  phase_now;
+  logic [2:0]  phase_now;
   logic [10:0] diff_code_now;
+  logic        supply_move_now;
+  logic        vcm_move_now;
 
   assign #1 cal       = cal_now;
   assign #1 half      = half_now;
@@ -87,6 +101,8 @@ module horvik_slicer_logic (
   assign #1 trim      = trim_now;
   assign #1 phase     = phase_now;
   assign #1 diff_code = diff_code_now;
+  assign #1 supply_move = supply_move_now;
+  assign #1 vcm_move    = vcm_move_now;
 
   // -----------------------------------------------------------------------------
   // Controller
@@ -104,7 +120,7 @@ module horvik_slicer_logic (
   );
 
   // -----------------------------------------------------------------------------
-  // Bisection and pattern
+  // Bisection, pattern, then the supply and common-mode moves
   // -----------------------------------------------------------------------------
 
   // Every value is set at a falling edge, decided at the next rising edge and
@@ -113,15 +129,21 @@ module horvik_slicer_logic (
   logic [3:0]  decision;
   logic [3:0]  bit_number;
   logic [10:0] step;
+  logic [10:0] hold_step;
+  logic [10:0] center;
 
-  assign step = FIRST_STEP >> decision;
+  assign step      = FIRST_STEP >> decision;
+  assign hold_step = HOLD_STEP >> decision;
 
   always_ff @(negedge clk_level or negedge rst_n_level)
     if (!rst_n_level) begin
-      phase_now     <= IDLE;
-      diff_code_now <= '0;
-      decision      <= '0;
-      bit_number    <= '0;
+      phase_now       <= IDLE;
+      diff_code_now   <= '0;
+      decision        <= '0;
+      bit_number      <= '0;
+      center          <= '0;
+      supply_move_now <= 1'b0;
+      vcm_move_now    <= 1'b0;
     end else begin
       case (phase_now)
 
@@ -139,6 +161,7 @@ module horvik_slicer_logic (
           if (decision == DECISIONS - 1) begin
             phase_now     <= PATTERN;
             bit_number    <= '0;
+            center        <= diff_code_now;
             diff_code_now <= BITS[15] ? HIGH_LEVEL : LOW_LEVEL;
           end else if (dout_level) begin
             diff_code_now <= diff_code_now - step;
@@ -151,10 +174,58 @@ module horvik_slicer_logic (
         PATTERN: begin
           bit_number <= bit_number + 4'd1;
           if (bit_number == 4'd15) begin
-            phase_now     <= FINISHED;
-            diff_code_now <= '0;
+            phase_now       <= SUPPLY_SETTLE;
+            decision        <= '0;
+            diff_code_now   <= center;
+            supply_move_now <= 1'b1;
           end else begin
             diff_code_now <= BITS[4'd14 - bit_number] ? HIGH_LEVEL : LOW_LEVEL;
+          end
+        end
+
+        // supply moved, the input held at the first trip point
+        SUPPLY_SETTLE: begin
+          decision <= decision + 4'd1;
+          if (decision == SETTLE_PERIODS - 1) begin
+            phase_now <= SUPPLY_BISECT;
+            decision  <= '0;
+          end
+        end
+
+        // nine decisions, moves of 128 down to 1 codes, none after the last
+        SUPPLY_BISECT: begin
+          decision <= decision + 4'd1;
+          if (decision == HOLD_DECISIONS - 1) begin
+            phase_now       <= VCM_SETTLE;
+            decision        <= '0;
+            diff_code_now   <= center;
+            supply_move_now <= 1'b0;
+            vcm_move_now    <= 1'b1;
+          end else if (dout_level) begin
+            diff_code_now <= diff_code_now - hold_step;
+          end else begin
+            diff_code_now <= diff_code_now + hold_step;
+          end
+        end
+
+        // supply back, common mode moved
+        VCM_SETTLE: begin
+          decision <= decision + 4'd1;
+          if (decision == SETTLE_PERIODS - 1) begin
+            phase_now <= VCM_BISECT;
+            decision  <= '0;
+          end
+        end
+
+        VCM_BISECT: begin
+          decision <= decision + 4'd1;
+          if (decision == HOLD_DECISIONS - 1) begin
+            phase_now     <= FINISHED;
+            diff_code_now <= '0;
+          end else if (dout_level) begin
+            diff_code_now <= diff_code_now - hold_step;
+          end else begin
+            diff_code_now <= diff_code_now + hold_step;
           end
         end
 
