@@ -16,11 +16,26 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 WAVES = "slicer_waves.txt"
-COLUMNS = ("time", "v(clk)", "v(rst_n)", "v(dout)", "v(cal_done)", "v(phase1)", "v(phase0)",
+COLUMNS = ("time", "v(clk)", "v(rst_n)", "v(dout)", "v(cal_done)", "v(phase2)", "v(phase1)", "v(phase0)",
            "v(inp)", "v(inn)", "i(vsupply)", "i(vvcm)",
-           "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(vdd)")
+           "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(vdd)",
+           "v(vcm)", "v(xdut.refp)", "v(xdut.refn)", "v(xdut.vbn)")
 BISECTION_DECISIONS = 10
 PATTERN_BITS = 16
+
+# phases of the stimulus logic in which decisions are read
+BISECTION = 1
+PATTERN = 2
+SUPPLY_BISECTION = 4
+VCM_BISECTION = 6
+
+# supply and common-mode moves with the code held
+HOLD_DECISIONS = 9
+SUPPLY_MOVE = 60e-3
+SUPPLY_MIDDLE = 1.26
+VCM_MOVE = 25e-3
+MOVE_TOLERANCE = 1e-3
+SETTLE_LIMIT = 20e-6
 
 # ------------------------------------------------------------------------------
 # Controller copy on standard cells
@@ -158,7 +173,8 @@ def cal_cycles(clock_rises, release, done):
 def decisions_in_phase(waves, rises, falls, vdd, phase):
     """Input at each rising edge of the phase, and DOUT at the falling edge that follows it."""
     half = vdd / 2
-    code = 2 * (sample(waves["time"], waves["v(phase1)"], rises) > half) + (sample(waves["time"], waves["v(phase0)"], rises) > half)
+    code = sum(weight * (sample(waves["time"], waves[f"v(phase{bit})"], rises) > half)
+               for bit, weight in ((2, 4), (1, 2), (0, 1)))
     chosen = [edge for edge, value in zip(rises, code) if value == phase]
     inputs, results, reads = [], [], []
     for edge in chosen:
@@ -169,6 +185,72 @@ def decisions_in_phase(waves, rises, falls, vdd, phase):
         inputs.append(sample(waves["time"], waves["v(inp)"] - waves["v(inn)"], edge))
         results.append(int(sample(waves["time"], waves["v(dout)"], later[0]) > half))
     return np.array(inputs), np.array(results), np.array(chosen), np.array(reads)
+
+
+def quiet_before(starts, falls):
+    """Instants halfway between each decision's rising edge and the falling edge before it."""
+    before = []
+    for edge in starts:
+        earlier = falls[falls < edge]
+        if len(earlier) == 0:
+            raise MeasureError(f"no falling CLK edge before the decision at {edge:.6g} s")
+        before.append((earlier[-1] + edge) / 2)
+    return np.array(before)
+
+
+def supply_target(vdd):
+    """Supply after the move of SUPPLY_MOVE towards SUPPLY_MIDDLE."""
+    return vdd - SUPPLY_MOVE if vdd > SUPPLY_MIDDLE else vdd + SUPPLY_MOVE
+
+
+def read_back(waves, at, column, wanted, what):
+    """Mean of a column at the instants, each of which must lie within MOVE_TOLERANCE of wanted."""
+    values = sample(waves["time"], waves[column], at)
+    worst = values[np.argmax(np.abs(values - wanted))]
+    if abs(worst - wanted) > MOVE_TOLERANCE:
+        raise MeasureError(f"{what} reads {worst:.4f} V at a decision, not {wanted:.4f} V")
+    return float(np.mean(values))
+
+
+def hold_row(waves, rises, falls, vdd, phase, name, supply, vcm):
+    """Trip point of one bisection with the code held, and the supply and VCM at its decisions.
+
+    REFP - REFN must change by less than SETTLE_LIMIT from the first decision to the last,
+    or the move had not settled when the bisection began.
+    """
+    inputs, results, starts, _ = decisions_in_phase(waves, rises, falls, vdd, phase)
+    if len(inputs) != HOLD_DECISIONS:
+        raise MeasureError(f"the {name} bisection took {len(inputs)} decisions, not {HOLD_DECISIONS}")
+    trip = trip_point(inputs, results)
+    at = quiet_before(starts, falls)
+    read_supply = read_back(waves, at, "v(vdd)", supply, f"the supply of the {name} bisection")
+    read_vcm = read_back(waves, at, "v(vcm)", vcm, f"VCM of the {name} bisection")
+    reference = sample(waves["time"], waves["v(xdut.refp)"] - waves["v(xdut.refn)"], at[[0, -1]])
+    settle = reference[-1] - reference[0]
+    if abs(settle) > SETTLE_LIMIT:
+        raise MeasureError(f"REFP - REFN moved by {settle * 1e6:.1f} uV during the {name} bisection")
+    return trip, read_supply, read_vcm, settle
+
+
+def hold_figures(waves, rises, falls, vdd, calibration_starts):
+    """Trips after the supply move and after the VCM move, against the calibration point."""
+    at = quiet_before(calibration_starts, falls)
+    read_back(waves, at, "v(vdd)", vdd, "the supply of the first bisection")
+    vcm = float(np.mean(sample(waves["time"], waves["v(vcm)"], at)))
+    figures = {}
+    supply_trip, moved_supply, _, supply_settle = hold_row(
+        waves, rises, falls, vdd, SUPPLY_BISECTION, "supply", supply_target(vdd), vcm)
+    vcm_trip, _, moved_vcm, vcm_settle = hold_row(
+        waves, rises, falls, vdd, VCM_BISECTION, "VCM", vdd, vcm + VCM_MOVE)
+    figures["hold_supply_mv"] = abs(supply_trip) * 1e3
+    figures["hold_supply_signed_mv"] = supply_trip * 1e3
+    figures["hold_vcm_mv"] = abs(vcm_trip) * 1e3
+    figures["hold_vcm_signed_mv"] = vcm_trip * 1e3
+    figures["hold_vdd_v"] = moved_supply
+    figures["hold_vcm_v"] = moved_vcm
+    figures["calibration_vcm_v"] = vcm
+    figures["hold_settle_uv"] = max(abs(supply_settle), abs(vcm_settle)) * 1e6
+    return figures
 
 
 def trim_code(waves, vdd):
@@ -191,14 +273,14 @@ def measure(waves, vdd, copy=None):
 
     figures = {"cal_cycles": cal_cycles(rises, release[0], done[0]), "trim_code": trim_code(waves, vdd)}
 
-    inputs, results, _, _ = decisions_in_phase(waves, rises, falls, vdd, 1)
+    inputs, results, calibration_starts, _ = decisions_in_phase(waves, rises, falls, vdd, BISECTION)
     if len(inputs) != BISECTION_DECISIONS:
         raise MeasureError(f"the bisection took {len(inputs)} decisions, not {BISECTION_DECISIONS}")
     trip = trip_point(inputs, results)
     figures["residual_mv"] = abs(trip) * 1e3
     figures["residual_signed_mv"] = trip * 1e3
 
-    inputs, results, starts, reads = decisions_in_phase(waves, rises, falls, vdd, 2)
+    inputs, results, starts, reads = decisions_in_phase(waves, rises, falls, vdd, PATTERN)
     if len(inputs) != PATTERN_BITS:
         raise MeasureError(f"the pattern has {len(inputs)} bits, not {PATTERN_BITS}")
     if np.min(np.abs(inputs)) < 2e-3:
@@ -211,6 +293,7 @@ def measure(waves, vdd, copy=None):
     analog = -average(time, waves["i(vsupply)"], start, stop)
     figures["analog_power_uw"] = analog * vdd * 1e6
     figures["ivcm_na"] = -average(time, waves["i(vvcm)"], start, stop) * 1e9
+    figures |= hold_figures(waves, rises, falls, vdd, calibration_starts)
     if copy is not None:
         calibrating, idle = controller_currents(copy, release[0], done[0], figures["trim_code"], vdd)
         figures["controller_cal_na"] = calibrating * 1e9

@@ -19,17 +19,25 @@ VDD = 1.2
 PERIOD = 10e-6
 LSB = 0.05e-3
 PATTERN = [1, 0, 1, 1, 0, 0, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1]
+VCM_PIN = 0.5967
 
 
 # ------------------------------------------------------------------------------
 # Synthetic slicer run
 # ------------------------------------------------------------------------------
 
-def synthetic(trip=1.23e-3, idd=500e-9, ivcm=158e-9, dout_start=0, glitch_bit=None, wrong_bits=(), trim=-6):
-    """A run that follows the bench protocol, with an ideal comparator whose trip point is known."""
-    rises = 10e-6 + PERIOD * np.arange(90)
+def synthetic(trip=1.23e-3, idd=500e-9, ivcm=158e-9, dout_start=0, glitch_bit=None, wrong_bits=(), trim=-6,
+              vdd=VDD, supply_trip=2.71e-3, vcm_trip=-0.88e-3, tail=True, supply_moved=True, vcm_moved=True,
+              settle=0.0):
+    """A run that follows the bench protocol, with an ideal comparator whose trip point is known.
+
+    After the pattern the supply moves and the trip becomes supply_trip, then the supply returns
+    while VCM moves and the trip becomes vcm_trip. REFP - REFN drifts by settle over each of
+    these bisections.
+    """
+    rises = 10e-6 + PERIOD * np.arange(112)
     release, done = 22.5e-6, 605e-6
-    edges = []  # (time, input) set at falling edges
+    edges = []  # (time, input, phase) set at falling edges
     decisions = []
 
     falls = rises + PERIOD / 2
@@ -40,6 +48,7 @@ def synthetic(trip=1.23e-3, idd=500e-9, ivcm=158e-9, dout_start=0, glitch_bit=No
         edges.append((set_at, code * LSB, 1))
         decision = int(code * LSB > trip)
         decisions.append((set_at + PERIOD / 2, decision))
+        center = code
         code += -step if decision else step
         step //= 2
     pattern_start = start + sm.BISECTION_DECISIONS * PERIOD
@@ -52,10 +61,26 @@ def synthetic(trip=1.23e-3, idd=500e-9, ivcm=158e-9, dout_start=0, glitch_bit=No
             decision = 1 - decision
         decisions.append((set_at + PERIOD / 2, decision))
     end_pattern = pattern_start + len(PATTERN) * PERIOD
-    edges.append((end_pattern, 0.0, 3))
+    rows = []
+    if tail:
+        for number, moved_trip in ((4, supply_trip), (6, vcm_trip)):
+            row_start = end_pattern + (len(rows) * (2 + sm.HOLD_DECISIONS) + 2) * PERIOD
+            edges.append((row_start - 2 * PERIOD, center * LSB, number - 1))
+            code, step = center, 128
+            for index in range(sm.HOLD_DECISIONS):
+                set_at = row_start + index * PERIOD
+                edges.append((set_at, code * LSB, number))
+                decision = int(code * LSB > moved_trip)
+                decisions.append((set_at + PERIOD / 2, decision))
+                code += -step if decision else step
+                step //= 2
+            rows.append((row_start - 2 * PERIOD, row_start + sm.HOLD_DECISIONS * PERIOD))
+        edges.append((rows[-1][1], 0.0, 7))
+    else:
+        edges.append((end_pattern, 0.0, 7))
 
     time = np.unique(np.concatenate([
-        np.linspace(0, rises[-1] + PERIOD / 4, 40001),
+        np.linspace(0, rises[-1] + PERIOD / 4, 56001),
         np.concatenate([[edge - 3e-9, edge + 3e-9] for edge in np.concatenate([rises, falls])]),
         np.concatenate([[t - 3e-9, t + 20e-9, t + 25e-9, t + PERIOD / 4] for t, _ in decisions]),
         [release - 3e-9, release + 3e-9, done - 3e-9, done + 3e-9],
@@ -80,12 +105,26 @@ def synthetic(trip=1.23e-3, idd=500e-9, ivcm=158e-9, dout_start=0, glitch_bit=No
         dout[(time >= decided_at + 25e-9) & (time < decided_at + PERIOD / 4)] = VDD * (1 - value)
         dout[(time >= decided_at + PERIOD / 4) & (time < decided_at + PERIOD / 2)] = VDD * value
     bits = {f"v(trim{bit})": np.full_like(time, VDD * ((trim % 64) >> bit & 1)) for bit in range(6)}
+
+    supply = np.interp(time, [0, 10e-6, 1], [0, vdd, vdd])
+    vcm = np.interp(time, [0, 10e-6, 1], [0, VCM_PIN, VCM_PIN])
+    reference = np.full_like(time, 0.58e-3)
+    if tail:
+        (supply_on, supply_off), (vcm_on, _) = rows
+        if supply_moved:
+            supply += np.interp(time, [supply_on, supply_on + 5e-6, supply_off, supply_off + 5e-6],
+                                [0, 1, 1, 0]) * (sm.supply_target(vdd) - vdd)
+        if vcm_moved:
+            vcm += np.interp(time, [vcm_on, vcm_on + 5e-6], [0, sm.VCM_MOVE])
+        for on, off in rows:
+            reference += np.interp(time, [on + 2 * PERIOD, off], [0, settle])
     return bits | {
         "time": time, "v(clk)": clk, "v(rst_n)": rst, "v(dout)": dout, "v(cal_done)": cal_done,
-        "v(phase1)": VDD * (phase // 2), "v(phase0)": VDD * (phase % 2),
+        "v(phase2)": VDD * (phase // 4), "v(phase1)": VDD * (phase // 2 % 2), "v(phase0)": VDD * (phase % 2),
         "v(inp)": 0.6 + diff / 2, "v(inn)": 0.6 - diff / 2,
         "i(vsupply)": np.full_like(time, -idd), "i(vvcm)": np.full_like(time, -ivcm),
-        "v(vdd)": np.interp(time, [0, 10e-6, 1], [0, VDD, VDD]),
+        "v(vdd)": supply, "v(vcm)": vcm, "v(xdut.refp)": 0.6 + reference / 2, "v(xdut.refn)": 0.6 - reference / 2,
+        "v(xdut.vbn)": np.full_like(time, 0.31),
     }
 
 
@@ -151,7 +190,7 @@ def test_trim_code_is_twos_complement():
 
 
 def test_power_follows_supply_and_current():
-    figures = measured(synthetic(idd=1e-6), 1.08, idle=0.1e-6)
+    figures = measured(synthetic(idd=1e-6, vdd=1.08), 1.08, idle=0.1e-6)
     assert figures["power_uw"] == pytest.approx(1.188, rel=1e-3)
     assert figures["analog_power_uw"] == pytest.approx(1.08, rel=1e-3)
 
@@ -181,6 +220,96 @@ def test_crossing_edges_are_not_swapped():
     value = np.array([0, 1, 1, 0, 0.0])
     assert sm.crossings(time, value, 0.5, "rise") == pytest.approx([0.5])
     assert sm.crossings(time, value, 0.5, "fall") == pytest.approx([2.5])
+
+
+# ------------------------------------------------------------------------------
+# Supply and common-mode moves
+# ------------------------------------------------------------------------------
+
+def test_hold_rows_known_run(tmp_path):
+    waves = sm.load_waves(write(synthetic(), tmp_path / "w.txt"))
+    figures = sm.measure(waves, VDD, copy_of(waves))
+    assert figures["hold_supply_mv"] == pytest.approx(2.71, abs=0.05)
+    assert figures["hold_supply_signed_mv"] == pytest.approx(2.71, abs=0.05)
+    assert figures["hold_vcm_mv"] == pytest.approx(0.88, abs=0.05)
+    assert figures["hold_vcm_signed_mv"] == pytest.approx(-0.88, abs=0.05)
+    assert figures["hold_vdd_v"] == pytest.approx(1.26, abs=1e-6)
+    assert figures["hold_vcm_v"] == pytest.approx(VCM_PIN + 0.025, abs=1e-6)
+    assert figures["calibration_vcm_v"] == pytest.approx(VCM_PIN, abs=1e-6)
+    assert figures["hold_settle_uv"] == pytest.approx(0.0, abs=1e-3)
+    # the first bisection and the pattern keep their figures
+    assert figures["residual_signed_mv"] == pytest.approx(1.23, abs=0.05)
+    assert figures["bit_errors"] == 0
+
+
+def test_hold_rows_are_not_swapped():
+    figures = measured(synthetic(supply_trip=-4.4e-3, vcm_trip=1.9e-3))
+    assert figures["hold_supply_signed_mv"] == pytest.approx(-4.4, abs=0.05)
+    assert figures["hold_supply_mv"] == pytest.approx(4.4, abs=0.05)
+    assert figures["hold_vcm_signed_mv"] == pytest.approx(1.9, abs=0.05)
+
+
+def test_hold_rows_reach_the_ends_of_their_range():
+    # the first trip lies within half a code of 1.23 mV, and each row covers 255 codes either side
+    figures = measured(synthetic(supply_trip=1.23e-3 + 12.6e-3, vcm_trip=1.23e-3 - 12.6e-3))
+    assert figures["hold_supply_signed_mv"] == pytest.approx(13.83, abs=0.05)
+    assert figures["hold_vcm_signed_mv"] == pytest.approx(-11.37, abs=0.05)
+
+
+@pytest.mark.parametrize("vdd, target", [(1.2, 1.26), (1.08, 1.14), (1.32, 1.26)])
+def test_supply_moves_towards_the_middle(vdd, target):
+    assert sm.supply_target(vdd) == pytest.approx(target)
+    figures = measured(synthetic(vdd=vdd), vdd)
+    assert figures["hold_vdd_v"] == pytest.approx(target, abs=1e-6)
+
+
+def test_run_without_the_tail_fails():
+    with pytest.raises(sm.MeasureError, match="supply bisection took 0 decisions"):
+        measured(synthetic(tail=False))
+
+
+def test_run_whose_supply_did_not_move_fails():
+    with pytest.raises(sm.MeasureError, match="supply of the supply bisection reads 1.2000 V"):
+        measured(synthetic(supply_moved=False))
+
+
+def test_run_whose_vcm_did_not_move_fails():
+    with pytest.raises(sm.MeasureError, match="VCM of the VCM bisection"):
+        measured(synthetic(vcm_moved=False))
+
+
+def test_supply_moved_the_wrong_way_fails():
+    # a fast part moved up to 1.38 V instead of down to 1.26 V
+    waves = synthetic(vdd=1.32)
+    waves["v(vdd)"] = np.where(waves["v(vdd)"] < 1.3, 2 * 1.32 - waves["v(vdd)"], waves["v(vdd)"])
+    waves["v(vdd)"][waves["time"] < 20e-6] = np.interp(waves["time"][waves["time"] < 20e-6], [0, 10e-6], [0, 1.32])
+    with pytest.raises(sm.MeasureError, match="not 1.2600 V"):
+        sm.measure(waves, 1.32, copy_of(waves))
+
+
+def test_unsettled_reference_fails():
+    # the drift runs over nine periods, eight of which lie between the first and last decision
+    assert measured(synthetic(settle=15e-6))["hold_settle_uv"] == pytest.approx(15 * 8 / 9, abs=0.2)
+    with pytest.raises(sm.MeasureError, match="REFP - REFN moved by -26.7 uV during the supply"):
+        measured(synthetic(settle=-30e-6))
+
+
+def test_garbled_tail_fails():
+    waves = synthetic()
+    tail = waves["time"] > 900e-6
+    # phase2 lost in the tail: the rows read as the pattern and the bisection
+    waves["v(phase2)"][tail] = 0.0
+    with pytest.raises(sm.MeasureError):
+        measured(waves)
+
+
+def test_unknown_values_in_the_tail_fail(tmp_path):
+    path = write(synthetic(), tmp_path / "w.txt")
+    lines = path.read_text().split("\n")
+    lines[-40] = lines[-40].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(sm.MeasureError, match="not a number"):
+        sm.load_waves(path)
 
 
 # ------------------------------------------------------------------------------
@@ -227,10 +356,11 @@ def test_missing_column_fails(tmp_path):
 
 
 def test_garbled_file_fails():
-    # the case predates the supply column, so it is read with the columns it has
-    columns = tuple(name for name in sm.COLUMNS if name != "v(vdd)")
+    # the case predates the supply and hold columns, so it is read with the columns it has
+    case = ROOT / "tests" / "cases" / "slicer_waves_garbled.txt"
+    columns = tuple(case.read_text().split("\n", 1)[0].split())
     with pytest.raises(sm.MeasureError, match="not a number"):
-        sm.load_waves(ROOT / "tests" / "cases" / "slicer_waves_garbled.txt", columns)
+        sm.load_waves(case, columns)
 
 
 def test_no_calibration_done_fails():

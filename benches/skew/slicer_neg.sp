@@ -80,11 +80,19 @@ XCW21 CODE0 VSS cparasitic c=5f
 
 .param vcm=0.6 lsb=0.05m
 
+* The held code is bisected again after a 5 % supply move towards 1.26 V, and
+* then after a 25 mV rise of VCM with the supply back at the corner's value.
+.param supply_move={vdd > 1.26 ? -60m : 60m} vcm_move=25m
+
 * ------------------------------------------------------------------------------
 * Supply, clock and reset
 * ------------------------------------------------------------------------------
 
-VSUPPLY VDD  0 PWL(0 0 10u {vdd})
+* The supply move is added in series, so VSUPPLY still carries the whole
+* supply current. CLK, RST_N and the controller's outputs stay at the corner's
+* vdd while the supply is moved, 60 mV from it at most.
+VSUPPLY VDD  VDDM PWL(0 0 10u {vdd})
+BSUPPLY VDDM 0 V = {supply_move} * v(SUPPLY_MOVE)
 VCLK    CLKS 0 PULSE(0 {vdd} 10u 5n 5n 4.995u 10u)
 RCLK    CLKS CLK   1k
 VRST    RSTS 0 PWL(0 0 22.5u 0 22.505u {vdd})
@@ -99,7 +107,8 @@ CRST    RST_N 0 5f
 * 0.6 V under a 0 V supply it forward-biases the wells of the PMOS switches and
 * leaves CALN and CALP set by gate leakage alone, and the operating point then
 * converged only through the transient fallback.
-VVCM VCMS 0 PWL(0 0 10u {vcm})
+VVCM VCMS VCMM PWL(0 0 10u {vcm})
+BVCM VCMM 0 V = {vcm_move} * v(VCM_MOVE)
 RVCM VCMS VCM 20k
 BDIFF VDIFF 0 V = {lsb} * (v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5)
 + + 64*v(d6) + 128*v(d7) + 256*v(d8) + 512*v(d9) - 1024*v(d10))
@@ -140,8 +149,8 @@ RSTEP STEP 0 1g
 
 ALOGIC [clk_d rst_d dout_d]
 + [cal_d half_d code5_d code4_d code3_d code2_d code1_d code0_d
-+  trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d phase1_d phase0_d
-+  d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d] logic
++  trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d phase2_d phase1_d phase0_d
++  d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d supply_move_d vcm_move_d] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/horvik_slicer_logic.vvp"]
 
 * pins into the logic
@@ -165,26 +174,31 @@ CTRIM0 TRIM0 0 10f
 CDONE  CAL_DONE 0 10f
 
 * stimulus bits, 1 us edges
-APHASE [phase1_d phase0_d] [PHASE1 PHASE0] cell_out
+APHASE [phase2_d phase1_d phase0_d] [PHASE2 PHASE1 PHASE0] cell_out
+CPHASE2 PHASE2 0 10f
 CPHASE1 PHASE1 0 10f
 CPHASE0 PHASE0 0 10f
 ASTIM [d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
 + [d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] stim_out
 .model stim_out dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1u t_fall=1u
 
+* supply and VCM moves, 5 us ramps
+AMOVE [supply_move_d vcm_move_d] [SUPPLY_MOVE VCM_MOVE] move_out
+.model move_out dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=5u t_fall=5u
+
 * The controller's own supply current comes from its gate-level netlist on the
 * kit's standard cells, which the post step simulates in a second ngspice run at
 * this corner, driven by the VDD, CLK, RST_N and DOUT recorded here. Inside this
 * deck the copy had not finished after 17 core-minutes, against 6 without it.
-.save v(clk) v(rst_n) v(dout) v(cal_done) v(phase1) v(phase0) v(inp) v(inn) i(vsupply) i(vvcm)
-+ v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
+.save v(clk) v(rst_n) v(dout) v(cal_done) v(phase2) v(phase1) v(phase0) v(inp) v(inn) i(vsupply) i(vvcm)
++ v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd) v(vcm) v(xdut.refp) v(xdut.refn) v(xdut.vbn)
 * The first step of a clock edge after a long quiet stretch can stop the run
 * with "timestep too small", so the step is held to 50 ns.
-.tran 100n 880u 0 50n
+.tran 100n 1100u 0 50n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata slicer_waves.txt v(clk) v(rst_n) v(dout) v(cal_done) v(phase1) v(phase0) v(inp) v(inn) i(vsupply) i(vvcm) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd)
+wrdata slicer_waves.txt v(clk) v(rst_n) v(dout) v(cal_done) v(phase2) v(phase1) v(phase0) v(inp) v(inn) i(vsupply) i(vvcm) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd) v(vcm) v(xdut.refp) v(xdut.refn) v(xdut.vbn)
 .endc
