@@ -8,7 +8,7 @@ CONFIG  := signoff/horvik.toml
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all setup rtl control reset test fit table balanced layout rules pictures slicer offset trim startup delay drift drift_mc model dac_temp dac_mc crossings datasheet controller_corners slow_time flow signoff clean
+.PHONY: all setup rtl control reset test fit table balanced layout rules pictures slicer offset trim startup delay drift drift_mc model dac_temp dac_mc crossings datasheet controller_corners slow_time hold_range flow signoff clean
 
 all: rtl layout
 
@@ -192,6 +192,14 @@ controller_corners:
 	for corner in slow fast; do folder=$(SLICER_RUNS)/$${corner}_sample_$(CONTROLLER_SAMPLE); \
 	  echo "$$corner, sample $(CONTROLLER_SAMPLE):"; cat $$folder/controller_figures.log $$folder/controller_figures.txt; \
 	done; exit $$status
+
+# residual of a held trim over the supply and VCM ranges at tt, signoff's six
+# seeds, figures and core time in build/hold_range.txt
+hold_range: setup layout
+	@mkdir -p $(BUILD)
+	set -o pipefail; /usr/bin/time -f "hold_range: %U s user, %e s wall" \
+	  signoff sim $(CONFIG) hold_range --corner tt --samples 6 -j 2 --out $(BUILD)/hold_range 2>&1 \
+	  | tee $(BUILD)/hold_range.txt
 
 # core time of one slicer run at the slow corner, without mismatch
 slow_time: setup rtl layout
