@@ -127,6 +127,24 @@ def test_slicer_logic_catches_swapped_bisection(tmp_path):
     assert code != 0
 
 
+def test_slicer_logic_catches_a_move_left_on(tmp_path):
+    broken = mutant(tmp_path, SLICER_LOGIC, "            supply_move_now <= 1'b0;\n            vcm_move_now    <= 1'b1;",
+                    "            vcm_move_now    <= 1'b1;")
+    code, output = simulate([CONTROLLER, broken, ROOT / "tb" / "horvik_slicer_logic_tb.sv"],
+                            "horvik_slicer_logic_tb", tmp_path)
+    assert "move out of its phases" in output
+    assert code != 0
+
+
+def test_slicer_logic_catches_a_hold_row_from_zero(tmp_path):
+    broken = mutant(tmp_path, SLICER_LOGIC, "            diff_code_now   <= center;\n            supply_move_now <= 1'b1;",
+                    "            diff_code_now   <= '0;\n            supply_move_now <= 1'b1;")
+    code, output = simulate([CONTROLLER, broken, ROOT / "tb" / "horvik_slicer_logic_tb.sv"],
+                            "horvik_slicer_logic_tb", tmp_path)
+    assert "row 0 starts at 0 codes" in output
+    assert code != 0
+
+
 def test_slicer_logic_has_one_root(tmp_path):
     image = tmp_path / "slicer.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(CONTROLLER), str(SLICER_LOGIC)],
