@@ -31,6 +31,12 @@ Vrefn REFNS 0   {vref}
 Rrefp REFPS REFP 236k
 Rrefn REFNS REFN 236k
 
+* decoupling of the analog top
+XDCP  CINP  0 cap_cmim w=26u l=26u
+XDCN  CINN  0 cap_cmim w=26u l=26u
+XDRP  REFP  0 cap_cmim w=26u l=26u
+XDRN  REFN  0 cap_cmim w=26u l=26u
+
 * blocks
 Xclock CLK CLKI VDD 0 horvik_clock_buffer
 Xcore  CLKI CINP CINN REFP REFN SB RB VDDC 0 horvik_comparator
