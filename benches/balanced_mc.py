@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import copy
 import math
 import os
 import re
@@ -34,6 +35,16 @@ GAIN_HALF_WINDOW = 8e-3
 DELVTO_STEP = 5e-3
 FACTUO_STEP = 0.02
 GAIN_ROLES = ("M1", "M2", "M5", "M7", "M10")
+SUPPLY_ENDS = (1.08, 1.32)
+LEAKAGE_CORNER = {"process": "ff", "passives": "bcs", "temp": 70, "vdd": 1.32}
+DELAY_CORNER = {"process": "ss", "passives": "wcs", "temp": 0, "vdd": 1.08}
+SIZED_GROUPS = {"M5/M6": ("M5", "M6"), "M7/M8": ("M7", "M8"), "M10/M11": ("M10", "M11")}
+FINGER_GROUP = 4
+FINGER_MAX = 4.0
+CLOCK_FINGER_MAX = 1.5
+CLOCK_LOADS = ("M7", "M8", "M9", "M12")
+CLOCK_WIRE_UM2 = 0.5
+LENGTHS = (0.5, 2.0)
 
 
 class SimulationError(Exception):
@@ -200,6 +211,29 @@ def mismatch_header(text, process, seed):
     return text
 
 
+def at_supply(text, vdd):
+    """The header with its supply parameter set to vdd."""
+    text, count = re.subn(r"(?im)^(\.param\s+vdd\s*=\s*)\S+[ \t]*$", rf"\g<1>{vdd:g}", text)
+    if count != 1:
+        raise NetlistError(f"header: {count} supply parameters")
+    return text
+
+
+def corner_header(text, process, passives, temp, vdd):
+    """The header moved to another process, passive corner, temperature and supply."""
+    sections = (("cornerMOSlv", "mos", process), ("cornerMOShv", "mos", process), ("cornerDIO", "dio", process),
+                ("cornerRES", "res", passives), ("cornerCAP", "cap", passives), ("cornerHBT", "hbt", passives))
+    for library, prefix, corner in sections:
+        pattern = rf"(?im)^(\.lib\s+\S*{library}\.lib\s+{prefix}_)\w+[ \t]*$"
+        text, count = re.subn(pattern, rf"\g<1>{corner}", text)
+        if count != 1:
+            raise NetlistError(f"header: {count} sections of {library}")
+    text, count = re.subn(r"(?im)^(\.temp[ \t]+)\S+[ \t]*$", rf"\g<1>{temp:g}", text)
+    if count != 1:
+        raise NetlistError(f"header: {count} temperatures")
+    return at_supply(text, vdd)
+
+
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
@@ -285,6 +319,63 @@ wrdata devices.txt {columns}
 .endc
 """
 
+# supply current of the comparator and the clock buffer over one 100 kHz period,
+# the second one, with a decided input
+LEAKAGE = """\
+VSUPPLY VDD   0 {{vdd}}
+VACMP   VDD   VDDCMP 0
+VACLK   VDD   VDDCLK 0
+
+* clock, 5 ns edges through 1 kOhm, rising at 2.5 and 12.5 us
+VCLK  CLKS  0    PULSE(0 {{vdd}} 2.5u 5n 5n 4.995u 10u)
+RCLK  CLKS  CLK  1k
+
+* input 5 mV above the references, as after a decision
+VINP  INPS  0    dc {plus}
+VINN  INNS  0    dc {minus}
+RINP  INPS  CINP 100k
+RINN  INNS  CINN 100k
+VREFP REFPS 0    dc {vref}
+VREFN REFNS 0    dc {vref}
+RREFP REFPS REFP 236k
+RREFN REFNS REFN 236k
+
+* decoupling and wire loads of the analog top
+XDCP  CINP  0 cap_cmim w=26u l=26u
+XDCN  CINN  0 cap_cmim w=26u l=26u
+XDRP  REFP  0 cap_cmim w=26u l=26u
+XDRN  REFN  0 cap_cmim w=26u l=26u
+XCW01 CLKI  0 cparasitic c=8f
+XCW08 SB    0 cparasitic c=2f
+XCW09 RB    0 cparasitic c=2f
+
+XCLOCK CLK CLKI VDDCLK 0 horvik_clock_buffer
+XCORE  CLKI CINP CINN REFP REFN SB RB VDDCMP 0 horvik_comparator
+XLATCH SB RB DOUT VDD 0 horvik_sr_latch
+CDOUT  DOUT 0 20f
+
+.control
+save i(vacmp) i(vaclk)
+tran 10n 22.6u
+let comparator = 1e30
+let clock = 1e30
+meas tran comparator avg i(vacmp) from=12.5u to=22.5u
+meas tran clock avg i(vaclk) from=12.5u to=22.5u
+let comparator_na = comparator * 1e9
+let clock_na = clock * 1e9
+if comparator > 1e29
+  echo "comparator_na = failed"
+else
+  echo "comparator_na = $&comparator_na"
+end
+if clock > 1e29
+  echo "clock_na = failed"
+else
+  echo "clock_na = $&clock_na"
+end
+.endc
+"""
+
 NODES = ["clki", "sb", "rb", "xcore.xs", "xcore.xr", "xcore.ds", "xcore.dr",
          "cinp", "cinn", "refp", "refn"]
 
@@ -292,6 +383,19 @@ NODES = ["clki", "sb", "rb", "xcore.xs", "xcore.xr", "xcore.ds", "xcore.dr",
 def deck(title, header, netlist, control):
     circuit = CIRCUIT.format(vcm=VCM, vref=VREF)
     return f"Horvik balanced bench, {title}\n.include {header}\n.include {netlist}\n\n{circuit}\n{control}\n.end\n"
+
+
+def leakage_deck(header, netlist):
+    circuit = LEAKAGE.format(plus=VCM + 2.5e-3, minus=VCM - 2.5e-3, vref=VREF)
+    return f"Horvik balanced bench, supply current\n.include {header}\n.include {netlist}\n\n{circuit}\n.end\n"
+
+
+def delay_deck(header, netlist, deck_text):
+    """The delay bench with its header and cells, as signoff runs it."""
+    title, _, body = deck_text.partition("\n")
+    if not title.strip() or ".control" not in body:
+        raise NetlistError("the delay deck has no title or no control section")
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
 # ------------------------------------------------------------------------------
@@ -338,6 +442,28 @@ def read_bisection(text, low, high, steps, vdd, stop=STOP):
     return (low + high) / 2, side
 
 
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+
+
+def read_figures(text, names):
+    """Named figures printed once each as name = value."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        if name in names:
+            if name in found:
+                raise SimulationError(f"{name} printed twice")
+            try:
+                found[name] = float(value)
+            except ValueError as error:
+                raise SimulationError(f"{name} = {value}") from error
+            if not math.isfinite(found[name]):
+                raise SimulationError(f"{name} = {value}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError("no figure " + ", ".join(missing))
+    return found
+
+
 def pair_sigma(trips, nominal):
     """RMS of the trip points about the trip point without mismatch."""
     values = np.asarray(trips, dtype=float)
@@ -369,6 +495,114 @@ def compare(predicted, measured, count=COMPARED):
     errors = {name: 100 * abs(predicted[name] - measured[name]) / measured[name] for name in largest}
     worst = max(sorted(errors), key=lambda name: errors[name])
     return errors[worst], worst, errors
+
+
+# ------------------------------------------------------------------------------
+# Sizing at both supply ends
+# ------------------------------------------------------------------------------
+
+def supply_drift(fit, design, low, high):
+    """Trip change between two supplies of a one-sigma threshold mismatch in each pair.
+
+    low and high are the method's results at the two supplies. A pair's
+    change is the difference of its threshold gains times the sigma of its
+    threshold difference, and the pairs add as root sum of squares, because
+    their mismatches are independent.
+    """
+    models = method.build(fit, design)
+    changes = {}
+    for first, second in method.PAIRS:
+        pair = f"{first}/{second}"
+        try:
+            gains = (low["pairs"][pair]["gain_vt"], high["pairs"][pair]["gain_vt"])
+        except KeyError as error:
+            raise ValueError(f"{pair}: no threshold gain at both supplies") from error
+        if not all(math.isfinite(gain) for gain in gains):
+            raise ValueError(f"{pair}: threshold gain is not a number")
+        changes[pair] = abs(gains[1] - gains[0]) * math.sqrt(2) * models[first].sigma_vt
+    total = math.sqrt(math.fsum(change ** 2 for change in changes.values()))
+    return {"pairs": changes, "total": total}
+
+
+def violation(figures, limits):
+    """Summed relative excess of every constrained figure over its limit."""
+    excess = 0.0
+    for name, limit in limits.items():
+        value = figures.get(name)
+        if value is None or not math.isfinite(value):
+            raise ValueError(f"no figure {name} for its constraint")
+        if not limit > 0:
+            raise ValueError(f"{name}: the limit must be positive")
+        excess += max(0.0, value / limit - 1)
+    return excess
+
+
+def ranked(candidates):
+    """Candidates in order of merit: least violation, then least objective."""
+    for candidate in candidates:
+        if not (math.isfinite(candidate["violation"]) and math.isfinite(candidate["objective"])):
+            raise ValueError("a candidate without a finite violation and objective")
+    return sorted(candidates, key=lambda candidate: (candidate["violation"], candidate["objective"]))
+
+
+def finger_count(width, finger_max=FINGER_MAX, group=FINGER_GROUP):
+    """Fewest fingers, a multiple of group, that keep each finger at most finger_max wide."""
+    if not (math.isfinite(width) and width > 0):
+        raise ValueError(f"width {width} um is not positive")
+    return group * max(1, math.ceil(width / (group * finger_max) - 1e-9))
+
+
+def clock_load(design):
+    """Gate area in um2 that the clock buffer's last stage drives, with its wire."""
+    return sum(design[name]["w"] * design[name]["l"] for name in CLOCK_LOADS) + CLOCK_WIRE_UM2
+
+
+def sized_comparator(text, design, roles=sum(SIZED_GROUPS.values(), ())):
+    """Comparator text with W, L and a finger count of the grouped roles from design."""
+    lines = []
+    for line in text.split("\n"):
+        words = line.split("$")[0].split()
+        if words and re.fullmatch(r"XM\d+", words[0], re.I) and words[0][1:].upper() in roles:
+            size = design[words[0][1:].upper()]
+            for key, value in (("w", f"{size['w']:.2f}u"), ("l", f"{size['l']:.2f}u"),
+                               ("ng", str(finger_count(size["w"])))):
+                line, count = re.subn(rf"\b{key}=\S+", f"{key}={value}", line, count=1)
+                if count != 1:
+                    raise NetlistError(f"{words[0]}: no {key}")
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def sized_clock(text, scale, stage=("XMN4", "XMP4")):
+    """Clock buffer text with the last stage's widths scaled and fingers at most CLOCK_FINGER_MAX wide."""
+    if not (math.isfinite(scale) and scale > 0):
+        raise ValueError(f"clock scale {scale} is not positive")
+    lines, found = [], set()
+    for line in text.split("\n"):
+        words = line.split("$")[0].split()
+        if words and words[0].upper() in stage:
+            sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            width = method.to_um(sizes["w"]) * scale
+            fingers = max(1, math.ceil(width / CLOCK_FINGER_MAX - 1e-9))
+            line = re.sub(r"\bw=\S+", f"w={width:.2f}u", line, count=1)
+            line = re.sub(r"\bng=\S+", f"ng={fingers}", line, count=1)
+            found.add(words[0].upper())
+        lines.append(line)
+    if found != set(stage):
+        raise NetlistError("clock buffer lacks " + ", ".join(sorted(set(stage) - found)))
+    return "\n".join(lines)
+
+
+def subcircuit(text, name):
+    start = text.index(f".subckt {name}")
+    return text[start:text.index(f".ends {name}", start) + len(f".ends {name}")]
+
+
+def with_subcircuit(text, name, replacement):
+    """Netlist text with one subcircuit replaced."""
+    start = text.index(f".subckt {name}")
+    end = text.index(f".ends {name}", start) + len(f".ends {name}")
+    return text[:start] + replacement + text[end:]
 
 
 # ------------------------------------------------------------------------------
@@ -473,6 +707,29 @@ class Bench:
                 method.read_devices(self.folder / "devices.txt"))
 
 
+    def moved(self, header, vdd, process=None):
+        """A copy of the bench on another header and supply."""
+        other = copy.copy(self)
+        other.header, other.vdd, other.process = header, vdd, process or self.process
+        return other
+
+    def place(self, text):
+        self.text = text
+        self.roles, self.devices = classify(text)
+
+    def currents(self):
+        """Supply current of the comparator and of the clock buffer in nA, from a transient."""
+        header, netlist = self._files("leakage", (), 1)
+        output = self._run("leakage", leakage_deck(header.name, netlist.name))
+        return read_figures(output, ("comparator_na", "clock_na"))
+
+    def delay(self, deck_text):
+        """Worse clock-to-DOUT delay in ns of the delay bench."""
+        header, netlist = self._files("delay", (), 1)
+        output = self._run("delay", delay_deck(header.name, netlist.name, deck_text))
+        return read_figures(output, ("delay_ns",))["delay_ns"]
+
+
 def with_comparator(text, subcircuit):
     """Netlist text with the comparator subcircuit replaced."""
     start = text.index(f".subckt {COMPARATOR}")
@@ -501,6 +758,116 @@ def size(bench, fit, design, schematic, vdd, trust, rounds):
     return start, sized, best
 
 
+def moves(design, start, factor, trust):
+    """Every candidate one step from design: a group's width or length up or down by factor."""
+    for group, names in SIZED_GROUPS.items():
+        for key in ("w", "l"):
+            for change in (factor, 1 / factor):
+                value = design[names[0]][key] * change
+                value = round(value / 0.04) * 0.04 if key == "w" else round(value, 2)
+                if key == "l" and not LENGTHS[0] - 1e-9 <= value <= LENGTHS[1] + 1e-9:
+                    continue
+                if not start[names[0]][key] / trust - 1e-9 <= value <= start[names[0]][key] * trust + 1e-9:
+                    continue
+                if abs(value - design[names[0]][key]) < 1e-6:
+                    continue
+                candidate = {name: dict(size) for name, size in design.items()}
+                for name in names:
+                    candidate[name][key] = value
+                yield f"{group} {key} {'up' if change > 1 else 'down'}", candidate
+
+
+def size_ends(bench, fit, design, schematic, trust, rounds, limits, delay_text, supplies=SUPPLY_ENDS):
+    """Sizing of M5 to M8, M10 and M11 and the clock buffer's last stage at both supply ends.
+
+    A candidate's objective is its offset sigma at the bench's supply plus the
+    rss over pairs of the trip change between the supply ends. Its supply
+    current at the leakage corner, and the delay at the delay corner of the
+    candidate about to be taken, are held to limits. The step shrinks when no
+    candidate improves.
+    """
+    comparator = subcircuit(Path(schematic).read_text(), COMPARATOR)
+    netlist = with_subcircuit(bench.text, COMPARATOR, comparator)
+    clock = subcircuit(netlist, "horvik_clock_buffer")
+    load = clock_load(design)
+    ends = {vdd: bench.moved(at_supply(bench.header, vdd), vdd) for vdd in supplies}
+    fast = bench.moved(corner_header(bench.header, **LEAKAGE_CORNER), LEAKAGE_CORNER["vdd"],
+                       LEAKAGE_CORNER["process"])
+    slow = bench.moved(corner_header(bench.header, **DELAY_CORNER), DELAY_CORNER["vdd"], DELAY_CORNER["process"])
+    everywhere = [bench, fast, slow, *ends.values()]
+
+    def place(candidate):
+        text = with_subcircuit(netlist, COMPARATOR, sized_comparator(comparator, candidate))
+        text = with_subcircuit(text, "horvik_clock_buffer", sized_clock(clock, clock_load(candidate) / load))
+        for one in everywhere:
+            one.place(text)
+        return text
+
+    place(design)
+    nominal = {vdd: one.trip(f"nominal_{vdd:g}", (), 1, 0.0) for vdd, one in [(bench.vdd, bench), *ends.items()]}
+
+    def assess(candidate, move):
+        place(candidate)
+        figures = fast.currents()
+        figures["leakage_na"] = figures["comparator_na"] + figures["clock_na"]
+        results = {}
+        for vdd, one in [(bench.vdd, bench), *ends.items()]:
+            trajectory, devices = one.trajectory(nominal[vdd])
+            results[vdd] = method.kit_offsets(fit, candidate, trajectory, devices, vdd, caps=method.wire_caps(one.text))
+        drift = supply_drift(fit, candidate, results[supplies[0]], results[supplies[-1]])
+        return {"move": move, "design": candidate, "figures": figures, "offsets": results[bench.vdd],
+                "ends": results, "drift": drift, "objective": results[bench.vdd]["total"] + drift["total"],
+                "violation": violation(figures, {"leakage_na": limits["leakage_na"]})}
+
+    def timed(result):
+        place(result["design"])
+        result["figures"]["delay_ns"] = slow.delay(delay_text)
+        result["violation"] = violation(result["figures"], limits)
+        return result
+
+    current = timed(assess(design, "start"))
+    first, factor = current, trust ** 0.5
+    for index in range(rounds):
+        trials = ranked([assess(candidate, move) for move, candidate in moves(current["design"], design, factor, trust)])
+        taken = None
+        for trial in trials:
+            if (trial["violation"], trial["objective"]) >= (current["violation"], current["objective"]):
+                break
+            timed(trial)
+            if (trial["violation"], trial["objective"]) < (current["violation"], current["objective"]):
+                taken = trial
+                break
+        if taken is None:
+            factor = factor ** 0.5
+            if factor < 1.05:
+                break
+        else:
+            current = taken
+        print(f"round {index + 1}: {current['move']}, objective {1e3 * current['objective']:.3f} mV, "
+              f"violation {current['violation']:.3f}, supply current {current['figures']['leakage_na']:.1f} nA, "
+              f"delay {current['figures']['delay_ns']:.2f} ns", file=sys.stderr)
+    place(current["design"])
+    (bench.folder / "sized_comparator.spice").write_text(sized_comparator(comparator, current["design"]) + "\n")
+    (bench.folder / "sized_clock_buffer.spice").write_text(
+        sized_clock(clock, clock_load(current["design"]) / load) + "\n")
+    return first, current
+
+
+def print_ends(label, result, supplies=SUPPLY_ENDS):
+    for pair in PAIRS:
+        print(f"{slug(pair)}_method_{label}_mv = {1e3 * result['offsets']['pairs'][pair]['sigma']:.3f}")
+        for vdd in supplies:
+            gain = result["ends"][vdd]["pairs"][pair]["gain_vt"]
+            print(f"{slug(pair)}_vt_gain_{label}_{1e3 * vdd:.0f}mv = {gain:.4f}")
+        print(f"{slug(pair)}_drift_{label}_mv = {1e3 * result['drift']['pairs'][pair]:.3f}")
+    print(f"method_total_{label}_mv = {1e3 * result['offsets']['total']:.3f}")
+    print(f"drift_{label}_mv = {1e3 * result['drift']['total']:.3f}")
+    print(f"objective_{label}_mv = {1e3 * result['objective']:.3f}")
+    for name in ("comparator_na", "clock_na", "leakage_na"):
+        print(f"{name[:-3]}_{label}_na = {result['figures'][name]:.2f}")
+    print(f"delay_{label}_ns = {result['figures']['delay_ns']:.3f}")
+
+
 def slug(pair):
     return pair.replace("/", "").lower()
 
@@ -517,6 +884,11 @@ def main():
     parser.add_argument("--size", type=float, metavar="TRUST",
                         help="size the schematic at constant area instead, each group within TRUST of its area")
     parser.add_argument("--rounds", type=int, default=10, help="rounds of the sizing step")
+    parser.add_argument("--ends", action="store_true",
+                        help="with --size, size at both supply ends under the supply-current and delay limits")
+    parser.add_argument("--current-max", type=float, default=400.0,
+                        help="comparator and clock buffer supply current at ff, 1.32 V, 70 C in nA")
+    parser.add_argument("--delay-max", type=float, default=15.0, help="delay at ss, 1.08 V, 0 C in ns")
     parser.add_argument("--comparator", help="simulate this comparator subcircuit in place of the netlist's own")
     parser.add_argument("--gains", nargs="+", choices=GAIN_ROLES, metavar="ROLE",
                         help="measure the trip shift per threshold and current-factor step of these roles instead")
@@ -536,6 +908,17 @@ def main():
         design = method.read_netlist(args.schematic)
         check_sizes(finger_sizes(bench.devices, bench.roles), design)
         fit = method.load_fit(ROOT / "sizing/fit.json")
+        if args.size and args.ends:
+            limits = {"leakage_na": args.current_max, "delay_ns": args.delay_max}
+            start, best = size_ends(bench, fit, design, args.schematic, args.size, args.rounds, limits,
+                                    (ROOT / "benches/delay.sp").read_text())
+            for name in ("M5", "M7", "M10"):
+                print(f"{name.lower()}_width_um = {best['design'][name]['w']:.2f}")
+                print(f"{name.lower()}_length_um = {best['design'][name]['l']:.2f}")
+                print(f"{name.lower()}_fingers = {finger_count(best['design'][name]['w'])}")
+            print_ends("before", start)
+            print_ends("after", best)
+            return 0
         if args.size:
             start, sized, best = size(bench, fit, design, args.schematic, vdd, args.size, args.rounds)
             for name in method.DEVICES:

@@ -269,3 +269,198 @@ def test_device_data_summed_over_fingers(tmp_path):
     no_precharge = EXTRACTED.replace("X15 SB CLKI VDD VDD sg13_lv_pmos w=2u l=0.5u\n", "")
     with pytest.raises(balanced_mc.NetlistError):
         bench_on(tmp_path, no_precharge).device_vectors()
+
+
+# ------------------------------------------------------------------------------
+# Sizing at both supply ends
+# ------------------------------------------------------------------------------
+
+TT_HEADER = """\
+* tt
+.lib /pdk/models/cornerMOSlv.lib mos_tt
+.lib /pdk/models/cornerMOShv.lib mos_tt
+.lib /pdk/models/cornerRES.lib res_typ
+.lib /pdk/models/cornerCAP.lib cap_typ
+.lib /pdk/models/cornerHBT.lib hbt_typ
+.lib /pdk/models/cornerDIO.lib dio_tt
+.option seed=1 method=gear
+.temp 27
+.param vdd=1.2
+"""
+
+
+def test_header_at_another_supply():
+    text = balanced_mc.at_supply(TT_HEADER, 1.08)
+    assert ".param vdd=1.08\n" in text and "vdd=1.2" not in text
+    with pytest.raises(balanced_mc.NetlistError):
+        balanced_mc.at_supply(TT_HEADER.replace(".param vdd=1.2\n", ""), 1.08)
+    with pytest.raises(balanced_mc.NetlistError):
+        balanced_mc.at_supply(TT_HEADER + ".param vdd=1.2\n", 1.08)
+
+
+def test_header_at_another_corner():
+    text = balanced_mc.corner_header(TT_HEADER, "ff", "bcs", 70, 1.32)
+    for line in ("cornerMOSlv.lib mos_ff", "cornerMOShv.lib mos_ff", "cornerDIO.lib dio_ff", "cornerRES.lib res_bcs",
+                 "cornerCAP.lib cap_bcs", "cornerHBT.lib hbt_bcs", ".temp 70", ".param vdd=1.32"):
+        assert line + "\n" in text
+    assert "_tt" not in text and "typ" not in text
+    with pytest.raises(balanced_mc.NetlistError):
+        balanced_mc.corner_header(TT_HEADER.replace(".temp 27\n", ""), "ff", "bcs", 70, 1.32)
+    with pytest.raises(balanced_mc.NetlistError):
+        balanced_mc.corner_header(TT_HEADER.replace("cornerCAP.lib cap_typ", "cornerCAP.lib"), "ss", "wcs", 0, 1.08)
+
+
+def test_figures_of_a_recorded_supply_current_run():
+    text = (CASES / "balanced_leakage_good.log").read_text()
+    figures = balanced_mc.read_figures(text, ("comparator_na", "clock_na"))
+    assert figures["comparator_na"] == pytest.approx(502.767)
+    assert figures["clock_na"] == pytest.approx(160.733)
+
+
+@pytest.mark.parametrize("text", ["comparator_na = failed\nclock_na = 159.8\n", "clock_na = 159.8\n",
+                                  "comparator_na = 509.8\ncomparator_na = 509.8\nclock_na = 159.8\n",
+                                  "comparator_na = nan\nclock_na = 159.8\n", ""])
+def test_bad_figures_fail(text):
+    with pytest.raises(balanced_mc.SimulationError):
+        balanced_mc.read_figures(text, ("comparator_na", "clock_na"))
+
+
+def hand_fit(avt=4.0):
+    kind = {"avt": avt, "abeta": 0.0, "bbeta": 0.0}
+    return {"nmos": {"lengths": {"1": {"vt0": 0.2, "n": 1.0, "kp": 1e-4}}, **kind},
+            "pmos": {"lengths": {"1": {"vt0": 0.3, "n": 1.0, "kp": 1e-4}}, **kind}}
+
+
+def unit_design():
+    return {f"M{k}": {"w": 1.0, "l": 1.0} for k in range(1, 13)}
+
+
+def gains(**values):
+    return {"pairs": {pair: {"gain_vt": values.get(pair.split("/")[0], 1.0)} for pair in balanced_mc.PAIRS}}
+
+
+def test_supply_drift_known_answer():
+    # 1 um2 devices and AVT = 4 mV um: a one-sigma pair difference is 5.657 mV
+    low, high = gains(M5=1.64, M10=0.70), gains(M5=0.64, M10=0.40)
+    drift = balanced_mc.supply_drift(hand_fit(), unit_design(), low, high)
+    assert drift["pairs"]["M5/M6"] == pytest.approx(5.657e-3, rel=1e-3)
+    assert drift["pairs"]["M10/M11"] == pytest.approx(0.3 * 5.657e-3, rel=1e-3)
+    assert drift["pairs"]["M1/M4"] == 0.0
+    assert drift["total"] == pytest.approx(math.hypot(1.0, 0.3) * 5.657e-3, rel=1e-3)
+    # the sigma falls with the square root of the area
+    wide = unit_design()
+    wide["M5"]["w"] = wide["M6"]["w"] = 4.0
+    assert balanced_mc.supply_drift(hand_fit(), wide, low, high)["pairs"]["M5/M6"] == pytest.approx(2.828e-3, rel=1e-3)
+
+
+def test_supply_drift_in_both_orders():
+    low, high = gains(M5=1.64, M7=0.2), gains(M5=0.64, M7=0.5)
+    forward = balanced_mc.supply_drift(hand_fit(), unit_design(), low, high)
+    backward = balanced_mc.supply_drift(hand_fit(), unit_design(), high, low)
+    assert forward == backward
+    assert forward["pairs"]["M7/M8"] == pytest.approx(0.3 * 5.657e-3, rel=1e-3)
+
+
+def test_supply_drift_missing_or_bad_gain_fails():
+    low = gains()
+    del low["pairs"]["M7/M8"]
+    with pytest.raises(ValueError):
+        balanced_mc.supply_drift(hand_fit(), unit_design(), low, gains())
+    with pytest.raises(ValueError):
+        balanced_mc.supply_drift(hand_fit(), unit_design(), gains(M5=math.nan), gains())
+
+
+def test_violation_known_answer():
+    limits = {"leakage_na": 400.0, "delay_ns": 15.0}
+    assert balanced_mc.violation({"leakage_na": 500.0, "delay_ns": 12.0}, limits) == pytest.approx(0.25)
+    assert balanced_mc.violation({"leakage_na": 500.0, "delay_ns": 30.0}, limits) == pytest.approx(1.25)
+    assert balanced_mc.violation({"leakage_na": 399.0, "delay_ns": 14.9}, limits) == 0.0
+
+
+def test_violation_missing_figure_or_bad_limit_fails():
+    with pytest.raises(ValueError):
+        balanced_mc.violation({"leakage_na": 300.0}, {"leakage_na": 400.0, "delay_ns": 15.0})
+    with pytest.raises(ValueError):
+        balanced_mc.violation({"leakage_na": math.nan}, {"leakage_na": 400.0})
+    with pytest.raises(ValueError):
+        balanced_mc.violation({"leakage_na": 300.0}, {"leakage_na": 0.0})
+
+
+def test_candidates_ranked_by_violation_then_objective_in_both_orders():
+    feasible = {"name": "a", "violation": 0.0, "objective": 5e-3}
+    better = {"name": "b", "violation": 0.0, "objective": 4e-3}
+    infeasible = {"name": "c", "violation": 0.1, "objective": 3e-3}
+    for order in ([feasible, better, infeasible], [infeasible, better, feasible]):
+        assert [candidate["name"] for candidate in balanced_mc.ranked(order)] == ["b", "a", "c"]
+    with pytest.raises(ValueError):
+        balanced_mc.ranked([feasible, {"name": "d", "violation": math.nan, "objective": 1e-3}])
+
+
+def test_finger_count_in_groups_of_four():
+    assert balanced_mc.finger_count(32.0) == 8
+    assert balanced_mc.finger_count(16.0) == 4
+    assert balanced_mc.finger_count(16.04) == 8
+    assert balanced_mc.finger_count(2.0) == 4
+    for width in (0.0, -1.0, math.nan):
+        with pytest.raises(ValueError):
+            balanced_mc.finger_count(width)
+
+
+COMPARATOR = (ROOT / "spice" / "horvik_comparator.spice").read_text()
+CLOCK = (ROOT / "spice" / "horvik_clock_buffer.spice").read_text()
+
+
+def test_clock_load_known_answer():
+    design = {name: {"w": float(w), "l": float(l)} for name, (w, l) in SCHEMATIC.items()}
+    # 32 um at 0.5 um twice, 2 um at 0.5 um twice and the wire
+    assert balanced_mc.clock_load(design) == pytest.approx(16 + 16 + 1 + 1 + 0.5)
+
+
+def test_sized_comparator_sets_width_length_and_fingers():
+    design = {name: {"w": float(w), "l": float(l)} for name, (w, l) in SCHEMATIC.items()}
+    design["M7"] = design["M8"] = {"w": 10.0, "l": 0.5}
+    design["M5"] = design["M6"] = {"w": 6.0, "l": 0.75}
+    text = balanced_mc.sized_comparator(COMPARATOR, design)
+    lines = {line.split()[0]: line.split("$")[0].split() for line in text.splitlines() if line.startswith("XM")}
+    assert lines["XM7"][6:9] == ["w=10.00u", "l=0.50u", "ng=4"]
+    assert lines["XM6"][6:9] == ["w=6.00u", "l=0.75u", "ng=4"]
+    assert "XM1  XS   CINP VSS VSS sg13_lv_nmos w=4u   l=2u   ng=1" in text
+    with pytest.raises(balanced_mc.NetlistError):
+        balanced_mc.sized_comparator(COMPARATOR.replace("l=0.5u ng=8   $ mirror of XM7", "l=0.5u"), design)
+
+
+def test_sized_clock_scales_the_last_stage_alone():
+    text = balanced_mc.sized_clock(CLOCK, 0.5)
+    lines = {line.split()[0]: line.split("$")[0].split() for line in text.splitlines() if line.startswith("XM")}
+    assert lines["XMN4"][6:9] == ["w=6.00u", "l=0.13u", "ng=4"]
+    assert lines["XMP4"][6:9] == ["w=13.50u", "l=0.13u", "ng=9"]
+    assert "XMP3 N3   N2  VDD VDD sg13_lv_pmos w=9.0u  l=0.13u ng=6" in text
+    with pytest.raises(ValueError):
+        balanced_mc.sized_clock(CLOCK, 0.0)
+    with pytest.raises(balanced_mc.NetlistError):
+        balanced_mc.sized_clock(CLOCK.replace("XMP4", "XMP5"), 0.5)
+
+
+def test_moves_stay_in_the_fitted_lengths_and_the_trust():
+    design = {name: {"w": float(w), "l": float(l)} for name, (w, l) in SCHEMATIC.items()}
+    found = dict(balanced_mc.moves(design, design, 2.0, 4.0))
+    # M5 and M7 sit at the shortest fitted length, so only their lengths rise
+    assert "M5/M6 l down" not in found and "M7/M8 l down" not in found
+    assert found["M5/M6 l up"]["M6"]["l"] == pytest.approx(1.0)
+    assert found["M10/M11 l down"]["M11"]["l"] == pytest.approx(0.5)
+    assert found["M7/M8 w down"]["M8"]["w"] == pytest.approx(16.0)
+    assert found["M10/M11 w up"]["M10"]["w"] == pytest.approx(32.0)
+    assert all(candidate["M1"] == design["M1"] for candidate in found.values())
+    assert len(found) == 10
+    narrow = {name: dict(size) for name, size in design.items()}
+    narrow["M7"]["w"] = narrow["M8"]["w"] = 8.0
+    assert "M7/M8 w down" not in dict(balanced_mc.moves(narrow, design, 2.0, 4.0))
+
+
+def test_delay_deck_keeps_the_title_first():
+    text = balanced_mc.delay_deck("h.spice", "c.spice", (ROOT / "benches" / "delay.sp").read_text())
+    lines = text.splitlines()
+    assert lines[0].startswith("* Horvik delay bench")
+    assert lines[1:3] == [".include h.spice", ".include c.spice"]
+    with pytest.raises(balanced_mc.NetlistError):
+        balanced_mc.delay_deck("h.spice", "c.spice", "* title only\n")
