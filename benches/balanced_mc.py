@@ -354,6 +354,12 @@ XCORE  CLKI CINP CINN REFP REFN SB RB VDDCMP 0 horvik_comparator
 XLATCH SB RB DOUT VDD 0 horvik_sr_latch
 CDOUT  DOUT 0 20f
 
+* Every clock edge is taken in short steps, because a failed Newton step across
+* a decision is never recovered with the kit's compiled models. This source
+* only sets the breakpoints.
+VSTEP EDGES 0 PWL({steps})
+RSTEP EDGES 0 1g
+
 .control
 save i(vacmp) i(vaclk)
 tran 10n 22.6u
@@ -385,8 +391,25 @@ def deck(title, header, netlist, control):
     return f"Horvik balanced bench, {title}\n.include {header}\n.include {netlist}\n\n{circuit}\n{control}\n.end\n"
 
 
+def edge_steps(edges, stop):
+    """PWL points of zero every 0.25 ns for 10 ns and every 0.5 ns on to 40 ns after each edge."""
+    if list(edges) != sorted(edges) or any(later - earlier < 40e-9 for earlier, later in zip(edges, edges[1:])):
+        raise ValueError("edges must rise and lie 40 ns apart or more")
+    if not edges or edges[0] <= 0 or edges[-1] + 40e-9 >= stop:
+        raise ValueError("edges must lie inside the run")
+    points = [0.0]
+    for edge in edges:
+        points += [edge + 0.25e-9 * k for k in range(40)] + [edge + 10e-9 + 0.5e-9 * k for k in range(61)]
+    points.append(stop)
+    return " ".join(f"{1e9 * point:.2f}n 0" for point in points)
+
+
+LEAKAGE_EDGES = (2.5e-6, 7.505e-6, 12.5e-6, 17.505e-6)
+
+
 def leakage_deck(header, netlist):
-    circuit = LEAKAGE.format(plus=VCM + 2.5e-3, minus=VCM - 2.5e-3, vref=VREF)
+    circuit = LEAKAGE.format(plus=VCM + 2.5e-3, minus=VCM - 2.5e-3, vref=VREF,
+                             steps=edge_steps(LEAKAGE_EDGES, 22.6e-6))
     return f"Horvik balanced bench, supply current\n.include {header}\n.include {netlist}\n\n{circuit}\n.end\n"
 
 
@@ -828,12 +851,22 @@ def size_ends(bench, fit, design, schematic, trust, rounds, limits, delay_text, 
     current = timed(assess(design, "start"))
     first, factor = current, trust ** 0.5
     for index in range(rounds):
-        trials = ranked([assess(candidate, move) for move, candidate in moves(current["design"], design, factor, trust)])
+        trials = []
+        for move, candidate in moves(current["design"], design, factor, trust):
+            try:
+                trials.append(assess(candidate, move))
+            except SimulationError as error:
+                print(f"round {index + 1}: {move} skipped, {error}", file=sys.stderr)
+        trials = ranked(trials)
         taken = None
         for trial in trials:
             if (trial["violation"], trial["objective"]) >= (current["violation"], current["objective"]):
                 break
-            timed(trial)
+            try:
+                timed(trial)
+            except SimulationError as error:
+                print(f"round {index + 1}: {trial['move']} skipped, {error}", file=sys.stderr)
+                continue
             if (trial["violation"], trial["objective"]) < (current["violation"], current["objective"]):
                 taken = trial
                 break

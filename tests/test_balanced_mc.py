@@ -464,3 +464,17 @@ def test_delay_deck_keeps_the_title_first():
     assert lines[1:3] == [".include h.spice", ".include c.spice"]
     with pytest.raises(balanced_mc.NetlistError):
         balanced_mc.delay_deck("h.spice", "c.spice", "* title only\n")
+
+
+def test_edge_steps_through_every_edge():
+    points = balanced_mc.edge_steps((1e-6, 2e-6), 3e-6).split()
+    times = [float(word[:-1]) * 1e-9 for word in points[::2]]
+    assert set(points[1::2]) == {"0"}
+    assert times[0] == 0.0 and times[-1] == pytest.approx(3e-6)
+    assert np.all(np.diff(times) > 0)
+    assert len(times) == 2 + 2 * 101
+    assert times[1] == pytest.approx(1e-6) and times[41] == pytest.approx(1.01e-6)
+    assert times[101] == pytest.approx(1.04e-6) and times[102] == pytest.approx(2e-6)
+    for edges, stop in (((2e-6, 1e-6), 3e-6), ((1e-6, 1.02e-6), 3e-6), ((1e-6,), 1.01e-6), ((), 1e-6)):
+        with pytest.raises(ValueError):
+            balanced_mc.edge_steps(edges, stop)
