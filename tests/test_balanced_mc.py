@@ -406,14 +406,20 @@ def test_finger_count_in_groups_of_four():
             balanced_mc.finger_count(width)
 
 
-COMPARATOR = (ROOT / "spice" / "horvik_comparator.spice").read_text()
-CLOCK = (ROOT / "spice" / "horvik_clock_buffer.spice").read_text()
+# schematics at the sizes of the first sign-off, fixed for these tests
+COMPARATOR = (CASES / "balanced_comparator.spice").read_text()
+CLOCK = (CASES / "balanced_clock_buffer.spice").read_text()
 
 
 def test_clock_load_known_answer():
     design = {name: {"w": float(w), "l": float(l)} for name, (w, l) in SCHEMATIC.items()}
     # 32 um at 0.5 um twice, 2 um at 0.5 um twice and the wire
     assert balanced_mc.clock_load(design) == pytest.approx(16 + 16 + 1 + 1 + 0.5)
+    design["M7"] = {"w": 8.0, "l": 1.0}
+    assert balanced_mc.clock_load(design) == pytest.approx(16 + 16 + 1 + 1 + 0.5 - 8)
+    del design["M12"]
+    with pytest.raises(KeyError):
+        balanced_mc.clock_load(design)
 
 
 def test_sized_comparator_sets_width_length_and_fingers():
