@@ -17,7 +17,7 @@ XMN3 N3   N2  VSS VSS sg13_lv_nmos w=4.5u  l=0.13u ng=3   $ taper of 3
 XMP3 N3   N2  VDD VDD sg13_lv_pmos w=9.0u  l=0.13u ng=6
 
 * stage 4, drives about 0.4 pF of M7 to M9 and M12 gates
-XMN4 CLKI N3  VSS VSS sg13_lv_nmos w=12u   l=0.13u ng=8   $ 0.5 ns fall into 0.4 pF at ss 1.08 V
-XMP4 CLKI N3  VDD VDD sg13_lv_pmos w=27u   l=0.13u ng=18  $ 0.5 ns rise, PMOS 2.2x weaker
+XMN4 CLKI N3  VSS VSS sg13_lv_nmos w=7.49u  l=0.13u ng=5  $ 0.62x the former width, NMOS leaks least at 0.13 um
+XMP4 CLKI N3  VDD VDD sg13_lv_pmos w=16.86u l=0.2u  ng=12 $ 0.2 um leaks 0.56 nA/um at ff and 70 C, against 2.5 at 0.13 um
 
 .ends horvik_clock_buffer
