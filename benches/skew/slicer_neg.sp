@@ -25,8 +25,8 @@ XM9  SB   CLKI VDD VDD sg13_lv_pmos w=2u   l=0.5u ng=1   $ precharge only, 5 us 
 XM12 RB   CLKI VDD VDD sg13_lv_pmos w=2u   l=0.5u ng=1   $ mirror of XM9
 
 * cross-coupled PMOS
-XM10 SB   RB   VDD VDD sg13_lv_pmos w=32u   l=0.84u ng=8   $ wide for a lower M5 gain, wider costs SB charge
-XM11 RB   SB   VDD VDD sg13_lv_pmos w=32u   l=0.84u ng=8   $ mirror of XM10
+XM10 SB   RB   VDD VDD sg13_lv_pmos w=32u   l=0.71u ng=8   $ wide for a lower M5 gain, short L for less SB charge
+XM11 RB   SB   VDD VDD sg13_lv_pmos w=32u   l=0.71u ng=8   $ mirror of XM10
 
 .ends horvik_comparator_neg
 
