@@ -78,7 +78,7 @@ def centroid(a, b, units):
 # comparator units: width and length of one unit in um, units a device
 LATCH_NMOS = (3.0, 0.5, 4)    # M5 and M6
 SWITCH     = (2.0, 2.0, 4)    # M7 and M8
-LATCH_PMOS = (4.0, 0.84, 8)   # M10 and M11
+LATCH_PMOS = (4.0, 0.71, 8)   # M10 and M11
 PRECHARGE  = (2.0, 0.5)       # M9 and M12
 
 
