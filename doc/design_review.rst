@@ -422,3 +422,111 @@ more. The findings and their state are listed below.
        give every drain a path to REFP or REFN.
      - Runs of the slicer netlist outside signoff with every node saved, and a deck of the
        half unit alone (Horvik design failures, section 5.6).
+
+6 Third round: threshold mode, power at every corner, whole macro
+==================================================================
+
+The signed-off macro was read once more against the extended plan (Horvik architecture,
+sections 11 to 13), and the cases below were worked through it. The comparator half of section
+12 is built now. The threshold array, the controller's power gating and the drawing of the
+remaining blocks are later parts of the plan, and each finding names the part that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - At slow with VCM of 0.5 V and THR and trim both at +31, REFN sits 88 mV below the VCM
+       source, and the reference pair's overdrive falls to 1.94 times its drain voltage
+       against the 2 that the plan requires.
+     - margin
+     - M1 to M4 are checked at REFN 88 mV below VCM at slow, and the crossing configuration
+       gets a corner with VCM of 0.5 V at slow.
+     - Not built: the threshold part (architecture, section 11), with its threshold range row
+       at that corner.
+   * - U2
+     - A THR change from -32 to +31 at slow draws 55 to 90 fC from VC, which drops by about
+       0.2 V, and both arrays lose current for 7 to 11 us.
+     - serious
+     - VC gets a reservoir of at least 2 pF of MIM or a buffer.
+     - Not built: the threshold part, with the set-up row that moves THR 2.5 us before an
+       edge at slow.
+   * - U3
+     - The controller's transistor copy stops at slow and fast, so whole-circuit rows there
+       would lose their figures if the copy replaced the co-simulation.
+     - serious
+     - The controller stays in d_cosim in every whole-circuit run.
+     - Held now: every slicer run at every corner co-simulates the controller, and the
+       transistor copy runs at tt only, for the power row. The gated domain's short
+       transistor run belongs to the power-gating part (architecture, section 12).
+   * - U4
+     - The threshold array, its bisections and controller copies would take CI to 290 to 340
+       core-minutes against 200.
+     - serious
+     - New cases are appended to runs that CI makes anyway.
+     - Held in this part: the supply and VCM moves are appended to the slicer runs, and the
+       decision noise is a short command bench (README, section 8). The threshold cases follow
+       the same rule in the threshold part.
+   * - U5
+     - RST_N low after CAL_DONE with the controller's supply off lets CAL float mid-rail while
+       the gated supply ramps.
+     - moderate
+     - RST_N forces the always-on latches to their reset values, and the flag clears only on
+       a power-good.
+     - Not built: the power-gating part (architecture, section 12), with a whole-circuit case
+       that pulses RST_N after CAL_DONE.
+
+7 Review of the signed-off macro
+================================
+
+The signed-off macro was read as at a design review, with runs of the extracted comparator and
+latch and of the analog top. V1 to V3 are repaired in the comparator described in the README,
+section 8, and V4 belongs to the threshold part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A part with a one-sigma M5/M6 threshold mismatch (3.1 mV) trimmed at 1.32 V reads
+       3.43 mV at 1.08 V, because M5's trip shift is 1.64, 1.05 and 0.64 times its threshold
+       shift at 1.08, 1.2 and 1.32 V, while M1's is 0.99. Every residual row trimmed and
+       measured at one supply and VCM.
+     - serious
+     - The slicer run bisects its held code again after a 5 % supply move and after a 25 mV
+       VCM move. The balanced method's sizing step runs at both supply ends with the trip
+       change in its objective, and M5/M6, M7/M8, M10/M11 and the clock buffer's last stage
+       were re-sized and redrawn common-centroid (README, section 8).
+     - Rows residual_supply_move and residual_vcm_move at every corner over six seeds, rows
+       offset_sigma_resized and analog_power, and ``make hold_range`` (outside CI, recorded
+       in the README, section 8, and the datasheet, section 3).
+   * - V2
+     - The bit-error rows run on noiseless transients, and the datasheet's noise bound
+       (1.96 mV rms at slow) would give about 1.6 % errors on a 5 mV bit.
+     - open
+     - The kit's noise densities are integrated along the balanced trajectory with the
+       adjoint weights (Horvik decision noise, section 1).
+     - Row decision_noise at every corner (an estimate), with the error rate at 5 mV printed
+       beside it, and ``make noise_check`` (seeded transient noise, outside CI, recorded).
+   * - V3
+     - The delay bench drove the comparator without the four 1 pF capacitors of the analog
+       top, which take the delay at slow from 10.90 ns to 11.52 ns.
+     - margin
+     - The capacitors are in benches/delay.sp.
+     - Row delay at slow, and the README's and datasheet's delay figures.
+   * - V4
+     - During the supply ramp at slow the half cell's drain reaches 2.98 V in simulation,
+       because VC and the unit drains float.
+     - minor
+     - VC gets a defined level during the ramp.
+     - Not built: the threshold part (architecture, section 11), which redraws VC.
