@@ -155,38 +155,42 @@ with the controller. The analog blocks alone draw 0.361 to 0.370 uW there.
 =========================
 
 The supply current of each analog block after calibration is given below for each corner. It
-comes from the power bench (benches/power.sp, ``make datasheet``), which connects the blocks as
-the analog top does with one ammeter in each block's VDD line, alternates the input by +/-5 mV
-so that DOUT toggles every cycle, and averages over two clock periods. The blocks are
-extracted where drawn, and the controller's share comes from the slicer bench.
+comes from the power bench (benches/power.sp, ``signoff sim signoff/horvik.toml power --corner
+tt,slow,fast --samples 0`` on commit 2ba922f), which connects the blocks as the analog top does
+with one ammeter in each block's VDD line, alternates the input by +/-5 mV so that DOUT toggles
+every cycle, and averages over two clock periods. The blocks are extracted where drawn, and the
+controller's share comes from the slicer bench.
 
 ================== ========== ========== ==========
 Block              tt         slow       fast
 ================== ========== ========== ==========
-Comparator         118.3 nA   70.8 nA    525.3 nA
-SR latch           9.7 nA     6.9 nA     36.2 nA
+Comparator         125.6 nA   82.2 nA    301.2 nA
+SR latch           9.4 nA     6.8 nA     35.9 nA
 Input switches     0.2 nA     0.1 nA     2.4 nA
-Clock buffer       54.3 nA    40.0 nA    162.9 nA
+Clock buffer       49.7 nA    37.0 nA    110.2 nA
 Bias               264.0 nA   205.9 nA   381.7 nA
 Trim DAC           16.5 nA    12.6 nA    48.9 nA
-Analog total       462.9 nA   336.3 nA   1157.4 nA
-Analog power       0.556 uW   0.363 uW   1.528 uW
+Analog total       465.3 nA   344.5 nA   880.3 nA
+Analog power       0.558 uW   0.372 uW   1.162 uW
 Controller         66.3 nA    n/a        901.3 nA
-Macro total        532.3 nA   n/a        2065 nA
-Macro power        0.639 uW   n/a        2.73 uW
+Macro total        531.6 nA   n/a        1782 nA
+Macro power        0.638 uW   n/a        2.35 uW
 ================== ========== ========== ==========
 
-At fast the comparator's wide latch devices leak at 70 C, and the comparator and the clock
-buffer together draw about four times their tt current. The controller's standard cells leak far
-more: its current after CAL_DONE rises from 66.3 nA at tt, of which about 39 nA is leakage
-between clock edges, to 901 nA at fast, more than all the analog blocks together. The row of the
-specification binds at tt, where the macro draws 0.639 uW in all, but an integrator who runs the
-part hot at the fast corner should budget about 2.7 uW. The controller and macro rows come from
-the slicer bench and its copy, at tt without mismatch and at fast from ``make
-controller_corners`` (fast sample 1 of the sign-off run of commit e1c6eb5, whose analog blocks
-drew 1.536 uW), so
-they differ from the sum of the power bench's rows by the few nA between the two benches. The
-copy at slow stopped during the supply ramp.
+The re-sized comparator and clock buffer draw 411 nA together at fast, against 688 nA before
+(README, section 8), and the analog blocks stay under 1.2 uW at every corner.
+Over six mismatch seeds at fast the analog power spans 1.151 to 1.183 uW (power bench, samples
+6). At fast an off NMOS of the kit leaks 5 to 8 nA/um and an NMOS gate at 1.32 V draws about
+4 nA/um2, so the comparator's latch devices and the gates of M7 and M8 still carry most of the
+two blocks' current there. The bias is now the largest analog block at every corner. The
+controller's standard cells leak more than all the analog blocks together at fast: its current
+after CAL_DONE rises from 66.3 nA at tt, of which about 39 nA is leakage between clock edges, to
+901 nA. The specification's power row binds at tt, where the macro draws 0.638 uW in all, but an
+integrator who runs the part hot at the fast corner should budget about 2.4 uW until the
+controller's supply is gated after calibration. The controller rows come from the slicer bench
+and its copy, at tt without mismatch and at fast from ``make controller_corners`` (fast sample 1
+of the sign-off run of commit e1c6eb5), and the macro rows add them to the power bench's analog
+total. The copy at slow stopped during the supply ramp.
 
 7 Input pins
 ============

@@ -348,3 +348,42 @@ bench named in the note, except where a note says the drawn core was extracted.
    The first offset bench with the edge breakpoints named their node STEP, the name of the
    bisection's own vector. After the first run the bisection took the node voltage v(step) of
    the new plot in its place, and all 31 runs printed no offset. The node is named EDGES there.
+
+6 Supply, common mode and decision noise
+========================================
+
+6.1 Decision noise without the precharge spread
+   The first decision-noise estimate started its integral where CLKI reaches 5 % of VDD, as the
+   offset method does, and read 0.370 mV for the comparator at tt (decision-noise bench,
+   extracted comparator and latch). The noise that M9/M12 leave on SB and RB while they
+   precharge is sampled at the clock edge and amplified by the decision like any other, so the
+   integral now starts at the trajectory's first point, and M9/M12 went from 0.058 mV to the
+   largest pair. The comparator then read 0.471 mV.
+
+6.2 Timestep too small at the first noise step
+   The first noise-check deck put the noise sources' PWL corners on the same instants as the
+   trrandom steps, and a run stopped with 'timestep too small' where a corner fell within
+   a rounding step of a trrandom step. The sources now start half a step after the noise grid.
+
+6.3 Noise sequences that did not repeat
+   A seed set by rndseed in the control section did not give the same trrandom sequence from
+   one run to the next. Every noise-check deck now sets it with .option seed.
+
+6.4 Noise step too short for the budget
+   A 20 ps trrandom step made the 1400 decisions of a corner too slow for the check's budget.
+   At 100 ps the estimate for the held sequences differs from the white one by about 1 %, and
+   the check runs in about 17 core-minutes a corner.
+
+6.5 .noise without an AC source
+   The kit-density check first ran .noise on a source without an ac value, which .noise
+   needs as its input. Every .noise input source now carries ac 1.
+
+6.6 Leakage of the re-sized comparator at fast
+   The first re-sized comparator drew 1.180 uW in its analog blocks at fast without mismatch
+   and up to 1.202 uW over six seeds (power bench at fast), over the 1.2 uW target. Single
+   devices at ff, 1.32 V and 70 C showed the cause: an off NMOS leaks 1.1 nA/um at 0.13 um and 5
+   to 8 nA/um from 0.5 um to 2 um, a PMOS 2.5 nA/um at 0.13 um and 0.56 nA/um at 0.2 um, and an
+   NMOS gate at 1.32 V draws about 4 nA/um2, so the 16 um2 gates of M7 and M8 charge the clock
+   buffer's supply with tens of nA while CLKI is high. The first three PMOS of the clock buffer
+   went from 0.13 um to 0.2 um, as its last stage had, which took 14 nA from the clock buffer
+   and left 1.151 to 1.183 uW over the same seeds.

@@ -176,10 +176,10 @@ and the drawn blocks bring their own wiring from extraction.
 
 | Block         | File                       | Design                                                                 |
 |---------------|----------------------------|------------------------------------------------------------------------|
-| comparator    | horvik_comparator.spice    | M1 to M4 4/2 in triode, M5/M6 8/0.5, M7/M8 32/0.5, M10/M11 16/1, M9/M12 2/0.5 |
+| comparator    | horvik_comparator.spice    | M1 to M4 4/2 in triode, M5/M6 12/0.5, M7/M8 8/2, M10/M11 32/0.71, M9/M12 2/0.5 |
 | SR latch      | horvik_sr_latch.spice      | first inverters trip near 0.3 VDD, NAND SR latch, two-stage DOUT driver |
 | input switch  | horvik_input_switch.spice  | series and shunt transmission gates, NMOS 1/0.5, PMOS 2/0.5            |
-| clock buffer  | horvik_clock_buffer.spice  | four inverters tapered by 3, 12/27 output stage for about 0.5 pF       |
+| clock buffer  | horvik_clock_buffer.spice  | four inverters tapered by 3, output stage 7.5/0.13 and 16.9/0.2, PMOS at 0.2 um against leakage |
 | bias          | horvik_bias.spice          | K = 8 beta multiplier, R_B rhigh 1.25 MOhm, 50 nA at 27 C, CTAT loop on a 1.5/16 gate and 6 MOhm rhigh, start-ups, VBN boost |
 | trim DAC      | horvik_trim_dac.spice      | 2.6 nA units of 0.5/90, binary 1, 2, 4, seven thermometer groups of 8, half cell, rhigh loads to VCM |
 | analog top    | horvik_analog.spice        | the blocks above, 1 pF MIM on CINP, CINN, REFP and REFN, estimated wire loads |
@@ -232,10 +232,15 @@ kit's PCells, one device at a time, and `make layout` writes build/gds/CELL.gds 
 committed). Every multi-finger device is drawn as single-finger units, and each block is
 mirror-symmetric about its centre line with every net pair swapped (SB and RB, XS and XR, CINP
 and CINN, REFP and REFN, Q and QB). Where a pair crosses the centre line, the net carried over on
-Metal3 alternates from one channel to the next, so SB and RB carry 33.10 and 33.20 fF. M1 to M4
+Metal3 alternates from one channel to the next, so SB and RB carry 38.17 and 38.15 fF. M1 to M4
 form one quad with M1 and M2 on one diagonal and M3 and M4 on the other, which leaves (1 - G) of
-a linear threshold gradient. M5/M6, M7/M8, M10/M11 and the latch's NAND pair are interdigitated
-with a dummy at each end, and every row has substrate ties at both ends. Ports are labelled on
+a linear threshold gradient. M5/M6, M7/M8 and M10/M11 are common-centroid: each half of their
+mirrored row holds the units in ABBA order, and the other half repeats it with the pair swapped,
+so both devices of a pair share one centroid and a linear gradient along the row cancels. ABAB,
+the former order, left a gradient offset in M5/M6, which a trim removes at one supply only and
+which then moves with the supply like a threshold mismatch. A pair takes a multiple of four
+units (M5/M6 four of 3/0.5, M7/M8 four of 2/2, M10/M11 eight of 4/0.71). The latch's NAND pair
+is interdigitated. Every row has a dummy and substrate ties at both ends. Ports are labelled on
 Metal2 in each block's top cell.
 
 The configuration signoff/core.toml holds the three cells with the kit's DRC, LVS and
@@ -244,11 +249,11 @@ wide-line spacing (layout/rules.py). Its last run is listed below (CI run, extra
 
 | Block          | Area (um2) | Row on the block alone                            | tt     | slow   | fast   |
 |----------------|------------|---------------------------------------------------|--------|--------|--------|
-| comparator     | 1393.5     | wrong decisions at +/-1 mV (max 0)                | 0      | 0      | 0      |
+| comparator     | 1698.2     | wrong decisions at +/-1 mV (max 0)                | 0      | 0      | 0      |
 | SR latch       | 659.7      | delay into 20 fF (max 3 ns)                       | 1.52   | 2.08   | 1.34   |
 | input switches | 301.7      | on resistance over VCM 0.5 to 0.75 V (max 50 kOhm)| 6.56   | 14.25  | 3.84   |
 
-The worst distance of an N+ area to a substrate tie is 13.5 um in the comparator, 6.2 um in the
+The worst distance of an N+ area to a substrate tie is 12.3 um in the comparator, 6.2 um in the
 latch and 3.3 um in the switches (LU.b allows 20 um), and no wide-line spacing is violated. The
 views are doc/layout_comparator.png, doc/layout_sr_latch.png and doc/layout_input_switch.png,
 written by `make pictures`.
