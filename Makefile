@@ -201,13 +201,19 @@ controller_corners:
 	  echo "$$corner, sample $(CONTROLLER_SAMPLE):"; cat $$folder/controller_figures.log $$folder/controller_figures.txt; \
 	done; exit $$status
 
-# residual of a held trim over the supply and VCM ranges at tt, signoff's six
-# seeds, figures and core time in build/hold_range.txt
+# residual of a held trim over the supply and VCM ranges at tt, six seeds of
+# signoff's draw HOLD_DRAW (1 is the default draw), figures and core time in
+# build/hold_range.txt, or build/hold_range_drawN.txt for another draw; six
+# seeds carry about 30 % of sampling error in an rms, so the README's record
+# adds draws 2 to 4
+HOLD_DRAW ?= 1
+HOLD_OUT  := $(BUILD)/hold_range$(if $(filter-out 1,$(HOLD_DRAW)),_draw$(HOLD_DRAW))
+
 hold_range: setup layout
 	@mkdir -p $(BUILD)
 	set -o pipefail; /usr/bin/time -f "hold_range: %U s user, %e s wall" \
-	  signoff sim $(CONFIG) hold_range --corner tt --samples 6 -j 2 --out $(BUILD)/hold_range 2>&1 \
-	  | tee $(BUILD)/hold_range.txt
+	  signoff sim $(CONFIG) hold_range --corner tt --samples 6 $(if $(filter-out 1,$(HOLD_DRAW)),--seed $(HOLD_DRAW)) \
+	  -j 2 --out $(HOLD_OUT) 2>&1 | tee $(HOLD_OUT).txt
 
 # core time of one slicer run at the slow corner, without mismatch
 slow_time: setup rtl layout

@@ -30,7 +30,7 @@ SUPPLY_BISECTION = 4
 VCM_BISECTION = 6
 
 # supply and common-mode moves with the code held
-HOLD_DECISIONS = 9
+HOLD_DECISIONS = 7
 SUPPLY_MOVE = 60e-3
 SUPPLY_MIDDLE = 1.26
 VCM_MOVE = 25e-3
@@ -58,6 +58,9 @@ IDLE_SPAN = 50e-6
 # points of the logic inputs through their edges
 EDGE_NODES = ("CLK", "RST_N", "DOUT")
 EDGE_STEP = 0.5e-9
+# a piece that stops again before the next quiet instant is run once more from
+# its own start with each of these finer grids (design failures, section 5.7)
+FINER_EDGE_STEPS = (0.25e-9, 0.1e-9)
 EDGE_BEFORE = 5e-9
 EDGE_AFTER = 10e-9
 
@@ -349,11 +352,11 @@ def simplify(time, value, tolerance):
     return np.array(keep)
 
 
-def edge_times(time, value, level):
-    """Times every EDGE_STEP from EDGE_BEFORE before to EDGE_AFTER after each crossing of level,
+def edge_times(time, value, level, step=EDGE_STEP):
+    """Times every step from EDGE_BEFORE before to EDGE_AFTER after each crossing of level,
     within the waveform."""
     found = [crossings(time, value, level, edge) for edge in ("rise", "fall")]
-    steps = np.arange(-EDGE_BEFORE, EDGE_AFTER + EDGE_STEP / 2, EDGE_STEP)
+    steps = np.arange(-EDGE_BEFORE, EDGE_AFTER + step / 2, step)
     extra = np.concatenate([[]] + [at + steps for at in np.concatenate(found)])
     return np.sort(extra[(extra > time[0]) & (extra < time[-1])])
 
@@ -433,9 +436,10 @@ def window(time, value, start, stop):
     return moved[keep], np.interp(absolute[keep], time, value)
 
 
-def controller_deck(waves, header, netlist, ports, start, stop, initial=None):
+def controller_deck(waves, header, netlist, ports, start, stop, initial=None, edge_step=EDGE_STEP):
     """A deck of the controller copy alone from start to stop, driven by the bench's own supply,
-    CLK, RST_N and DOUT, and started from the node voltages in initial where given."""
+    CLK, RST_N and DOUT with a point every edge_step through each edge, and started from the
+    node voltages in initial where given."""
     time = waves["time"]
     sources = [("VCONTROL", "VDDC", "v(vdd)"), ("VCLK", "CLK", "v(clk)"), ("VRST", "RST_N", "v(rst_n)"),
                ("VDOUT", "DOUT", "v(dout)")]
@@ -443,12 +447,12 @@ def controller_deck(waves, header, netlist, ports, start, stop, initial=None):
     # within 1 %, and the analog bench's 1e-4 takes 1.6 times as long.
     lines = ["Horvik controller on the kit's standard cells, supply current", *header,
              f".option reltol={COPY_RELTOL:g}", f".include {netlist}", ""]
-    # The logic inputs get a point every EDGE_STEP through each edge, so that the solver takes
+    # The logic inputs get a point every edge_step through each edge, so that the solver takes
     # short steps there (design failures, section 5.7).
     level = np.max(waves["v(vdd)"]) / 2
     for name, node, column in sources:
         moved, value = window(time, waves[column], start, stop)
-        dense = edge_times(moved, value, level) if node in EDGE_NODES else ()
+        dense = edge_times(moved, value, level, edge_step) if node in EDGE_NODES else ()
         lines.append(pwl_source(name, node, moved, value, dense=dense))
     lines += ["", f"XCONTROL {' '.join(copy_connections(ports))} horvik_ctrl"]
     lines += [f"XL{node} {node} 0 cparasitic c={BLOCK_INPUT_LOAD}" for node in BLOCK_INPUTS]
@@ -528,13 +532,15 @@ def simulate(folder, deck):
 
 
 def run_controller(folder, waves, vdd):
-    """Run the controller copy in its own ngspice jobs and return its waveforms and restarts.
+    """Run the controller copy in its own ngspice jobs and return its waveforms, restarts and reruns.
 
     The kit's MOS models are OSDI devices, which ngspice evaluates at the last Newton iterate
     even on a retry with a shorter step, so one iterate that turns into a NaN stops the run.
     The copy then restarts from the last quiet instant before the stop, with an operating
     point that the node voltages saved there select, as a retry from the last accepted point
-    would. The copy ends IDLE_SPAN after the bench's CAL_DONE.
+    would. A piece that stops again before the next quiet instant is run once more from its own
+    start with each grid of FINER_EDGE_STEPS in turn, and a rerun that passes is spliced like any
+    other piece. The copy ends IDLE_SPAN after the bench's CAL_DONE.
     """
     folder = Path(folder)
     ports = subckt_ports(CONTROLLER_NETLIST)
@@ -544,11 +550,13 @@ def run_controller(folder, waves, vdd):
         raise MeasureError(f"CAL_DONE rose {len(done)} times, not once")
     stop = min(waves["time"][-1], done[0] + IDLE_SPAN)
     quiet = quiet_times(waves, vdd)
-    pieces, restarts, start, initial, seconds, logs = [], [], 0.0, None, 0.0, []
+    pieces, restarts, reruns, start, initial, seconds, logs = [], [], [], 0.0, None, 0.0, []
     instant = 0.0
+    steps = (EDGE_STEP, *FINER_EDGE_STEPS)
+    grid = 0
     while True:
         code, log, spent = simulate(folder, controller_deck(waves, header, CONTROLLER_NETLIST, ports, start, stop,
-                                                           initial))
+                                                           initial, steps[grid]))
         seconds += spent
         logs.append(log)
         (folder / "controller.log").write_text("\n".join(logs))
@@ -566,8 +574,14 @@ def run_controller(folder, waves, vdd):
         if not stopped:
             raise MeasureError(f"the controller copy ended at {end:.6g} s of {stop:.6g} s without a reason")
         later = quiet[(quiet > instant) & (quiet < end)]
+        if not len(later) and grid + 1 < len(steps):
+            grid += 1
+            reruns.append((start, steps[grid]))
+            continue
         if not len(later):
-            raise MeasureError(f"the controller copy stopped at {end:.6g} s with no quiet instant since {start:.6g} s")
+            raise MeasureError(f"the controller copy stopped at {end:.6g} s with no quiet instant since {start:.6g} s"
+                               f", also with points every {steps[grid] * 1e9:g} ns through the edges")
+        grid = 0
         if len(restarts) == MAX_RESTARTS:
             raise MeasureError(f"the controller copy stopped {MAX_RESTARTS + 1} times, the last at {end:.6g} s")
         instant = later[-1]
@@ -583,8 +597,10 @@ def run_controller(folder, waves, vdd):
     (folder / CONTROLLER_WAVES).write_text(" ".join(CONTROLLER_COLUMNS) + "\n" + "\n".join(
         " ".join(f"{value:.10e}" for value in row) for row in table) + "\n")
     print(f"slicer_measure: controller copy took {seconds:.0f} s of core time and {len(restarts)} restarts"
-          + "".join(f", {time * 1e6:.1f} us" for time in restarts), file=sys.stderr)
-    return copy, restarts
+          + "".join(f", {time * 1e6:.1f} us" for time in restarts)
+          + "".join(f"; rerun from {time * 1e6:.1f} us with {step * 1e9:g} ns" for time, step in reruns),
+          file=sys.stderr)
+    return copy, restarts, reruns
 
 
 def main(argv=None):
@@ -604,8 +620,9 @@ def main(argv=None):
         corner = os.environ.get("SIGNOFF_CORNER")
         if not os.environ.get("SIGNOFF_SEED") and corner in copy_corners:
             try:
-                copy, restarts = run_controller(folder, waves, vdd)
-                figures = measure(waves, vdd, copy) | {"controller_restarts": len(restarts)}
+                copy, restarts, reruns = run_controller(folder, waves, vdd)
+                figures = measure(waves, vdd, copy) | {"controller_restarts": len(restarts),
+                                                       "controller_reruns": len(reruns)}
             except MeasureError as error:
                 # Without a copy that ran as the bench's controller did, the run prints no
                 # supply power, so the power row fails as not measured while the run's other

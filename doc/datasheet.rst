@@ -84,6 +84,21 @@ Corners                     tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wc
                             fast (ff, 1.32 V, 70 C, passives bcs)
 =========================== ==========================================================
 
+3.1 Band of the trim
+--------------------
+
+The trim is made at the supply and VCM that the part sees during calibration, and it holds within
+a band around them. For a trim at 1.2 V and VCM of 0.6 V at tt and 27 C, the trip point stayed
+within 2.5 mV over the whole supply range, 1.08 V to 1.32 V, and for VCM from 0.50 V to 0.69 V,
+in every one of 24 mismatch seeds (``make hold_range`` with its draws 1 to 4, extracted core).
+The change of the trip point from 1.08 V to 1.32 V with the code held is 1.11 mV rms and 2.48 mV
+at most over those seeds. A part trimmed at one end of the supply range and run at the other
+exceeded 2.5 mV in 2 of 48 cases, with 2.74 mV at most, and VCM of 0.75 V moved the trip point
+by up to 4.7 mV. After a move of the supply by more than 0.12 V or of VCM beyond that band, a
+RST_N pulse recalibrates the part at its new operating point. In the sign-off run every slicer
+run moves the supply by 5 % and VCM by 25 mV after calibration, and the residual stays within
+the limits of section 5.
+
 4 Calibration sequence
 ======================
 

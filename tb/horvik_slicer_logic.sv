@@ -57,9 +57,12 @@ module horvik_slicer_logic (
   localparam logic [10:0] LOW_LEVEL      = -11'sd100;
 
   // bisections after the supply and common-mode moves, around the first trip
-  localparam int          HOLD_DECISIONS = 9;
-  localparam logic [10:0] HOLD_STEP      = 11'd128;
-  localparam int          SETTLE_PERIODS = 2;
+  // (seven decisions from 64 codes, +/-6.3 mV, end on a bracket of 2 codes,
+  // 0.1 mV, against a 2.5 mV row; one settling period, as REFP - REFN settle
+  // in 0.24 us a time constant)
+  localparam int          HOLD_DECISIONS = 7;
+  localparam logic [10:0] HOLD_STEP      = 11'd64;
+  localparam int          SETTLE_PERIODS = 1;
 
   // -----------------------------------------------------------------------------
   // Inputs held through the bridge's unknown band
@@ -192,7 +195,7 @@ module horvik_slicer_logic (
           end
         end
 
-        // nine decisions, moves of 128 down to 1 codes, none after the last
+        // seven decisions, moves of 64 down to 2 codes, none after the last
         SUPPLY_BISECT: begin
           decision <= decision + 4'd1;
           if (decision == HOLD_DECISIONS - 1) begin

@@ -13,12 +13,13 @@ module horvik_slicer_logic_tb;
   localparam real PERIOD_NS   = 10000.0;
   localparam real FIRST_RISE  = 10000.0;
   localparam real RELEASE_NS  = 22500.0;
-  localparam real RUN_NS      = 1100000.0;
+  localparam real RUN_NS      = 1040000.0;
   localparam real LSB_MV      = 0.05;
   localparam real STEP_MV     = 1.18;
   localparam real DECISION_NS = 20.0;
   localparam int  PATTERN_LEN = 16;
-  localparam int  HOLD_LEN    = 9;
+  localparam int  HOLD_LEN    = 7;
+  localparam int  HOLD_LAST   = 2;
 
   logic        clk;
   logic        rst_n;
@@ -195,10 +196,10 @@ module horvik_slicer_logic_tb;
     check(starts_at(phase_start_us[1], 615.0), $sformatf("bisection starts at %0.3f us", phase_start_us[1]));
     check(starts_at(phase_start_us[2], 715.0), $sformatf("pattern starts at %0.3f us", phase_start_us[2]));
     check(starts_at(phase_start_us[3], 875.0), $sformatf("pattern ends at %0.3f us", phase_start_us[3]));
-    check(starts_at(phase_start_us[4], 895.0), $sformatf("supply bisection starts at %0.3f us", phase_start_us[4]));
-    check(starts_at(phase_start_us[5], 985.0), $sformatf("supply bisection ends at %0.3f us", phase_start_us[5]));
-    check(starts_at(phase_start_us[6], 1005.0), $sformatf("common-mode bisection starts at %0.3f us", phase_start_us[6]));
-    check(starts_at(phase_start_us[7], 1095.0), $sformatf("common-mode bisection ends at %0.3f us", phase_start_us[7]));
+    check(starts_at(phase_start_us[4], 885.0), $sformatf("supply bisection starts at %0.3f us", phase_start_us[4]));
+    check(starts_at(phase_start_us[5], 955.0), $sformatf("supply bisection ends at %0.3f us", phase_start_us[5]));
+    check(starts_at(phase_start_us[6], 965.0), $sformatf("common-mode bisection starts at %0.3f us", phase_start_us[6]));
+    check(starts_at(phase_start_us[7], 1035.0), $sformatf("common-mode bisection ends at %0.3f us", phase_start_us[7]));
     check(move_errors == 0, $sformatf("%0d reads with a move out of its phases", move_errors));
     check(bisection_reads == 10, $sformatf("%0d bisection reads", bisection_reads));
     check(above_code - below_code == 1, $sformatf("bracket %0d to %0d codes", below_code, above_code));
@@ -212,7 +213,7 @@ module horvik_slicer_logic_tb;
       check(hold_reads[row] == HOLD_LEN, $sformatf("row %0d: %0d reads", row, hold_reads[row]));
       check(hold_first[row] == last_code, $sformatf("row %0d starts at %0d codes, not %0d", row,
                                                      hold_first[row], last_code));
-      check(hold_above[row] - hold_below[row] == 1, $sformatf("row %0d: bracket %0d to %0d codes", row,
+      check(hold_above[row] - hold_below[row] == HOLD_LAST, $sformatf("row %0d: bracket %0d to %0d codes", row,
                                                                hold_below[row], hold_above[row]));
       check(real'(hold_below[row]) * LSB_MV <= moved_mv && real'(hold_above[row]) * LSB_MV >= moved_mv,
             $sformatf("row %0d: bracket holds the trip %0.3f mV", row, moved_mv));
@@ -226,7 +227,7 @@ module horvik_slicer_logic_tb;
 
     run_case(-10.0, 0.0, 0.0);
     run_case(7.77, 3.43, -2.05);
-    run_case(0.0, -12.3, 12.3);
+    run_case(0.0, -6.2, 6.2);
     run_case(-0.31, 0.41, 0.0);
 
     $display("%0d passed, %0d failed", passed, failed);

@@ -20,6 +20,9 @@ PERIOD = 10e-6
 LSB = 0.05e-3
 PATTERN = [1, 0, 1, 1, 0, 0, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1]
 VCM_PIN = 0.5967
+# the slicer logic's settling periods after a move and its first step of a held bisection
+SETTLE_PERIODS = 1
+HOLD_STEP = 64
 
 
 # ------------------------------------------------------------------------------
@@ -64,9 +67,9 @@ def synthetic(trip=1.23e-3, idd=500e-9, ivcm=158e-9, dout_start=0, glitch_bit=No
     rows = []
     if tail:
         for number, moved_trip in ((4, supply_trip), (6, vcm_trip)):
-            row_start = end_pattern + (len(rows) * (2 + sm.HOLD_DECISIONS) + 2) * PERIOD
-            edges.append((row_start - 2 * PERIOD, center * LSB, number - 1))
-            code, step = center, 128
+            row_start = end_pattern + (len(rows) * (SETTLE_PERIODS + sm.HOLD_DECISIONS) + SETTLE_PERIODS) * PERIOD
+            edges.append((row_start - SETTLE_PERIODS * PERIOD, center * LSB, number - 1))
+            code, step = center, HOLD_STEP
             for index in range(sm.HOLD_DECISIONS):
                 set_at = row_start + index * PERIOD
                 edges.append((set_at, code * LSB, number))
@@ -74,7 +77,7 @@ def synthetic(trip=1.23e-3, idd=500e-9, ivcm=158e-9, dout_start=0, glitch_bit=No
                 decisions.append((set_at + PERIOD / 2, decision))
                 code += -step if decision else step
                 step //= 2
-            rows.append((row_start - 2 * PERIOD, row_start + sm.HOLD_DECISIONS * PERIOD))
+            rows.append((row_start - SETTLE_PERIODS * PERIOD, row_start + sm.HOLD_DECISIONS * PERIOD))
         edges.append((rows[-1][1], 0.0, 7))
     else:
         edges.append((end_pattern, 0.0, 7))
@@ -117,7 +120,7 @@ def synthetic(trip=1.23e-3, idd=500e-9, ivcm=158e-9, dout_start=0, glitch_bit=No
         if vcm_moved:
             vcm += np.interp(time, [vcm_on, vcm_on + 5e-6], [0, sm.VCM_MOVE])
         for on, off in rows:
-            reference += np.interp(time, [on + 2 * PERIOD, off], [0, settle])
+            reference += np.interp(time, [on + SETTLE_PERIODS * PERIOD, off], [0, settle])
     return bits | {
         "time": time, "v(clk)": clk, "v(rst_n)": rst, "v(dout)": dout, "v(cal_done)": cal_done,
         "v(phase2)": VDD * (phase // 4), "v(phase1)": VDD * (phase // 2 % 2), "v(phase0)": VDD * (phase % 2),
@@ -250,10 +253,13 @@ def test_hold_rows_are_not_swapped():
 
 
 def test_hold_rows_reach_the_ends_of_their_range():
-    # the first trip lies within half a code of 1.23 mV, and each row covers 255 codes either side
-    figures = measured(synthetic(supply_trip=1.23e-3 + 12.6e-3, vcm_trip=1.23e-3 - 12.6e-3))
-    assert figures["hold_supply_signed_mv"] == pytest.approx(13.83, abs=0.05)
-    assert figures["hold_vcm_signed_mv"] == pytest.approx(-11.37, abs=0.05)
+    # the first trip lies within half a code of 1.23 mV, and each row reaches 126 codes either
+    # side in steps of 64 down to 2 codes, so it brackets a trip to 2 codes, 0.1 mV
+    figures = measured(synthetic(supply_trip=1.23e-3 + 6.2e-3, vcm_trip=1.23e-3 - 6.2e-3))
+    assert figures["hold_supply_signed_mv"] == pytest.approx(7.43, abs=0.06)
+    assert figures["hold_vcm_signed_mv"] == pytest.approx(-4.97, abs=0.06)
+    with pytest.raises(sm.MeasureError, match="never crossed"):
+        measured(synthetic(supply_trip=1.23e-3 + 6.4e-3))
 
 
 @pytest.mark.parametrize("vdd, target", [(1.2, 1.26), (1.08, 1.14), (1.32, 1.26)])
@@ -288,9 +294,9 @@ def test_supply_moved_the_wrong_way_fails():
 
 
 def test_unsettled_reference_fails():
-    # the drift runs over nine periods, eight of which lie between the first and last decision
-    assert measured(synthetic(settle=15e-6))["hold_settle_uv"] == pytest.approx(15 * 8 / 9, abs=0.2)
-    with pytest.raises(sm.MeasureError, match="REFP - REFN moved by -26.7 uV during the supply"):
+    # the drift runs over seven periods, six of which lie between the first and last decision
+    assert measured(synthetic(settle=15e-6))["hold_settle_uv"] == pytest.approx(15 * 6 / 7, abs=0.2)
+    with pytest.raises(sm.MeasureError, match="REFP - REFN moved by -25.7 uV during the supply"):
         measured(synthetic(settle=-30e-6))
 
 
@@ -609,8 +615,8 @@ def fake_copy(monkeypatch, tmp_path, stops):
 
 def test_copy_restarts_at_the_last_quiet_instant(monkeypatch, tmp_path):
     waves, decks = fake_copy(monkeypatch, tmp_path, [43e-6])
-    copy, restarts = sm.run_controller(tmp_path, waves, VDD)
-    assert len(decks) == 2 and restarts == [pytest.approx(42.5e-6, abs=0.3e-6)]
+    copy, restarts, reruns = sm.run_controller(tmp_path, waves, VDD)
+    assert len(decks) == 2 and restarts == [pytest.approx(42.5e-6, abs=0.3e-6)] and reruns == []
     assert ".nodeset v(xcontrol.count_0)=1.2" in decks[1] and ".nodeset v(clk)" not in decks[1]
     assert ".nodeset" not in decks[0]
     assert copy["time"][0] == 0 and copy["time"][-1] == pytest.approx(605e-6 + sm.IDLE_SPAN, rel=1e-6)
@@ -621,10 +627,39 @@ def test_copy_restarts_at_the_last_quiet_instant(monkeypatch, tmp_path):
     assert whole["time"] == pytest.approx(copy["time"], rel=1e-9)
 
 
-def test_copy_that_stops_again_before_a_quiet_instant_fails(monkeypatch, tmp_path):
-    waves, _ = fake_copy(monkeypatch, tmp_path, [43e-6, 43.5e-6])
-    with pytest.raises(sm.MeasureError, match="no quiet instant"):
+def test_copy_that_stops_again_on_every_grid_fails(monkeypatch, tmp_path):
+    waves, decks = fake_copy(monkeypatch, tmp_path, [43e-6] + [43.5e-6] * (1 + len(sm.FINER_EDGE_STEPS)))
+    with pytest.raises(sm.MeasureError, match="no quiet instant since 4.2.*also with points every 0.1 ns"):
         sm.run_controller(tmp_path, waves, VDD)
+    assert len(decks) == 2 + len(sm.FINER_EDGE_STEPS)
+
+
+def edge_spacing(deck):
+    """Typical spacing of the CLK points through the edges, where the fit adds only a few."""
+    time, _ = pwl_points(deck, "VCLK CLK")
+    steps = np.diff(time)
+    return np.median(steps[steps < 0.6e-9])
+
+
+def test_copy_that_stops_again_reruns_on_a_finer_grid(monkeypatch, tmp_path):
+    waves, decks = fake_copy(monkeypatch, tmp_path, [43e-6, 43.5e-6])
+    copy, restarts, reruns = sm.run_controller(tmp_path, waves, VDD)
+    assert len(decks) == 3 and len(restarts) == 1
+    assert reruns == [(restarts[0], sm.FINER_EDGE_STEPS[0])]
+    # the rerun starts where the stopped piece started, from the same state, on the finer grid
+    assert decks[2].split(".tran")[1] == decks[1].split(".tran")[1]
+    assert decks[2].count(".nodeset") == decks[1].count(".nodeset") > 0
+    assert edge_spacing(decks[1]) == pytest.approx(sm.EDGE_STEP, rel=1e-3)
+    assert edge_spacing(decks[2]) == pytest.approx(0.25e-9, rel=1e-3)
+    assert copy["time"][-1] == pytest.approx(605e-6 + sm.IDLE_SPAN, rel=1e-6)
+    assert np.all(np.diff(copy["time"]) > 0)
+
+
+def test_copy_goes_back_to_the_coarse_grid_after_a_quiet_instant(monkeypatch, tmp_path):
+    waves, decks = fake_copy(monkeypatch, tmp_path, [43e-6, 43.5e-6, 63e-6])
+    _, restarts, reruns = sm.run_controller(tmp_path, waves, VDD)
+    assert len(decks) == 4 and len(restarts) == 2 and len(reruns) == 1
+    assert edge_spacing(decks[3]) == pytest.approx(sm.EDGE_STEP, rel=1e-3)
 
 
 def test_copy_that_keeps_stopping_fails(monkeypatch, tmp_path):
@@ -691,6 +726,9 @@ def test_edge_points_follow_both_edges():
     assert points[steps] == pytest.approx(10.0025e-6 - sm.EDGE_BEFORE)
     assert np.diff(points[:steps]) == pytest.approx(np.full(steps - 1, sm.EDGE_STEP))
     assert len(sm.edge_times(time, np.zeros_like(time), VDD / 2)) == 0
+    finer = sm.edge_times(time, clock, VDD / 2, 0.1e-9)
+    assert len(finer) == 2 * (int(round((sm.EDGE_BEFORE + sm.EDGE_AFTER) / 0.1e-9)) + 1)
+    assert np.diff(finer[:10]) == pytest.approx(np.full(9, 0.1e-9))
 
 
 def pwl_points(deck, name):
@@ -721,11 +759,12 @@ def test_copy_that_disagrees_withholds_only_the_power(monkeypatch, tmp_path, cap
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
-    monkeypatch.setattr(sm, "run_controller", lambda folder, waves, vdd: (copy_of(waves, trim=5), [40e-6]))
+    monkeypatch.setattr(sm, "run_controller",
+                        lambda folder, waves, vdd: (copy_of(waves, trim=5), [40e-6], [(20e-6, 0.25e-9)]))
     assert sm.main([]) == 0
     out, err = capsys.readouterr()
     assert "controller copy: the controller copy ended at trim 5" in err
-    assert "\npower_uw" not in out and "controller_restarts" not in out
+    assert "\npower_uw" not in out and "controller_restarts" not in out and "controller_reruns" not in out
     assert "trim_code = -6" in out and "bit_errors = 0" in out
 
 
@@ -739,14 +778,15 @@ def copy_run(monkeypatch, tmp_path, corner, argv):
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     ran = []
     monkeypatch.setattr(sm, "run_controller",
-                        lambda folder, waves, vdd: (ran.append(corner), (copy_of(waves, trim=-6), []))[1])
+                        lambda folder, waves, vdd: (ran.append(corner), (copy_of(waves, trim=-6), [], []))[1])
     assert sm.main(argv) == 0
     return ran
 
 
 def test_copy_runs_at_tt_only_by_default(monkeypatch, tmp_path, capsys):
     assert copy_run(monkeypatch, tmp_path, "tt", []) == ["tt"]
-    assert "\npower_uw = " in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "\npower_uw = " in out and "controller_restarts = 0" in out and "controller_reruns = 0" in out
     assert copy_run(monkeypatch, tmp_path, "slow", []) == []
     assert "\npower_uw" not in capsys.readouterr().out
 

@@ -194,7 +194,7 @@ AMOVE [supply_move_d vcm_move_d] [SUPPLY_MOVE VCM_MOVE] move_out
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd) v(vcm) v(xdut.refp) v(xdut.refn) v(xdut.vbn)
 * The first step of a clock edge after a long quiet stretch can stop the run
 * with "timestep too small", so the step is held to 50 ns.
-.tran 100n 1100u 0 50n
+.tran 100n 1040u 0 50n
 
 .control
 set wr_singlescale

@@ -44,6 +44,13 @@ wire loads) and the controller in Icarus through d_cosim. The bias and DAC bench
 block, so their figures are schematic. The controller's own current comes from its routed
 netlist on the kit's standard-cell SPICE (section 3.1).
 
+signoff's own table marks every whole-circuit row "met on the schematic". It does so because
+the bias, the trim DAC and the clock buffer are not drawn yet and enter those runs as
+schematics; the comparator, the SR latch and the input switches are simulated from their
+extracted netlists in every one of those rows, as signoff's line "Schematic of
+horvik_clock_buffer, horvik_bias, horvik_trim_dac" under each run names the only blocks that are
+not.
+
 | Row of the specification                | Limit    | tt        | slow      | fast      | Status  |
 |-----------------------------------------|----------|-----------|-----------|-----------|---------|
 | Residual offset after calibration       | 2.5 mV   | 0.53 mV   | 0.78 mV   | 0.42 mV   | met     |
@@ -437,3 +444,121 @@ The repository is arranged by the flow of the design.
 | layout/   | drawing script of the core, its pictures and the own rule measurement  |
 | tests/    | unit tests, tests/cases, tests/faults                                  |
 | doc/      | datasheet and its plots, design review, design failures, crossings, layout pictures |
+
+## 8 Trim over supply and common mode, decision noise
+
+### 8.1 The held trim in CI
+
+A trim holds only near the supply and common mode at which it was made, because the latch
+devices' share of the offset changes with both. Every slicer run therefore goes on after its
+pattern: the supply moves by 5 % towards mid range (tt and fast to 1.26 V, slow to 1.14 V) over
+5 us through a B-source in series with the supply, and after one settling period seven
+decisions bisect the trip point with the code held, in steps of 64 codes (3.2 mV) down to 2
+codes, which covers 6.3 mV either side of the first trip and brackets the new one to 0.1 mV.
+The supply then returns, VCM rises by 25 mV the same way, and seven more decisions bisect
+again. The slicer's measurement reads the
+supply and VCM back at each bisection's decisions and fails when a move did not arrive or
+REFP - REFN still moved. Rows residual_supply_move and residual_vcm_move hold both results to
+2.5 mV over the six seeds of every corner. The moves add about TBD_SLICER of core time to a
+slicer run.
+
+### 8.2 Hold range
+
+`make hold_range` (outside CI) runs the drift bench's trim and bisection with the supply and VCM
+of every decision as parameters, at tt and 27 C: a trim at 1.08 V bisected at 1.32 V and the
+reverse, and one trim at 1.2 V and 0.6 V bisected at 1.08, 1.2 and 1.32 V and at VCM from 0.5 V
+to 0.75 V in 50 mV steps. The band is the range around the calibration point within which the
+trip stays under 2.5 mV. Six seeds give an rms with about 30 % of sampling error, so the record
+below adds draws 2 to 4 of signoff's samples (`make hold_range HOLD_DRAW=2`, and so on), 24
+seeds in all. The comparator before the re-size ran the same commands on its own commit
+(the merge of the hold range bench, before the re-size).
+
+| Figure over 24 seeds, tt                               | Before      | After       |
+|--------------------------------------------------------|-------------|-------------|
+| Trip change, 1.08 V to 1.32 V, one trim at 1.2 V, rms  | 2.520 mV    | 1.113 mV    |
+| the same, largest                                      | 4.875 mV    | 2.484 mV    |
+| the same, first draw only (six seeds), rms             | 2.062 mV    | 1.582 mV    |
+| Trim at one supply end bisected at the other, rms      | 2.562 mV    | 1.133 mV    |
+| the same, largest                                      | 5.150 mV    | 2.742 mV    |
+| Largest trip at VCM 0.5 V, trim at 0.6 V               | 3.533 mV    | 1.898 mV    |
+| Largest trip at VCM 0.75 V, trim at 0.6 V              | 8.666 mV    | 4.729 mV    |
+| Supply band within 2.5 mV, every seed, trim at 1.2 V   | 1.092 to 1.32 V | 1.08 to 1.32 V |
+| VCM band within 2.5 mV, every seed, trim at 0.6 V      | 0.535 to 0.652 V | 0.500 to 0.690 V |
+| Core time, six seeds                                   | 23 to 25 min | 20 to 22 min |
+
+The re-size more than halves the trip change between the supply ends over 24 seeds (0.44 of
+before). The first draw alone reads 0.77, because its six seeds happened to draw small changes
+from the comparator before the re-size: its rms lies at 0.82 of the 24-seed figure, while the
+re-sized comparator's lies at 1.42. After the re-size a trim made at 1.2 V holds within 2.5 mV
+over the whole supply range for all 24 seeds, and a trim at 0.6 V of VCM from 0.5 V to 0.69 V.
+A part trimmed at one supply end and run at the other exceeded 2.5 mV in 2 of 48 cases
+(2.74 mV at most), so the datasheet gives the band around the calibration point and asks for a
+RST_N pulse outside it.
+
+### 8.3 Re-size
+
+The balanced bench's sizing step (`balanced_mc.py --size TRUST --ends`) runs every candidate's
+trajectory at 1.08 V and 1.32 V as well as 1.2 V, at the corner's process and 27 C. Its
+objective is the offset sigma at 1.2 V plus the rss over pairs of each pair's trip change
+between the supply ends, the change of its threshold gain times its threshold sigma. The supply
+current of the comparator and the clock buffer at ff, 1.32 V and 70 C and the delay at ss,
+1.08 V and 0 C with the 1 pF network are limits. The step re-sized M5/M6, M7/M8 and M10/M11,
+and the clock buffer's last stage follows the gate load of M7/M8, M9 and M12. Lengths were
+chosen from the kit's leakage: at ff, 1.32 V and 70 C an off NMOS leaks 1.1 nA/um at 0.13 um but
+5 to 8 nA/um from 0.5 um to 2 um, and a PMOS 2.5 nA/um at 0.13 um against 0.56 nA/um at 0.2 um.
+
+| Device       | Before       | After                            |
+|--------------|--------------|----------------------------------|
+| M5/M6        | 8/0.5        | 12/0.5, four fingers             |
+| M7/M8        | 32/0.5       | 8/2, four fingers                |
+| M10/M11      | 16/1         | 32/0.71, eight fingers           |
+| Clock stage 4| 12/0.13 N, 27/0.13 P | 7.49/0.13 N, 16.86/0.2 P |
+| Clock stages 1 to 3, PMOS | 0.13 um | 0.2 um                  |
+
+The method's figures on each comparator (schematic comparator with the extracted latch, tt,
+`balanced_mc.py --size 1.5 --ends --rounds 0`, which sizes nothing and prints the start) and
+the measured threshold gain of M5 (`--gains M1 M5` at each supply, extracted comparator, 120 to
+148 decisions a run) are listed below.
+
+| Figure                                           | Before   | After    |
+|--------------------------------------------------|----------|----------|
+| M5 threshold gain at 1.08, 1.2, 1.32 V, measured | 1.723, 1.106, 0.688 | 1.050, 0.687, 0.474 |
+| M1 threshold gain at the same supplies, measured | 0.999, 1.000, 1.000 | 1.000, 1.000, 1.000 |
+| M5/M6 trip change between the ends, method, rms  | 3.157 mV | 1.441 mV |
+| All pairs' trip change, method, rms              | 3.169 mV | 1.444 mV |
+| Offset sigma of the pairs, method                | 4.607 mV | 3.557 mV |
+| Comparator and clock buffer at ff, 1.32 V, 70 C  | 666 nA   | 414 nA   |
+| Delay at ss, 1.08 V, 0 C, method's deck          | 10.86 ns | 10.16 ns |
+
+The method's figures above were taken before the clock buffer's first three PMOS went to 0.2 um,
+which changes neither the CLKI edge nor M5's measured gains (1.050, 0.687 and 0.474 again with
+them).
+
+Per-pair Monte Carlo over seeds 1 to 36 (`balanced_mc.py --seeds 36`, extracted comparator and
+latch behind the sources of the analog top, tt, one pair drawn at a time, 1448 decisions a run,
+about 25 core-minutes) confirms the sizes. The comparator before the re-size was extracted from
+its own layout. The figures are in mV.
+
+| Pair             | Before, method | Before, Monte Carlo | After, method | After, Monte Carlo |
+|------------------|----------------|---------------------|---------------|--------------------|
+| M1/M4            | 2.146          | 2.168               | 2.132         | 2.165              |
+| M2/M3            | 2.086          | 2.119               | 2.060         | 2.100              |
+| M5/M6            | 3.307          | 3.095               | 1.666         | 1.806              |
+| M7/M8            | 0.584          | 0.602               | 0.304         | 0.396              |
+| M10/M11          | 0.729          | 0.611               | 0.927         | 0.860              |
+| total, rss       | 4.557          | 4.417               | 3.538         | 3.640              |
+| worst error      | 6.86 %         |                     | 7.76 %        |                    |
+
+M5/M6 falls from 3.095 to 1.806 mV and the total of the pairs from 4.417 to 3.640 mV, while
+M10/M11, now wider and shorter, rises from 0.611 to 0.860 mV. The method reads the re-sized
+M5/M6 8 % low and M7/M8 23 % low, and the three largest pairs stay within 8 %.
+
+### 8.4 Decision noise
+
+The decision-noise bench integrates the kit's noise densities of every device along the
+balanced trajectory with the adjoint weights and adds the kT/C of the four 1 pF nodes (Horvik
+decision noise, section 1). Row decision_noise holds the estimate to 0.8 mV rms at every corner,
+and the error rate of a 5 mV bit against the worst residual is printed beside it. The figures of
+the re-sized comparator are in the results table, and `make noise_check`, seeded transient noise
+beside every device, checked the estimate on the comparator before the re-size (Horvik decision
+noise, section 2).
