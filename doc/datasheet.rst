@@ -254,28 +254,38 @@ Across the 20 kOhm of the bench's VCM source this current lowers the common mode
 8 Noise
 =======
 
-ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise
-figures below are estimates from .noise (benches/noise.sp, ``make datasheet``). The comparator's
-own noise is the input-referred density at its symmetric DC state with the clock high,
-integrated from 1 kHz to 250 MHz, the bandwidth of a decision that forms in about 2 ns. At that
-state the latch devices weigh several times more than during the decision, where the balanced
-bench measures input-referred threshold gains of 1.05 for M5, 0.39 for M7 and 0.65 for M10
-against 7.8, 1.9 and 3.9 at the DC state, so this figure overstates them. The sampled noise of the input and reference nodes is
-the total differential noise across CINP and CINN and across REFP and REFN with the clock low.
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise of
+a decision is estimated along the decision itself. The decision-noise bench
+(benches/decision_noise.py, row decision_noise in CI) runs the comparator at its trip point
+without mismatch, integrates the kit's white noise density of every device along that
+trajectory with the weight that a current there has on the decision, refers the sum to the
+input and adds the kT/C noise of the four 1 pF nodes from .noise (Horvik decision noise,
+section 1). The figures below come from that bench in the sign-off run (extracted comparator and
+latch, no mismatch). Every one is an estimate from the kit's noise densities, not a
+measurement.
 
 ================================================ ========= ========= =========
-Noise, rms, input referred                        tt        slow      fast
+Noise of one decision, rms, input referred        tt        slow      fast
 ================================================ ========= ========= =========
-Comparator at its DC balanced state, upper bound  1.06 mV   1.96 mV   0.74 mV
-Input nodes CINP - CINN, 100 kOhm and 1 pF        89 uV     83 uV     100 uV
-Reference nodes REFP - REFN, DAC and loads        154 uV    142 uV    160 uV
+Comparator and kT/C, estimate (limit 0.8 mV)      0.501 mV  0.518 mV  0.532 mV
+Comparator alone                                  0.485 mV  0.506 mV  0.514 mV
+kT/C of the input and reference nodes             0.123 mV  0.112 mV  0.139 mV
+Flicker, 1 Hz to 50 MHz, slow drift               0.074 mV  0.070 mV  0.084 mV
+Error rate of a 5 mV bit, residual 0.78 mV        1.7e-17   1.9e-16   1.1e-15
 ================================================ ========= ========= =========
 
-The sampled input and reference nodes give about 0.18 mV together. The comparator's figure is
-an upper bound and the largest term, because its triode input pair has a low transconductance
-next to the latch devices, whose weight at the DC state is several times their weight during
-the decision. A transient noise run would settle it, which ngspice cannot make with device
-noise.
+The error rate takes a 5 mV bit against the worst residual after calibration that the
+sign-off has seen before the re-size, 0.78 mV (the re-sized comparator's worst is lower), and a
+Gaussian tail of the white noise: the bit lies 8.4, 8.1 and 7.9 sigma from the trip point. The
+flicker part changes slowly from one decision to the next and is left out of the rate. The
+largest pairs are the precharge devices M9/M12 (0.28 to 0.30 mV), whose noise the precharge
+leaves on SB and RB at the clock edge, M10/M11 (0.22 to 0.29 mV) and the input and reference
+pairs (0.21 to 0.23 mV each).
+
+A seeded transient check (``make noise_check``, outside CI) put a noise source beside every
+device and fitted the S-curve of 1400 decisions a corner. On the comparator before the re-size
+it gave 0.492 mV at tt and 0.508 mV at slow, against estimates of 0.466 mV and 0.527 mV for the
+same held sequences, each inside the check's 95 % interval (Horvik decision noise, section 2).
 
 9 Real-number model
 ===================

@@ -107,6 +107,67 @@ integral started where CLKI reaches 5 % of VDD, as the offset method starts, M9/
 adds 0.029 mV rms for each decade of the band and is left out of the error rate. The bench takes
 about 23 s of core time a corner.
 
+1.1 Re-sized comparator
+-----------------------
+
+The comparator re-sized for the trip change over supply (M5/M6 12/0.5, M7/M8 8/2, M10/M11 32/0.71,
+Horvik data slicer, section 8) gives the figures below, from the decision-noise bench in the
+sign-off run of commit 4459a49 (extracted comparator and latch, no mismatch), in mV rms. They
+are estimates from the kit's noise densities along the trajectory.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Decision noise, comparator and kT/C
+     - 0.501
+     - 0.518
+     - 0.532
+   * - Comparator alone
+     - 0.485
+     - 0.506
+     - 0.514
+   * - M1/M4
+     - 0.214
+     - 0.231
+     - 0.216
+   * - M2/M3
+     - 0.209
+     - 0.223
+     - 0.211
+   * - M5/M6
+     - 0.048
+     - 0.075
+     - 0.035
+   * - M7/M8
+     - 0.063
+     - 0.066
+     - 0.076
+   * - M9/M12
+     - 0.277
+     - 0.304
+     - 0.285
+   * - M10/M11
+     - 0.250
+     - 0.225
+     - 0.291
+   * - kT/C, inputs and references through G
+     - 0.123
+     - 0.112
+     - 0.139
+   * - Error rate at 5 mV against 0.78 mV
+     - 1.7e-17
+     - 1.9e-16
+     - 1.1e-15
+
+The wider M10/M11 adds noise at tt and fast, and the longer M7/M8 adds a little, while M5/M6 and
+the input pairs lose some. The estimate rises by 3 % at tt and 14 % at fast and falls by 5 % at
+slow, and every corner keeps its 5 mV bit more than 7.9 sigma from the trip point.
+
 2 Check by transient noise
 ==========================
 

@@ -252,9 +252,9 @@ findings and their state are listed below.
        recovered. The slicer bench sets a breakpoint every 0.5 ns through the first 10 ns of
        every clock edge, and the offset and trim benches every 0.25 ns and then every 0.5 ns on
        to 40 ns, for decisions near the trip point, and they no longer need a step cap. MIM, rhigh and the shunt were ruled out on 18 runs
-       each. The slicer keeps a 50 ns step cap, because without one two tt samples stop at
-       the first step of an edge, for a reason not known (Horvik design failures, section
-       5.6).
+       each. The slicer keeps a step cap, 100 ns since the held bisections were appended
+       (50 ns before), because without one two tt samples stop at the first step of an edge,
+       for a reason not known (Horvik design failures, section 5.6).
      - Rows residual_offset, cal_cycles and function, all 18 samples and the nominal run.
    * - B2
      - Offset bisections stop at a clock edge (tt samples 8 and 23, node vcm), and a stopped
@@ -509,7 +509,9 @@ section 8, and V4 belongs to the threshold part.
        were re-sized and redrawn common-centroid (README, section 8).
      - Rows residual_supply_move and residual_vcm_move at every corner over six seeds, rows
        offset_sigma_resized and analog_power, and ``make hold_range`` (outside CI, recorded
-       in the README, section 8, and the datasheet, section 3).
+       in the README, section 8, and the datasheet, section 3.1). Over 24 seeds the trip
+       change from 1.08 V to 1.32 V fell from 2.52 to 1.11 mV rms, and M5's threshold gain
+       now reads 1.05, 0.69 and 0.47 at 1.08, 1.2 and 1.32 V.
    * - V2
      - The bit-error rows run on noiseless transients, and the datasheet's noise bound
        (1.96 mV rms at slow) would give about 1.6 % errors on a 5 mV bit.
@@ -523,7 +525,8 @@ section 8, and V4 belongs to the threshold part.
        top, which take the delay at slow from 10.90 ns to 11.52 ns.
      - margin
      - The capacitors are in benches/delay.sp.
-     - Row delay at slow, and the README's and datasheet's delay figures.
+     - Row delay at slow: 10.82 ns with the capacitors and the re-sized comparator, and the
+       README's and datasheet's delay figures.
    * - V4
      - During the supply ramp at slow the half cell's drain reaches 2.98 V in simulation,
        because VC and the unit drains float.

@@ -412,7 +412,8 @@ that failed its Newton iteration across the comparator's decision was never reco
 ngspice starts every retry of a compiled Verilog-A device from the failed iterate. The slicer,
 offset and trim benches now set breakpoints through the first 10 ns of every clock edge (the
 offset and trim benches on to 40 ns), and every run finishes (design failures, section 5.6).
-The offset and trim benches need no step cap any more, while the slicer keeps a 50 ns cap.
+The offset and trim benches need no step cap any more, while the slicer keeps a 100 ns cap (50 ns
+until the held bisections were appended, section 8.5).
 signoff/pending holds one row of the project's own: outside CI, the controller's transistor copy
 still stops in the supply ramp at slow and, on the waves of the sign-off run of commit f260214,
 5 us after CAL_DONE at fast, so the datasheet has no controller current at slow and keeps the
