@@ -193,8 +193,9 @@ AMOVE [supply_move_d vcm_move_d] [SUPPLY_MOVE VCM_MOVE] move_out
 .save v(clk) v(rst_n) v(dout) v(cal_done) v(phase2) v(phase1) v(phase0) v(inp) v(inn) i(vsupply) i(vvcm)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd) v(vcm) v(xdut.refp) v(xdut.refn) v(xdut.vbn)
 * The first step of a clock edge after a long quiet stretch can stop the run
-* with "timestep too small", so the step is held to 50 ns.
-.tran 100n 1040u 0 50n
+* with "timestep too small", so the step is held to 100 ns, which 21 runs at
+* three corners passed; 50 ns cost 29 % of the points for 4 % of the time.
+.tran 100n 1040u 0 100n
 
 .control
 set wr_singlescale
