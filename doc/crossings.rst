@@ -187,5 +187,6 @@ close to n UT, where the loop's gain of about V(G1) / (n UT) nears one and the C
 collapses. The sensing device became 1.5/16 with R_C of 101 segments, the CTAT mirror 1.5 loop
 currents and the VBN diode 37 units. V(xbias.g1) is now 0.096 V at ff_wcs, the DAC step 1.011 mV,
 and the trim ranges 31.69 and 30.71 mV there (signoff/crossing.toml in CI, drawn core
-extracted). That configuration keeps the case as a row. Gate areas of 64 um2 and more on the
+extracted), and 31.45 and 30.42 mV with the re-sized comparator (CI run of commit 849651a).
+That configuration keeps the case as a row. Gate areas of 64 um2 and more on the
 sensing device made the loop ring, so the device stays small.

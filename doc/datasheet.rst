@@ -138,33 +138,40 @@ seeds a corner in the sign-off run. Offsets are input referred.
 ================================== ========= ========= ========= ========= ==========================
 Parameter                          tt        slow      fast      Limit     Run, source
 ================================== ========= ========= ========= ========= ==========================
-Residual offset after calibration  0.53 mV   0.78 mV   0.42 mV   2.5 mV    slicer, extracted
-Offset sigma before trim           4.06 mV                       8 mV      offset, 30 seeds, extracted
-Offset at mid code, no mismatch    0.84 mV   0.97 mV   0.72 mV   11.5 mV   offset, extracted (1)
-Trim range below mid code          38.23 mV  40.14 mV  35.94 mV  30 mV min trim, extracted
-Trim range above mid code          37.01 mV  38.87 mV  34.81 mV  30 mV min trim, extracted
-Largest trim step                  1.195 mV  1.255 mV  1.123 mV  1.6 mV    trim, extracted
+Residual offset after calibration  0.67 mV   0.38 mV   0.33 mV   2.5 mV    slicer, extracted
+Residual after a 5 % supply move   1.20 mV   1.00 mV   0.70 mV   2.5 mV    slicer, extracted (1)
+Residual after a 25 mV VCM move    0.30 mV   0.90 mV   0.60 mV   2.5 mV    slicer, extracted (1)
+Offset sigma before trim           3.99 mV                       8 mV      offset, 30 seeds, extracted
+Offset at mid code, no mismatch    1.09 mV   1.28 mV   0.97 mV   11.5 mV   offset, extracted (1)
+Trim range below mid code          37.89 mV  39.94 mV  35.60 mV  30 mV min trim, extracted
+Trim range above mid code          36.72 mV  38.67 mV  34.52 mV  30 mV min trim, extracted
+Largest trim step                  1.185 mV  1.249 mV  1.113 mV  1.6 mV    trim, extracted
 Largest DAC step, six seeds, G = 1 1.380 mV  1.489 mV  1.270 mV  1.6 mV    dac_step, schematic (1)
-Reference-to-input gain G          0.970     0.958     0.973               trim, extracted
-Trip drift, 0 C to 70 C, trim ends 0.051 mV  0.165 mV  0.065 mV  1.2 mV    drift, extracted (1)
-Residual at 70 C after trim at 0 C 0.68 mV   0.68 mV   0.40 mV   2.5 mV    drift, three seeds (1)
+Reference-to-input gain G          0.962     0.953     0.964               trim, extracted
+Trip drift, 0 C to 70 C, trim ends 0.151 mV  0.467 mV  0.037 mV  1.2 mV    drift, extracted (1)
+Residual at 70 C after trim at 0 C 0.91 mV   0.77 mV   1.20 mV   2.5 mV    drift, three seeds (1)
 Reference current within 10 %      53.1 us   84.6 us   36.4 us   200 us    startup, schematic
 Calibration cycles                 58        58        58        64        slicer, extracted
-Delay, 1 mV overdrive, 20 fF       9.6 ns    10.90 ns  9.95 ns   20 ns     delay at slow, model bench
-                                                                           at tt and fast, extracted
+Delay, 1 mV overdrive, 20 fF       9.35 ns   10.82 ns  9.87 ns   20 ns     delay at slow, extracted,
+                                                                           1 pF network; tt and fast
+                                                                           from the model bench (3)
+Noise of one decision, estimate    0.501 mV  0.518 mV  0.532 mV  0.8 mV    decision_noise (1)
 Bit errors, 5 mV pattern           0         0         0         0         slicer, extracted
-Supply power after calibration     0.639 uW  n/a (3)   2.73 uW   1.5 uW    slicer, extracted (2)
-Current from VCM                   165 nA    132 nA    230 nA              slicer, extracted
-Energy per decision, 1 mV          0.86 pJ   at slow                       delay, extracted
+Supply power after calibration     0.641 uW  n/a (4)   2.35 uW   1.5 uW    slicer, extracted (2)
+Analog power after calibration     0.562 uW  0.374 uW  1.171 uW  1.2 uW    slicer, six seeds (1)
+Current from VCM                   165 nA    134 nA    231 nA              slicer, extracted
+Energy per decision, 1 mV          0.97 pJ   at slow                       delay, extracted
 ================================== ========= ========= ========= ========= ==========================
 
 (1) A row of the project's own. (2) The row binds at tt. The figure includes the controller's
 current from its routed netlist on the kit's standard cells (section 10.3). The sign-off runs
-that copy at tt, and the fast figure comes from ``make controller_corners`` on the waves of fast
-sample 1 of the sign-off run of commit e1c6eb5, because on those of the current sign-off run the
-copy stopped at 610 us, after CAL_DONE (design failures, section 5.7). (3) The controller copy
-at slow stopped during the supply ramp (design failures, section 5.7), so slow has no figure
-with the controller. The analog blocks alone draw 0.361 to 0.370 uW there.
+that copy at tt. The fast figure adds the controller's 901 nA after CAL_DONE from ``make
+controller_corners`` on the waves of fast sample 1 of the sign-off run of commit e1c6eb5 to the
+power bench's analog blocks (section 6). (3) The model bench's delay at tt and fast, middle of
+three seeds, from its own two-period transient without the delay bench's 1 mV overdrive set-up.
+(4) The controller copy at slow
+stopped during the supply ramp (design failures, section 5.7), so slow has no figure with the
+controller. The analog blocks alone draw 0.370 to 0.374 uW there.
 
 6 Supply current by block
 =========================
@@ -215,7 +222,7 @@ total. The copy at slow stopped during the supply ramp.
 
 Each rising clock edge pulls charge through the gates of the input pair, and each falling edge
 returns it. The 1 pF MIM capacitor on each comparator input holds the disturbance at the pins
-small. The kickback bench (benches/kickback.sp, ``make datasheet``) runs the analog top at mid
+small. The kickback bench (benches/kickback.sp, ``make datasheet`` on commit 849651a) runs the analog top at mid
 code with a 5 mV input behind 100 kOhm and reads the pins INP and INN around the third rising
 edge and the falling edge after it. Settling counts until the differential disturbance stays
 within 0.05 mV.
@@ -223,12 +230,12 @@ within 0.05 mV.
 ============================== ========= ========= =========
 Pins INP and INN               tt        slow      fast
 ============================== ========= ========= =========
-Rising edge, differential      6.9 mV    5.2 mV    7.5 mV
-Rising edge, common mode       8.5 mV    5.4 mV    11.7 mV
-Rising edge, settling          187 ns    153 ns    201 ns
-Falling edge, differential     10.9 mV   5.3 mV    15.6 mV
-Falling edge, common mode      5.6 mV    2.7 mV    8.1 mV
-Falling edge, settling         73 ns     15 ns     118 ns
+Rising edge, differential      6.1 mV    5.1 mV    6.1 mV
+Rising edge, common mode       8.5 mV    5.7 mV    11.6 mV
+Rising edge, settling          203 ns    182 ns    203 ns
+Falling edge, differential     10.0 mV   5.0 mV    14.4 mV
+Falling edge, common mode      5.3 mV    2.6 mV    7.7 mV
+Falling edge, settling         76 ns     22 ns     127 ns
 ============================== ========= ========= =========
 
 Every disturbance settles within 0.25 us, against the 5 us between the edges, so the detector
@@ -312,19 +319,20 @@ corner, model bench, extracted core). STEP and HALF are reference-side figures.
 Corner      OFFSET          STEP          G               HALF          DELAY         Codes, model
                                                                                       against circuit
 =========== =============== ============= =============== ============= ============= ===============
-tt          -4.83 to 0.45   1.225 to      0.964 to 0.971  0.760 to      9.58 to       equal, +1, equal
-            mV              1.289 mV                      0.779 mV      9.67 ns
-slow        -6.27 to 1.55   1.301 to      0.951 to 0.959  0.902 to      11.48 to      equal, +1, equal
-            mV              1.371 mV                      0.919 mV      11.66 ns
-fast        -4.17 to -0.23  1.147 to      0.967 to 0.974  0.653 to      9.92 to       equal
-            mV              1.207 mV                      0.672 mV      9.98 ns
+tt          -5.39 to 1.58   1.210 to      0.956 to 0.967  0.742 to      9.34 to       equal
+            mV              1.224 mV                      0.764 mV      9.37 ns
+slow        -6.83 to 1.61   1.280 to      0.948 to 0.959  0.882 to      11.01 to      equal
+            mV              1.301 mV                      0.908 mV      11.07 ns
+fast        -3.83 to 1.52   1.134 to      0.958 to 0.968  0.637 to      9.85 to       equal
+            mV              1.148 mV                      0.655 mV      9.88 ns
 =========== =============== ============= =============== ============= ============= ===============
 
-The model's code never differs from the transistors' by more than one code, which the row
-model_code allows. The model reads the circuit's figures, so a fault in the circuit moves the
-model too: with both DAC loads drawn 12.8 um long instead of 17.8 um (the planted fault
-tests/faults/dac_load_length.patch), STEP falls from 1.225 to 0.890 mV at tt and the trim
-range from 38.2 to 28.0 mV, which the trim rows catch.
+The model's code equals the transistors' in all nine runs, and the row model_code allows one
+code. The model reads the circuit's figures, so a fault in the circuit moves the model too: with
+both DAC loads drawn 12.8 um long instead of 17.8 um (the planted fault
+tests/faults/dac_load_length.patch), STEP fell from 1.225 to 0.890 mV at tt and the trim range
+from 38.2 to 28.0 mV in the fault run of the sign-off before the re-size, which the trim rows
+catch.
 
 10 Controller
 =============
@@ -384,10 +392,10 @@ sign-off run.
 ============================================ ========== ========== ========== ======================
 Controller supply current                    tt         slow       fast       Run, source
 ============================================ ========== ========== ========== ======================
-During calibration, release to CAL_DONE      152.8 nA   n/a        1008 nA    slicer, standard cells
+During calibration, release to CAL_DONE      153.6 nA   n/a        1008 nA    slicer, standard cells
 After CAL_DONE, clock stopped                66.3 nA    n/a        901.3 nA   slicer, standard cells
-Restarts of the copy                         0          stopped    2          (design failures 5.7)
-Core time of the copy                        624 s      n/a        813 s
+Restarts of the copy                         1          stopped    2          (design failures 5.7)
+Core time of the copy                        717 s      n/a        813 s
 ============================================ ========== ========== ========== ======================
 
 At slow the copy stopped with 'timestep too small' 3.5 us into the supply ramp, before the
@@ -395,7 +403,9 @@ first clock edge, where it has no quiet instant to restart from, so slow has no 
 on the waves of the sign-off run of commit e1c6eb5, it stopped twice and restarted from the
 quiet instants at 37.3 us and 297.3 us, and it still ended at the bench's CAL_DONE and code. On
 the waves of the current sign-off run it stopped at 610 us, after CAL_DONE, with no quiet
-instant to restart from, so the fast column keeps the earlier figures.
+instant to restart from, so the fast column keeps the earlier figures. The tt column comes from
+the CI run of commit 849651a, where the copy restarted once, from 67.2 us, and needed no rerun
+on a finer grid (design failures, section 6.8).
 
 11 Area
 =======
@@ -422,9 +432,8 @@ Total                21600 um2    about, with the controller at its cell area
 12 Curves
 =========
 
-The curves below are made by doc/plots.py (``make datasheet``) from the sign-off run of commit
-f260214 and the datasheet runs made beside it. The later sign-off run changed only the offset
-bench's step control, and its slicer, trim, delay and start-up figures are the same.
+The curves below are made by doc/plots.py (``make datasheet``) from the CI run of commit
+849651a on a fresh clone and the datasheet runs made on that clone after it.
 
 .. figure:: plot_trip_code.png
 
@@ -432,9 +441,8 @@ bench's step control, and its slicer, trim, delay and start-up figures are the s
 
 .. figure:: plot_offset_histogram.png
 
-   Figure 3. Offset before trim (offset bench, tt, 30 samples) and residual after trim (slicer
-   bench, the 18 mismatch samples at the three corners), sign-off run of commit f260214, whose
-   offset bench still had a 10 ns step cap (sigma 4.05 mV), extracted.
+   Figure 3. Offset before trim (offset bench, tt, 30 samples, sigma 3.99 mV) and residual after
+   trim (slicer bench, the 18 mismatch samples at the three corners), extracted.
 
 .. figure:: plot_startup.png
 
@@ -442,7 +450,8 @@ bench's step control, and its slicer, trim, delay and start-up figures are the s
 
 .. figure:: plot_delay.png
 
-   Figure 5. Clock to DOUT against overdrive, slow corner, delay bench, extracted.
+   Figure 5. Clock to DOUT against overdrive, slow corner, delay bench with the 1 pF network,
+   extracted.
 
 .. figure:: layout_comparator.png
 

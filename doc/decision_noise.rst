@@ -166,7 +166,9 @@ are estimates from the kit's noise densities along the trajectory.
 
 The wider M10/M11 adds noise at tt and fast, and the longer M7/M8 adds a little, while M5/M6 and
 the input pairs lose some. The estimate rises by 3 % at tt and 14 % at fast and falls by 5 % at
-slow, and every corner keeps its 5 mV bit more than 7.9 sigma from the trip point.
+slow, and every corner keeps its 5 mV bit more than 7.9 sigma from the trip point. The
+transient check of section 2 ran on the comparator before the re-size and has not been run on
+this one.
 
 2 Check by transient noise
 ==========================

@@ -387,3 +387,22 @@ bench named in the note, except where a note says the drawn core was extracted.
    buffer's supply with tens of nA while CLKI is high. The first three PMOS of the clock buffer
    went from 0.13 um to 0.2 um, as its last stage had, which took 14 nA from the clock buffer
    and left 1.151 to 1.183 uW over the same seeds.
+
+6.7 Held bisections over the CI budget
+   The first held bisections took two settling periods and nine decisions after each move and
+   ran the slicer to 1100 us. A slicer run at slow without mismatch then took 438 s of core
+   time against 345 s for the run without them (one run alone, this machine), and the whole
+   sign-off of signoff/horvik.toml took 218 core-minutes, over the 200 that CI allows. Each
+   bisection now takes one settling period and seven decisions from 64 codes, which still
+   brackets the trip to 0.1 mV within 6.3 mV of the first trip, the run ends at 1040 us, and the
+   step cap went from 50 ns to 100 ns. The quiet stretches held at the cap had made 29 % of the
+   points, but the points through the clock edges cost most of the time, so the cap gave about
+   4 % and the shorter bisections most of the rest. The same run at slow now takes 332 s.
+
+6.8 Controller copy stopped after CAL_DONE at tt
+   In the sign-off run of commit 4459a49 the controller copy at tt stopped at 610.003 us, 3.5 us
+   after its restart from the quiet instant at 606.5 us, so the power row had no figure. A rerun
+   of that piece with points every 0.25 ns or 0.1 ns through the input edges passed (0.25 ns:
+   93 s of core time for the remaining 48 us), while 0.5 ns stopped again at the same instant.
+   The copy now reruns such a piece on the finer grids before it gives up, and the post step on
+   that run's waves printed 0.6408 uW with one restart and one rerun.

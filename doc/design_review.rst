@@ -469,9 +469,12 @@ remaining blocks are later parts of the plan, and each finding names the part th
        core-minutes against 200.
      - serious
      - New cases are appended to runs that CI makes anyway.
-     - Held in this part: the supply and VCM moves are appended to the slicer runs, and the
-       decision noise is a short command bench (README, section 8). The threshold cases follow
-       the same rule in the threshold part.
+     - In this part the supply and VCM moves are appended to the slicer runs, and the decision
+       noise is a short command bench. A slicer run at slow now costs 332 s alone against
+       345 s before, but the whole CI run measured 229.3 core-minutes on a machine that ran
+       the earlier commit's slicer about 20 % slower than when its 174 core-minutes were
+       recorded, so signoff/pending keeps the CI time open (README, section 8.5). The
+       threshold cases follow the same rule in the threshold part.
    * - U5
      - RST_N low after CAL_DONE with the controller's supply off lets CAL float mid-rail while
        the gated supply ramps.

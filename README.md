@@ -34,10 +34,9 @@ from their extracted netlists. The datasheet is doc/datasheet.rst.
 
 ## 1 Results
 
-The figures below come from one whole `.ci/run` on a fresh clone (commit 364fe3e; the commits
-after it changed documentation only), with the
-corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast
-(ff, 1.32 V, 70 C, passives bcs). Every
+The figures below come from one whole `.ci/run` on a fresh clone (commit 849651a; the commits
+after it changed documentation only), with the corners of the specification: tt (1.2 V, 27 C),
+slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). Every
 whole-circuit figure simulates the extracted comparator, SR latch and input switches with the
 bias, trim DAC and clock buffer as schematics (hand-written transistor netlists with estimated
 wire loads) and the controller in Icarus through d_cosim. The bias and DAC benches hold no drawn
@@ -46,57 +45,67 @@ netlist on the kit's standard-cell SPICE (section 3.1).
 
 signoff's own table marks every whole-circuit row "met on the schematic". It does so because
 the bias, the trim DAC and the clock buffer are not drawn yet and enter those runs as
-schematics; the comparator, the SR latch and the input switches are simulated from their
-extracted netlists in every one of those rows, as signoff's line "Schematic of
-horvik_clock_buffer, horvik_bias, horvik_trim_dac" under each run names the only blocks that are
-not.
+schematics. The comparator, the SR latch and the input switches are simulated from their
+extracted netlists in every one of those rows, and signoff's line "Schematic of
+horvik_clock_buffer, horvik_bias, horvik_trim_dac" under each run names the blocks that are not.
 
 | Row of the specification                | Limit    | tt        | slow      | fast      | Status  |
 |-----------------------------------------|----------|-----------|-----------|-----------|---------|
-| Residual offset after calibration       | 2.5 mV   | 0.53 mV   | 0.78 mV   | 0.42 mV   | met     |
-| Offset sigma before trim, 30 samples    | 8 mV     | 4.06 mV   |           |           | met     |
-| Trim range below mid code               | 30 mV    | 38.23 mV  | 40.14 mV  | 35.94 mV  | met     |
-| Trim range above mid code               | 30 mV    | 37.01 mV  | 38.87 mV  | 34.81 mV  | met     |
-| Largest trim step                       | 1.6 mV   | 1.195 mV  | 1.255 mV  | 1.123 mV  | met     |
+| Residual offset after calibration       | 2.5 mV   | 0.67 mV   | 0.38 mV   | 0.33 mV   | met     |
+| Offset sigma before trim, 30 samples    | 8 mV     | 3.99 mV   |           |           | met     |
+| Trim range below mid code               | 30 mV    | 37.89 mV  | 39.94 mV  | 35.60 mV  | met     |
+| Trim range above mid code               | 30 mV    | 36.72 mV  | 38.67 mV  | 34.52 mV  | met     |
+| Largest trim step                       | 1.6 mV   | 1.185 mV  | 1.249 mV  | 1.113 mV  | met     |
 | Reference current settled (10 %)        | 200 us   | 53.1 us   | 84.6 us   | 36.4 us   | met, schematic |
 | Calibration cycles                      | 64       | 58        | 58        | 58        | met     |
-| Delay at 1 mV overdrive into 20 fF      | 20 ns    |           | 10.90 ns  |           | met     |
-| Supply power after calibration          | 1.5 uW   | 0.639 uW  |           |           | met, controller included |
+| Delay at 1 mV overdrive into 20 fF      | 20 ns    |           | 10.82 ns  |           | met, 1 pF network |
+| Supply power after calibration          | 1.5 uW   | 0.641 uW  |           |           | met, controller included |
 | Bit errors, 5 mV pattern, no mismatch   | 0        | 0         |           |           | met     |
 | Bit errors, 5 mV pattern, mismatch      | 0        | 0         | 0         | 0         | met     |
-| Model code against the transistors      | 1 code   | 1         | 1         | 0         | met, model bench |
+| Model code against the transistors      | 1 code   | 0         | 0         | 0         | met, model bench |
 | Controller bench failures               | 0        | 0         |           |           | met, model in Icarus |
 | Controller bench checks                 | 100 min  | 3068      |           |           | met     |
 | Unknown outputs after reset (Icarus)    | 0        | 0         |           |           | met     |
 | Controller timing violations            | 0        | 0         |           |           | met, stock flow |
 | Controller worst slack, slow, 5 % derate| 0 ns min | 0.363 ns  |           |           | met, stock flow |
 | Controller worst slack, fast, 5 % derate| 0 ns min | 0.089 ns  |           |           | met, stock flow |
-| Balanced method against Monte Carlo     | 25 %     | 6.37 %    |           |           | met (stretch) |
-| Residual offset, stretch                | 1.5 mV   | 0.53 mV   | 0.78 mV   | 0.42 mV   | met (stretch) |
+| Balanced method against Monte Carlo     | 25 %     | 18.76 %   |           |           | met (stretch) |
+| Residual offset, stretch                | 1.5 mV   | 0.67 mV   | 0.38 mV   | 0.33 mV   | met (stretch) |
 
 The residual, calibration-cycle and bit-error figures with mismatch are the worst of six fixed
 seeds a corner, and every one of the 18 runs finishes. The model row
 is the largest difference between the model's final code and that of a transistor search on the
 same netlist and seed, three seeds a corner. The power row binds at tt, where the analog blocks
-draw 0.559 uW and the controller 66.3 nA after CAL_DONE (0.080 uW); the controller draws 153 nA
-during calibration.
+draw 0.561 uW and the controller 66.3 nA after CAL_DONE (0.080 uW); the controller draws 154 nA
+during calibration. The balanced method reads M5/M6 of the re-sized comparator 19 % low on the
+bench's 12 seeds, and 8 % low over 36 seeds (section 8.3).
 
 The project's own rows, in the same run, are listed below.
 
 | Own row                                                | Limit     | tt        | slow      | fast      |
 |--------------------------------------------------------|-----------|-----------|-----------|-----------|
 | Loop shares at 200 us, PTAT and CTAT                   | 0.9 min   | 1, 1      | 1, 1      | 1, 1      |
-| Trip drift 0 C to 70 C at both trim ends, no mismatch  | 1.2 mV    | 0.051 mV  | 0.165 mV  | 0.065 mV  |
-| Residual at 70 C after a trim at 0 C, three seeds      | 2.5 mV    | 0.68 mV   | 0.68 mV   | 0.40 mV   |
-| Residual of parts trimmed 20 to 31 codes from mid      | 2.5 mV    | 0.96 mV   | 1.15 mV   | 0.40 mV   |
-| Offset at mid code without mismatch, magnitude         | 11.5 mV   | 0.84 mV   | 0.97 mV   | 0.72 mV   |
+| Trip drift 0 C to 70 C at both trim ends, no mismatch  | 1.2 mV    | 0.151 mV  | 0.467 mV  | 0.037 mV  |
+| Residual at 70 C after a trim at 0 C, three seeds      | 2.5 mV    | 0.91 mV   | 0.77 mV   | 1.20 mV   |
+| Residual of parts trimmed 20 to 31 codes from mid      | 2.5 mV    | 0.21 mV   | 0.49 mV   | 0.91 mV   |
+| Offset at mid code without mismatch, magnitude         | 11.5 mV   | 1.09 mV   | 1.28 mV   | 0.97 mV   |
 | Largest DAC step with mismatch, six seeds, G = 1       | 1.6 mV    | 1.380 mV  | 1.489 mV  | 1.270 mV  |
+| Residual after a 5 % supply move, code held, six seeds | 2.5 mV    | 1.20 mV   | 1.00 mV   | 0.70 mV   |
+| Residual after a 25 mV VCM move, code held, six seeds  | 2.5 mV    | 0.30 mV   | 0.90 mV   | 0.60 mV   |
+| Offset sigma before trim, re-sized comparator, 30 seeds| 4.0 mV    | 3.99 mV   |           |           |
+| Analog supply power after calibration, six seeds       | 1.2 uW    | 0.562 uW  | 0.374 uW  | 1.171 uW  |
+| Noise of one decision, estimate                        | 0.8 mV    | 0.501 mV  | 0.518 mV  | 0.532 mV  |
 
 The trim-ends row widens XM1 or XM4 of the extracted comparator by 11 %, so the search ends 20
 to 31 codes from mid scale, and bisects the trip point after the trim. The crossing
 configuration signoff/crossing.toml holds the trim range at ff, 1.32 V, 70 C with wcs passives,
-where the first bias missed: 31.69 and 30.71 mV (extracted core). The other crossings are in
-doc/crossings.rst.
+where the first bias missed: 31.45 and 30.42 mV (extracted core, 31.69 and 30.71 mV before the
+re-size). The other crossings are in doc/crossings.rst. The re-sized
+comparator moves more with temperature at slow (0.467 mV against 0.165 mV) and its residual at
+70 C after a trim at 0 C reaches 1.20 mV at fast (0.68 mV before), both within their rows. The
+offset sigma of the re-sized comparator, 3.99 mV, meets its 4.0 mV target with little to spare,
+and its 30 samples span -6.41 to +11.22 mV. The held-trim rows, the analog power row and the
+noise row are described in section 8.
 
 The DAC step, REFP - REFN for one code with G = 1, is listed below against temperature
 (`make dac_temp`, schematic, no mismatch). The step falls slightly with temperature on purpose,
@@ -112,37 +121,37 @@ More figures are listed below.
 
 | Figure                                                | Value                 | Run                                    |
 |-------------------------------------------------------|-----------------------|----------------------------------------|
-| Analog supply power with mismatch, six seeds          | 0.554 to 0.567 uW (tt), 0.361 to 0.370 uW (slow), 1.520 to 1.537 uW (fast) | slicer bench in CI |
-| Controller current, calibration and after CAL_DONE    | 153 nA and 66.3 nA (tt) | slicer bench in CI, standard cells   |
-| Controller current at fast, calibration and after CAL_DONE | 1008 nA and 901 nA, 2 restarts; slow: the copy stopped in the supply ramp | `make controller_corners` on sample 1 of the sign-off run of commit e1c6eb5; on that of f260214 and later the fast copy stopped at 610 us |
-| Current drawn from VCM by the DAC loads               | 165 nA (tt), 130 to 136 nA (slow), 226 to 236 nA (fast) | slicer bench in CI |
+| Analog supply power with mismatch, six seeds          | 0.556 to 0.562 uW (tt), 0.370 to 0.374 uW (slow), 1.158 to 1.171 uW (fast) | slicer bench in CI |
+| Controller current, calibration and after CAL_DONE    | 154 nA and 66.3 nA (tt) | slicer bench in CI, standard cells   |
+| Controller current at fast, calibration and after CAL_DONE | 1008 nA and 901 nA, 2 restarts; slow: the copy stopped in the supply ramp | `make controller_corners` on sample 1 of the sign-off run of commit e1c6eb5; on that of f260214 the fast copy stopped at 610 us |
+| Current drawn from VCM by the DAC loads               | 165 nA (tt), 127 to 134 nA (slow), 224 to 231 nA (fast) | slicer bench in CI |
 | Cycles with more than one DOUT transition             | 0 in every run        | slicer bench in CI                     |
 | Final TRIM code without mismatch                      | -1 (tt)               | slicer bench in CI, tt                 |
-| Offset before trim, 30 seeds                          | -7.03 to +10.53 mV    | offset bench in CI, tt                 |
-| Reference-to-input gain G                             | 0.970 (tt), 0.958 (slow), 0.973 (fast) | trim bench in CI  |
-| Bias and DAC supply current                           | 281 nA (tt), 218 nA (slow), 431 nA (fast) | start-up bench in CI, schematic |
-| Area of the drawn core                                | 1393.5 um2 comparator, 659.7 um2 SR latch, 301.7 um2 switches | signoff/core.toml in CI |
+| Offset before trim, 30 seeds                          | -6.41 to +11.22 mV    | offset bench in CI, tt                 |
+| Reference-to-input gain G                             | 0.962 (tt), 0.953 (slow), 0.964 (fast) | trim bench in CI  |
+| Bias and DAC supply current                           | 281 nA (tt), 219 nA (slow), 431 nA (fast) | start-up bench in CI, schematic |
+| Area of the drawn core                                | 1698.2 um2 comparator, 659.7 um2 SR latch, 301.7 um2 switches | signoff/core.toml in CI |
 | Controller cell area                                  | 2408 um2 in a 9765 um2 core | flow bench in CI                 |
 
-The fast corner's analog blocks draw 1.52 to 1.54 uW, above the 1.5 uW that the specification
-sets at tt only, and leakage of the comparator's wide latch devices at 70 C makes most of it. The
-controller's standard cells leak more still at fast: 901 nA after CAL_DONE (copy on the waves
-of the sign-off run of commit e1c6eb5) against 66.3 nA at tt, so the macro draws about 2.7 uW
-there. The datasheet (doc/datasheet.rst, section 6) gives the supply current of every block at
-each corner.
+The re-sized comparator and clock buffer keep the analog blocks under 1.2 uW at every corner
+(1.52 to 1.54 uW at fast before). The controller's standard cells leak more than all the analog
+blocks together at fast: 901 nA after CAL_DONE (copy on the waves of the sign-off run of commit
+e1c6eb5) against 66.3 nA at tt, so the macro draws about 2.4 uW there. The datasheet
+(doc/datasheet.rst, section 6) gives the supply current of every block at each corner.
 
 ### 1.1 Run time
 
-One slicer run simulates 880 us: power-up, calibration until CAL_DONE at 605 us, ten bisection
-decisions and the 16-bit pattern, in about 4.7 core-minutes with the drawn core extracted (270
-to 290 s in runs of the sign-off netlists outside signoff). At tt without mismatch its post step
-then runs the controller copy up to 50 us past CAL_DONE, which took 624 s of core time without a
-restart in the CI run. The whole `.ci/run` on a fresh clone took 35.6 minutes on 8 cores and 174
-core-minutes (172.0 user, 1.8 system), so about 87 minutes on 2 cores, within the 120 minutes
-that CI allows. The wall time is above the 30 minutes that CI aims at, because the copy runs
-after the tt slicer run and ends the sign-off alone; the sign-off's spec group took 29 minutes
-of it and its planted faults 4. The offset and trim bisections take one clock edge a decision,
-which cut an offset sample from about 125 s to about 45 s of core time.
+One slicer run simulates 1040 us: power-up, calibration until CAL_DONE at 605 us, ten bisection
+decisions, the 16-bit pattern and the two held bisections (section 8.1), in 360 to 430 s of
+wall time a run in the CI run, eight at a time, with the drawn core extracted. At tt without
+mismatch its post step then runs the controller copy up to 50 us past CAL_DONE, which took 717 s
+of core time with one restart in the CI run. The whole `.ci/run` on a fresh clone of commit
+849651a took 45.2 minutes on 8 cores and 229.3 core-minutes (227.3 user, 2.0 system), over the
+200 core-minutes that CI allows, so signoff/pending lists it (section 8.5). The sign-off of
+signoff/horvik.toml took 36 minutes of the wall time for its rows and 4.6 for its planted
+faults, and the tt slicer run with its copy, 18 minutes, ends it alone. The offset and trim
+bisections take one clock edge a decision, which cut an offset sample from about 125 s to about
+45 s of core time.
 
 ## 2 Running it
 
@@ -280,6 +289,9 @@ for each finger and summed by role. The extracted capacitors between the inner n
 and the charge that a threshold shift moves enters as a current through its time derivative.
 The window starts early because the channel of M7 forms while CLKI rises.
 
+The figures of this section were taken on the comparator before its re-size (section 8.3),
+whose own figures are in section 8.
+
 The bench is benches/balanced_mc.py, a command bench of signoff/horvik.toml:
 
     make balanced      # signoff sim signoff/horvik.toml balanced --corner tt --samples 0
@@ -340,6 +352,9 @@ smallest pair.
 
 ### 5.1 Sizing step
 
+This section records the sizing steps at one supply, which the product did not take. The
+re-size at both supply ends that it did take is in section 8.3.
+
 The method's sizing step moves gate area between the quad, M5/M6, M7/M8 and M10/M11 at
 constant total area, while the regeneration time constant of the DC state does not grow. Each
 group stays within a factor of 1.5 of its area, and the kit's data of each device are scaled
@@ -350,8 +365,8 @@ with its width on the trajectory of the product sizes:
         --optimise --trust 1.5 --write build/balanced/sized_comparator.spice
 
 The step widened M1 to M4 to 5.99 um and M5/M6 to 11.90 um, narrowed M7/M8 to 21.44 um and
-M10/M11 to 11.37 um, and predicted a total of 3.44 mV against 4.42 mV. The product comparator
-keeps its sizes, and the sized copy is written under build/ only. Both comparators were put
+M10/M11 to 11.37 um, and predicted a total of 3.44 mV against 4.42 mV. That sized copy was
+written under build/ only and never became the product. Both comparators were put
 through the bench as schematics (`balanced_mc.py --comparator FILE --total`, tt, seeds 1 to 12,
 with every device drawn at once for the total), and the result is listed below in mV.
 
@@ -405,7 +420,9 @@ extraction, one row on each drawn block and the own rule measurement), signoff/c
 signoff/horvik.toml. Every part of the specification is built: the analog blocks, the drawn and
 extracted core, the controller with its bench around the real-number model, its reset test, its
 stock flow and its transistor copy for the supply current, the model and its bench, the
-balanced-method bench, the datasheet and the four planted faults.
+balanced-method bench, the datasheet and the four planted faults. Beyond the specification, the
+comparator re-sized for the trip change over supply, its held-trim rows, its analog power row
+and the noise of one decision are built (section 8).
 
 Whole-circuit runs used to stop now and then with 'timestep too small' at a clock edge. A step
 that failed its Newton iteration across the comparator's decision was never recovered, because
@@ -414,10 +431,16 @@ offset and trim benches now set breakpoints through the first 10 ns of every clo
 offset and trim benches on to 40 ns), and every run finishes (design failures, section 5.6).
 The offset and trim benches need no step cap any more, while the slicer keeps a 100 ns cap (50 ns
 until the held bisections were appended, section 8.5).
-signoff/pending holds one row of the project's own: outside CI, the controller's transistor copy
-still stops in the supply ramp at slow and, on the waves of the sign-off run of commit f260214,
-5 us after CAL_DONE at fast, so the datasheet has no controller current at slow and keeps the
-fast figures of the run of commit e1c6eb5.
+
+The controller copy restarts from the last quiet instant before a stop. A piece that stops again
+before the next quiet instant is now run once more from its own start with points every
+0.25 ns, and then 0.1 ns, through the edges of CLK, RST_N and DOUT. On the waves of one tt run of
+commit 4459a49 the copy stopped at 610.003 us, 3.5 us after its restart, and the rerun at 0.25 ns
+passed (0.6408 uW, outside signoff, on that run's folder). signoff/pending holds one row of the
+project's own: outside CI, the controller's transistor copy still stops in the supply ramp at
+slow and, on the waves of the sign-off run of commit f260214, 5 us after CAL_DONE at fast, so the
+datasheet has no controller current at slow and keeps the fast figures of the run of commit
+e1c6eb5. Neither corner has been run again with the finer reruns.
 
 The planted faults are a layout slip in signoff/core.toml (M10's gate on SB, caught by LVS), a
 CTAT start-up wired to the wrong net (caught by the loop-share row), DAC loads of the wrong
@@ -460,8 +483,8 @@ The supply then returns, VCM rises by 25 mV the same way, and seven more decisio
 again. The slicer's measurement reads the
 supply and VCM back at each bisection's decisions and fails when a move did not arrive or
 REFP - REFN still moved. Rows residual_supply_move and residual_vcm_move hold both results to
-2.5 mV over the six seeds of every corner. The moves add about TBD_SLICER of core time to a
-slicer run.
+2.5 mV over the six seeds of every corner. The moves and bisections add 160 us to the 880 us of a
+slicer run, and section 8.5 gives what they cost in CI.
 
 ### 8.2 Hold range
 
@@ -471,8 +494,8 @@ reverse, and one trim at 1.2 V and 0.6 V bisected at 1.08, 1.2 and 1.32 V and at
 to 0.75 V in 50 mV steps. The band is the range around the calibration point within which the
 trip stays under 2.5 mV. Six seeds give an rms with about 30 % of sampling error, so the record
 below adds draws 2 to 4 of signoff's samples (`make hold_range HOLD_DRAW=2`, and so on), 24
-seeds in all. The comparator before the re-size ran the same commands on its own commit
-(the merge of the hold range bench, before the re-size).
+seeds in all. The comparator before the re-size ran the same commands on commit eb74fa3, the
+hold range bench's own commit, which still holds that comparator and its clock buffer.
 
 | Figure over 24 seeds, tt                               | Before      | After       |
 |--------------------------------------------------------|-------------|-------------|
@@ -504,9 +527,11 @@ objective is the offset sigma at 1.2 V plus the rss over pairs of each pair's tr
 between the supply ends, the change of its threshold gain times its threshold sigma. The supply
 current of the comparator and the clock buffer at ff, 1.32 V and 70 C and the delay at ss,
 1.08 V and 0 C with the 1 pF network are limits. The step re-sized M5/M6, M7/M8 and M10/M11,
-and the clock buffer's last stage follows the gate load of M7/M8, M9 and M12. Lengths were
-chosen from the kit's leakage: at ff, 1.32 V and 70 C an off NMOS leaks 1.1 nA/um at 0.13 um but
-5 to 8 nA/um from 0.5 um to 2 um, and a PMOS 2.5 nA/um at 0.13 um against 0.56 nA/um at 0.2 um.
+and the clock buffer's last stage follows the gate load of M7/M8, M9 and M12. M7/M8 became
+narrow and long, which cuts their leakage with their width and lowers M5's gain. The clock
+buffer's lengths follow the kit's leakage at ff, 1.32 V and 70 C, where an off NMOS leaks
+1.1 nA/um at 0.13 um but 5 to 8 nA/um from 0.5 um to 2 um, and an off PMOS 2.5 nA/um at 0.13 um
+against 0.56 nA/um at 0.2 um, so its NMOS stay at 0.13 um and its PMOS went to 0.2 um.
 
 | Device       | Before       | After                            |
 |--------------|--------------|----------------------------------|
@@ -524,7 +549,7 @@ the measured threshold gain of M5 (`--gains M1 M5` at each supply, extracted com
 | Figure                                           | Before   | After    |
 |--------------------------------------------------|----------|----------|
 | M5 threshold gain at 1.08, 1.2, 1.32 V, measured | 1.723, 1.106, 0.688 | 1.050, 0.687, 0.474 |
-| M1 threshold gain at the same supplies, measured | 0.999, 1.000, 1.000 | 1.000, 1.000, 1.000 |
+| M1 threshold gain at the same supplies, measured | 0.9993, 0.9995, 0.9996 | 0.9998, 0.9998, 0.9999 |
 | M5/M6 trip change between the ends, method, rms  | 3.157 mV | 1.441 mV |
 | All pairs' trip change, method, rms              | 3.169 mV | 1.444 mV |
 | Offset sigma of the pairs, method                | 4.607 mV | 3.557 mV |
@@ -563,3 +588,36 @@ and the error rate of a 5 mV bit against the worst residual is printed beside it
 the re-sized comparator are in the results table, and `make noise_check`, seeded transient noise
 beside every device, checked the estimate on the comparator before the re-size (Horvik decision
 noise, section 2).
+
+### 8.5 CI time
+
+Every slicer run simulates 1040 us, 160 us more than before the held bisections. Each run was
+timed alone at slow without mismatch on this machine (`signoff sim signoff/horvik.toml slicer
+--corner slow --samples 0`, user time).
+
+| Slicer run at slow                                          | Core time |
+|-------------------------------------------------------------|-----------|
+| Commit 364fe3e, before the held bisections and the re-size  | 345 s     |
+| Commit d0edbcd, re-sized comparator, no held bisections     | 345 s     |
+| First held bisections, two settling periods and nine decisions, 1100 us | 438 s |
+| One settling period and seven decisions, 1040 us, 100 ns step cap | 332 s |
+
+The first form took the whole sign-off of signoff/horvik.toml to 218 core-minutes (design
+failures, section 6.7). The whole `.ci/run` on a fresh clone of commit 849651a then took 229.3
+core-minutes and 45.2 minutes of wall time, against 174 core-minutes and 35.6 minutes recorded
+for commit 364fe3e. That rise is not the design's. The runs of both commits were timed alone on
+this machine on the same day, and the new ones cost no more.
+
+| Run, alone, user time                       | Commit 364fe3e | Commit 849651a |
+|---------------------------------------------|----------------|----------------|
+| Slicer at slow, no mismatch                 | 345 s          | 332 s          |
+| Offset and trim at tt, no mismatch          | 189 s          | 187 s          |
+
+The slicer run of commit 364fe3e took about 282 s when its CI was recorded, so this machine ran
+the same work about 20 % slower, and the CI run above also ran the offset, model, drift and trim
+benches 15 to 24 % slower than a sign-off of the same benches two hours earlier. The only new
+runs in CI are the three decision-noise runs, 0.7 core-minutes, and the controller copy took
+717 s against 624 s. The budget is therefore not shown to hold. signoff/pending keeps the CI
+time as unmet with its figure of 229.3 core-minutes until it is measured under 200 again. The
+slicer runs still make 62 % of the sign-off, and the points through the clock edges, about 240
+an edge of which 40 fall in 0.5 ns where the clock buffer switches, make most of their time.
