@@ -165,9 +165,8 @@ Energy per decision, 1 mV          0.97 pJ   at slow                       delay
 
 (1) A row of the project's own. (2) The row binds at tt. The figure includes the controller's
 current from its routed netlist on the kit's standard cells (section 10.3). The sign-off runs
-that copy at tt. The fast figure adds the controller's 901 nA after CAL_DONE from ``make
-controller_corners`` on the waves of fast sample 1 of the sign-off run of commit e1c6eb5 to the
-power bench's analog blocks (section 6). (3) The model bench's delay at tt and fast, middle of
+that copy at tt. The fast figure comes from ``make controller_corners`` on fast sample 1 of the
+CI run of commit 849651a, whose controller draws 903 nA after CAL_DONE (section 10.3). (3) The model bench's delay at tt and fast, middle of
 three seeds, from its own two-period transient without the delay bench's 1 mV overdrive set-up.
 (4) The controller copy at slow
 stopped during the supply ramp (design failures, section 5.7), so slow has no figure with the
@@ -194,8 +193,8 @@ Bias               264.0 nA   205.9 nA   381.7 nA
 Trim DAC           16.5 nA    12.6 nA    48.9 nA
 Analog total       465.3 nA   344.5 nA   880.3 nA
 Analog power       0.558 uW   0.372 uW   1.162 uW
-Controller         66.3 nA    n/a        901.3 nA
-Macro total        531.6 nA   n/a        1782 nA
+Controller         66.3 nA    n/a        903.3 nA
+Macro total        531.6 nA   n/a        1784 nA
 Macro power        0.638 uW   n/a        2.35 uW
 ================== ========== ========== ==========
 
@@ -207,12 +206,12 @@ Over six mismatch seeds at fast the analog power spans 1.151 to 1.183 uW (power 
 two blocks' current there. The bias is now the largest analog block at every corner. The
 controller's standard cells leak more than all the analog blocks together at fast: its current
 after CAL_DONE rises from 66.3 nA at tt, of which about 39 nA is leakage between clock edges, to
-901 nA. The specification's power row binds at tt, where the macro draws 0.638 uW in all, but an
+903 nA. The specification's power row binds at tt, where the macro draws 0.638 uW in all, but an
 integrator who runs the part hot at the fast corner should budget about 2.4 uW until the
 controller's supply is gated after calibration. The controller rows come from the slicer bench
 and its copy, at tt without mismatch and at fast from ``make controller_corners`` (fast sample 1
-of the sign-off run of commit e1c6eb5), and the macro rows add them to the power bench's analog
-total. The copy at slow stopped during the supply ramp.
+of the CI run of commit 849651a, which drew 2.35 uW in all), and the macro rows add them to the
+power bench's analog total. The copy at slow stopped during the supply ramp.
 
 7 Input pins
 ============
@@ -292,7 +291,8 @@ pairs (0.21 to 0.23 mV each).
 A seeded transient check (``make noise_check``, outside CI) put a noise source beside every
 device and fitted the S-curve of 1400 decisions a corner. On the comparator before the re-size
 it gave 0.492 mV at tt and 0.508 mV at slow, against estimates of 0.466 mV and 0.527 mV for the
-same held sequences, each inside the check's 95 % interval (Horvik decision noise, section 2).
+same held sequences, each inside the check's 95 % interval, and on the re-sized comparator at tt
+0.488 mV (0.447 to 0.538 mV) against 0.478 mV (Horvik decision noise, sections 1.1 and 2).
 
 9 Real-number model
 ===================
@@ -392,20 +392,19 @@ sign-off run.
 ============================================ ========== ========== ========== ======================
 Controller supply current                    tt         slow       fast       Run, source
 ============================================ ========== ========== ========== ======================
-During calibration, release to CAL_DONE      153.6 nA   n/a        1008 nA    slicer, standard cells
-After CAL_DONE, clock stopped                66.3 nA    n/a        901.3 nA   slicer, standard cells
-Restarts of the copy                         1          stopped    2          (design failures 5.7)
-Core time of the copy                        717 s      n/a        813 s
+During calibration, release to CAL_DONE      153.6 nA   n/a        1009 nA    slicer, standard cells
+After CAL_DONE, clock stopped                66.3 nA    n/a        903.3 nA   slicer, standard cells
+Restarts of the copy                         1          stopped    0          (design failures 5.7)
+Core time of the copy                        717 s      n/a        755 s
 ============================================ ========== ========== ========== ======================
 
-At slow the copy stopped with 'timestep too small' 3.5 us into the supply ramp, before the
-first clock edge, where it has no quiet instant to restart from, so slow has no figure. At fast,
-on the waves of the sign-off run of commit e1c6eb5, it stopped twice and restarted from the
-quiet instants at 37.3 us and 297.3 us, and it still ended at the bench's CAL_DONE and code. On
-the waves of the current sign-off run it stopped at 610 us, after CAL_DONE, with no quiet
-instant to restart from, so the fast column keeps the earlier figures. The tt column comes from
-the CI run of commit 849651a, where the copy restarted once, from 67.2 us, and needed no rerun
-on a finer grid (design failures, section 6.8).
+Every column comes from the waves of the CI run of commit 849651a, tt from its own run without
+mismatch and slow and fast from ``make controller_corners`` on mismatch sample 1. At tt the copy
+restarted once, from 67.2 us, and needed no rerun on a finer grid (design failures, section
+6.8). At fast it ran to the end without a restart and ended at the bench's CAL_DONE and code. At
+slow it stopped with 'timestep too small' 3.7 us into the supply ramp, before the first clock
+edge, where it has no quiet instant to restart from, and the reruns on finer edge grids cannot
+help, so slow has no figure.
 
 11 Area
 =======

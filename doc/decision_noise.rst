@@ -167,8 +167,10 @@ are estimates from the kit's noise densities along the trajectory.
 The wider M10/M11 adds noise at tt and fast, and the longer M7/M8 adds a little, while M5/M6 and
 the input pairs lose some. The estimate rises by 3 % at tt and 14 % at fast and falls by 5 % at
 slow, and every corner keeps its 5 mV bit more than 7.9 sigma from the trip point. The
-transient check of section 2 ran on the comparator before the re-size and has not been run on
-this one.
+transient check of section 2 was run again on this comparator at tt (``make noise_check`` on a
+clone of commit 849651a, 26.6 core-minutes). Its S-curve gives 0.488 mV with a 95 % interval of
+0.447 to 0.538 mV, against an estimate of 0.478 mV for the held sequences and 0.485 mV white,
+and the fitted trip point shifts by -0.032 mV.
 
 2 Check by transient noise
 ==========================

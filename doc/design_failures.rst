@@ -405,4 +405,7 @@ bench named in the note, except where a note says the drawn core was extracted.
    of that piece with points every 0.25 ns or 0.1 ns through the input edges passed (0.25 ns:
    93 s of core time for the remaining 48 us), while 0.5 ns stopped again at the same instant.
    The copy now reruns such a piece on the finer grids before it gives up, and the post step on
-   that run's waves printed 0.6408 uW with one restart and one rerun.
+   that run's waves printed 0.6408 uW with one restart and one rerun. On the waves of the CI
+   run of commit 849651a, ``make controller_corners`` ran the fast copy to the end without a
+   restart, while the slow copy still stops 3.7 us into the supply ramp, before any clock edge,
+   where a finer edge grid cannot help.

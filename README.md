@@ -123,7 +123,7 @@ More figures are listed below.
 |-------------------------------------------------------|-----------------------|----------------------------------------|
 | Analog supply power with mismatch, six seeds          | 0.556 to 0.562 uW (tt), 0.370 to 0.374 uW (slow), 1.158 to 1.171 uW (fast) | slicer bench in CI |
 | Controller current, calibration and after CAL_DONE    | 154 nA and 66.3 nA (tt) | slicer bench in CI, standard cells   |
-| Controller current at fast, calibration and after CAL_DONE | 1008 nA and 901 nA, 2 restarts; slow: the copy stopped in the supply ramp | `make controller_corners` on sample 1 of the sign-off run of commit e1c6eb5; on that of f260214 the fast copy stopped at 610 us |
+| Controller current at fast, calibration and after CAL_DONE | 1009 nA and 903 nA, no restart; slow: the copy stopped in the supply ramp | `make controller_corners` on sample 1 of the CI run of commit 849651a |
 | Current drawn from VCM by the DAC loads               | 165 nA (tt), 127 to 134 nA (slow), 224 to 231 nA (fast) | slicer bench in CI |
 | Cycles with more than one DOUT transition             | 0 in every run        | slicer bench in CI                     |
 | Final TRIM code without mismatch                      | -1 (tt)               | slicer bench in CI, tt                 |
@@ -135,8 +135,8 @@ More figures are listed below.
 
 The re-sized comparator and clock buffer keep the analog blocks under 1.2 uW at every corner
 (1.52 to 1.54 uW at fast before). The controller's standard cells leak more than all the analog
-blocks together at fast: 901 nA after CAL_DONE (copy on the waves of the sign-off run of commit
-e1c6eb5) against 66.3 nA at tt, so the macro draws about 2.4 uW there. The datasheet
+blocks together at fast: 903 nA after CAL_DONE (copy on the waves of fast sample 1 of the CI
+run) against 66.3 nA at tt, so the macro draws 2.35 uW there. The datasheet
 (doc/datasheet.rst, section 6) gives the supply current of every block at each corner.
 
 ### 1.1 Run time
@@ -436,11 +436,10 @@ The controller copy restarts from the last quiet instant before a stop. A piece 
 before the next quiet instant is now run once more from its own start with points every
 0.25 ns, and then 0.1 ns, through the edges of CLK, RST_N and DOUT. On the waves of one tt run of
 commit 4459a49 the copy stopped at 610.003 us, 3.5 us after its restart, and the rerun at 0.25 ns
-passed (0.6408 uW, outside signoff, on that run's folder). signoff/pending holds one row of the
-project's own: outside CI, the controller's transistor copy still stops in the supply ramp at
-slow and, on the waves of the sign-off run of commit f260214, 5 us after CAL_DONE at fast, so the
-datasheet has no controller current at slow and keeps the fast figures of the run of commit
-e1c6eb5. Neither corner has been run again with the finer reruns.
+passed (0.6408 uW, outside signoff, on that run's folder). On the waves of the CI run of commit
+849651a, `make controller_corners` ran the fast copy to the end without a restart, while the
+slow copy still stops 3.7 us into the supply ramp, before any clock edge, so the datasheet has
+no controller current at slow. signoff/pending holds that row and the CI time (section 8.5).
 
 The planted faults are a layout slip in signoff/core.toml (M10's gate on SB, caught by LVS), a
 CTAT start-up wired to the wrong net (caught by the loop-share row), DAC loads of the wrong
@@ -585,9 +584,10 @@ The decision-noise bench integrates the kit's noise densities of every device al
 balanced trajectory with the adjoint weights and adds the kT/C of the four 1 pF nodes (Horvik
 decision noise, section 1). Row decision_noise holds the estimate to 0.8 mV rms at every corner,
 and the error rate of a 5 mV bit against the worst residual is printed beside it. The figures of
-the re-sized comparator are in the results table, and `make noise_check`, seeded transient noise
-beside every device, checked the estimate on the comparator before the re-size (Horvik decision
-noise, section 2).
+the re-sized comparator are in the results table. `make noise_check`, seeded transient noise
+beside every device and an S-curve of 1400 decisions (outside CI), gives 0.488 mV at tt on the
+re-sized comparator (95 % interval 0.447 to 0.538 mV) against an estimate of 0.478 mV for the
+same held sequences (Horvik decision noise, sections 1.1 and 2).
 
 ### 8.5 CI time
 
