@@ -488,7 +488,8 @@ slicer run, and section 8.5 gives what they cost in CI.
 ### 8.2 Hold range
 
 `make hold_range` (outside CI) runs the drift bench's trim and bisection with the supply and VCM
-of every decision as parameters, at tt and 27 C: a trim at 1.08 V bisected at 1.32 V and the
+of every decision as parameters, at tt and 27 C on the extracted comparator and latch with the
+schematic bias, DAC and clock buffer: a trim at 1.08 V bisected at 1.32 V and the
 reverse, and one trim at 1.2 V and 0.6 V bisected at 1.08, 1.2 and 1.32 V and at VCM from 0.5 V
 to 0.75 V in 50 mV steps. The band is the range around the calibration point within which the
 trip stays under 2.5 mV. Six seeds give an rms with about 30 % of sampling error, so the record
