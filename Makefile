@@ -8,7 +8,7 @@ CONFIG  := signoff/horvik.toml
 CORNER  ?= tt
 BUILD   := build
 
-.PHONY: all setup rtl control reset test fit table balanced decision_noise noise_check layout rules pictures slicer offset trim startup delay drift drift_mc model dac_temp dac_mc crossings datasheet controller_corners slow_time hold_range flow signoff clean
+.PHONY: all setup rtl control reset test fit table balanced decision_noise noise_check layout rules pictures slicer offset trim startup delay drift drift_mc model dac_temp dac_mc crossings datasheet threshold controller_corners slow_time hold_range flow signoff clean
 
 all: rtl layout
 
@@ -183,6 +183,11 @@ datasheet: setup rtl layout
 	signoff sim $(CONFIG) startup power kickback noise --corner tt,slow,fast --samples 0 -j 3 \
 	  --out $(DATASHEET)/blocks
 	$(PYTHON) doc/plots.py $(BUILD)/signoff/horvik $(DATASHEET) doc
+
+# threshold transfer at the three corners without mismatch, and its plot
+threshold: setup
+	signoff sim $(CONFIG) dac_step --corner tt,slow,fast --samples 0 -j 3 --out $(DATASHEET)/threshold
+	$(PYTHON) doc/plots.py --threshold-only $(BUILD)/signoff/horvik $(DATASHEET) doc
 
 # controller copy at slow and fast, which the sign-off runs at tt only, driven by
 # the waves of mismatch sample CONTROLLER_SAMPLE of the last whole sign-off's

@@ -15,9 +15,12 @@ HOT = 70
 LOW_CODE = 0
 MID_CODE = 32
 HIGH_CODE = 63
+LOW_THRESHOLD = -32
+HIGH_THRESHOLD = 31
 RESOLUTION = 0.05e-3
 GAIN_GUESS = 0.96
 WIDENINGS = 4
+THRESHOLD_WINDOW = 0.2e-3
 
 
 class SimulationError(Exception):
@@ -91,6 +94,17 @@ def span_change(trips):
     return max(abs(change) for change in changes), changes
 
 
+def threshold_change(trips, thresholds):
+    """Change of trip(THR +31) - trip(THR 0) from COLD to HOT, both at the mid code.
+
+    trips maps (temperature, code) to a trip point at THR 0, thresholds maps a
+    temperature to the trip point at THR +31.
+    """
+    cold = thresholds[COLD] - trips[(COLD, MID_CODE)]
+    hot = thresholds[HOT] - trips[(HOT, MID_CODE)]
+    return hot - cold
+
+
 # ------------------------------------------------------------------------------
 # ngspice output
 # ------------------------------------------------------------------------------
@@ -130,11 +144,15 @@ def read_decision(text, stop_time):
     return level >= 0.8
 
 
-def read_references(text):
-    """REFP - REFN at the low, mid and high codes from operating points."""
-    figures = read_figures(text, ["dv_low", "dv_mid", "dv_high"])
-    return {LOW_CODE: figures["dv_low"], MID_CODE: figures["dv_mid"],
-            HIGH_CODE: figures["dv_high"]}
+# name, trim code and THR of each operating point
+REFERENCE_POINTS = (("dv_low", LOW_CODE, 0), ("dv_mid", MID_CODE, 0), ("dv_high", HIGH_CODE, 0),
+                    ("dv_thr", MID_CODE, HIGH_THRESHOLD))
+
+
+def read_references(text, points=REFERENCE_POINTS):
+    """REFP - REFN from operating points, keyed by (code, THR)."""
+    figures = read_figures(text, [name for name, _, _ in points])
+    return {(code, thr): figures[name] for name, code, thr in points}
 
 
 # ------------------------------------------------------------------------------
@@ -154,6 +172,12 @@ VCODE3  CODE3 0 {{{supply}*{b3}}}
 VCODE2  CODE2 0 {{{supply}*{b2}}}
 VCODE1  CODE1 0 {{{supply}*{b1}}}
 VCODE0  CODE0 0 {{{supply}*{b0}}}
+VTHR5   THR5  0 {{{supply}*{t5}}}
+VTHR4   THR4  0 {{{supply}*{t4}}}
+VTHR3   THR3  0 {{{supply}*{t3}}}
+VTHR2   THR2  0 {{{supply}*{t2}}}
+VTHR1   THR1  0 {{{supply}*{t1}}}
+VTHR0   THR0  0 {{{supply}*{t0}}}
 
 * clock, 5 ns edges through 1 kOhm, one rising edge
 VCLK CLKS 0 PULSE(0 {{{supply}}} 100n 5n 5n 4.995u 10u)
@@ -167,23 +191,32 @@ VINN INNS 0 {{vcm - {vin:.9e}/2}}
 RINP INPS INP 100k
 RINN INNS INN 100k
 
-XDUT INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DOUT VDD 0 horvik_analog
+XDUT INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 THR5 THR4 THR3 THR2 THR1 THR0 DOUT VDD 0 horvik_analog
 CDOUT DOUT 0 20f
 """
 
 
 VCM = 0.6
+DAC = "horvik_dac.spice"
 
 
 def code_bits(code):
     return {f"b{bit}": (code >> bit) & 1 for bit in range(6)}
 
 
-def circuit(code, vin, cal=0, half=0, supply=None, vcm=None):
+def threshold_bits(thr):
+    """THR[5:0] in two's complement."""
+    if not LOW_THRESHOLD <= thr <= HIGH_THRESHOLD:
+        raise ValueError(f"threshold {thr} outside {LOW_THRESHOLD} to {HIGH_THRESHOLD}")
+    return {f"t{bit}": (thr >> bit) & 1 for bit in range(6)}
+
+
+def circuit(code, vin, cal=0, half=0, supply=None, vcm=None, thr=0):
     """The bench circuit at a supply and VCM, the corner's vdd and VCM where not given."""
     supply = "vdd" if supply is None else f"{supply:.6g}"
     vcm = VCM if vcm is None else vcm
-    return CIRCUIT.format(cal=cal, half=half, vin=vin, supply=supply, vcm=f"{vcm:.6g}", **code_bits(code))
+    return CIRCUIT.format(cal=cal, half=half, vin=vin, supply=supply, vcm=f"{vcm:.6g}",
+                          **code_bits(code), **threshold_bits(thr))
 
 
 class Bench:
@@ -194,16 +227,20 @@ class Bench:
         self.header = header
         self.netlist = netlist
         self.top = top
+        self.dac = Path(top).with_name(DAC)
         self.folder = Path(folder)
         self.ngspice = ngspice
         self.decisions = 0
         self.repeats = 0
         self.probe = None
         self.probed = None
+        self.saves = ()
 
+    # The DAC composite instances leaf cells of the netlist and is instanced by the top.
     def _deck(self, title, temp, circuit, analysis):
         return (f"{self.title}, {title}\n"
-                f".include {self.header}\n.include {self.netlist}\n.include {self.top}\n"
+                f".include {self.header}\n.include {self.netlist}\n"
+                f".include {self.dac}\n.include {self.top}\n"
                 f".temp {temp}\n\n{circuit}\n{analysis}\n.end\n")
 
     def _run(self, name, deck):
@@ -218,11 +255,11 @@ class Bench:
             raise SimulationError(f"ngspice exited with {result.returncode} on {path.name}, {stop}")
         return result.stdout
 
-    def decide(self, temp, code, vin, cal=0, half=0, supply=None, vcm=None):
+    def decide(self, temp, code, vin, cal=0, half=0, supply=None, vcm=None, thr=0):
         """One comparator decision on a single rising clock edge, at the corner's supply and
         VCM unless others are given."""
         self.decisions += 1
-        circuit_text = circuit(code, vin, cal, half, supply, vcm)
+        circuit_text = circuit(code, vin, cal, half, supply, vcm, thr)
         try:
             return self._decide(temp, circuit_text, 10e-9)
         except SimulationError as error:
@@ -236,7 +273,7 @@ class Bench:
 
     def _decide(self, temp, circuit_text, step):
         analysis = (f".tran 20n {STOP:.3g} 0 {step:.3g}\n"
-                    ".save v(dout) v(vdd)\n"
+                    ".save v(dout) v(vdd)" + "".join(f" {node}" for node in self.saves) + "\n"
                     ".control\nrun\n"
                     "let last = length(time) - 1\n"
                     "let end_time = time[last]\n"
@@ -253,19 +290,21 @@ class Bench:
             self.probed = read_figures(output, ["probe"])["probe"]
         return read_decision(output, STOP)
 
-    def references(self, temp):
-        """REFP - REFN from operating points at the low, mid and high codes."""
-        circuit_text = circuit(MID_CODE, 0.0)
+    def references(self, temp, points=REFERENCE_POINTS, vcm=None):
+        """REFP - REFN from operating points at trim codes and thresholds."""
+        circuit_text = circuit(MID_CODE, 0.0, vcm=vcm)
         lines = [".control"]
-        for name, code in (("dv_low", LOW_CODE), ("dv_mid", MID_CODE), ("dv_high", HIGH_CODE)):
+        for name, code, thr in points:
             for bit, value in code_bits(code).items():
                 lines.append(f"alter vcode{bit[1]} dc = {value * self.vdd:.4f}")
+            for bit, value in threshold_bits(thr).items():
+                lines.append(f"alter vthr{bit[1]} dc = {value * self.vdd:.4f}")
             lines += ["op", f"let {name} = v(xdut.refp) - v(xdut.refn)",
                       f"echo \"{name} = $&{name}\"", "destroy"]
         lines.append(".endc")
         output = self._run(f"references_{temp}", self._deck(f"references at {temp} C", temp,
                                                             circuit_text, "\n".join(lines)))
-        return read_references(output)
+        return read_references(output, points)
 
 
 
@@ -283,19 +322,37 @@ def measure_span(bench):
         return lambda vin: bench.decide(temp, code, vin)
 
     trips[(COLD, MID_CODE)], _ = find_trip(at(COLD, MID_CODE), 0.0, 8e-3)
-    guess = trips[(COLD, MID_CODE)] + GAIN_GUESS * (cold[HIGH_CODE] - cold[MID_CODE])
+    guess = trips[(COLD, MID_CODE)] + GAIN_GUESS * (cold[(HIGH_CODE, 0)] - cold[(MID_CODE, 0)])
     trips[(COLD, HIGH_CODE)], _ = find_trip(at(COLD, HIGH_CODE), guess, 2e-3)
     gain = ((trips[(COLD, HIGH_CODE)] - trips[(COLD, MID_CODE)])
-            / (cold[HIGH_CODE] - cold[MID_CODE]))
-    guess = trips[(COLD, MID_CODE)] + gain * (cold[LOW_CODE] - cold[MID_CODE])
+            / (cold[(HIGH_CODE, 0)] - cold[(MID_CODE, 0)]))
+    guess = trips[(COLD, MID_CODE)] + gain * (cold[(LOW_CODE, 0)] - cold[(MID_CODE, 0)])
     trips[(COLD, LOW_CODE)], _ = find_trip(at(COLD, LOW_CODE), guess, 0.4e-3)
 
     trips[(HOT, MID_CODE)], _ = find_trip(at(HOT, MID_CODE), trips[(COLD, MID_CODE)], 1.5e-3)
     # G itself moves by up to 4 % from 0 C to 70 C
     for code in (HIGH_CODE, LOW_CODE):
-        guess = trips[(HOT, MID_CODE)] + gain * (hot[code] - hot[MID_CODE])
+        guess = trips[(HOT, MID_CODE)] + gain * (hot[(code, 0)] - hot[(MID_CODE, 0)])
         trips[(HOT, code)], _ = find_trip(at(HOT, code), guess, 1.6e-3)
     return trips, gain, cold, hot
+
+
+def measure_threshold(bench, trips, gain, references):
+    """Trip points at THR +31 and mid code, at both temperatures.
+
+    Both arrays are the same circuit, so THR +31 at mid code lies within a few
+    tens of uV of trim code 63 at THR 0. Each search is centred on the trip at
+    code 63, moved by the DC difference of REFP - REFN between the two.
+    references maps a temperature to the operating points of that temperature.
+    """
+    thresholds = {}
+    for temp in (COLD, HOT):
+        points = references[temp]
+        guess = trips[(temp, HIGH_CODE)] + gain * (points[(MID_CODE, HIGH_THRESHOLD)]
+                                                   - points[(HIGH_CODE, 0)])
+        thresholds[temp], _ = find_trip(
+            lambda vin: bench.decide(temp, MID_CODE, vin, thr=HIGH_THRESHOLD), guess, THRESHOLD_WINDOW)
+    return thresholds
 
 
 def trim(bench, temp, supply=None, vcm=None):
@@ -328,19 +385,29 @@ def main():
             print(f"residual_signed_mv = {trip * 1e3:.4f}")
             print(f"trim_code = {code - MID_CODE}")
         else:
-            trips, gain, _, _ = measure_span(bench)
+            trips, gain, cold, hot = measure_span(bench)
+            thresholds = measure_threshold(bench, trips, gain, {COLD: cold, HOT: hot})
             worst, changes = span_change(trips)
+            change = threshold_change(trips, thresholds)
             print(f"span_change_mv = {worst * 1e3:.4f}")
             print(f"span_change_low_mv = {changes[0] * 1e3:.4f}")
             print(f"span_change_high_mv = {changes[1] * 1e3:.4f}")
             print(f"gain = {gain:.4f}")
             for (temp, code), trip in sorted(trips.items()):
                 print(f"trip_{temp}c_code{code}_mv = {trip * 1e3:.4f}")
+            print(f"thr_change_mv = {abs(change) * 1e3:.4f}")
+            print(f"thr_change_signed_mv = {change * 1e3:.4f}")
+            for temp, trip in sorted(thresholds.items()):
+                print(f"trip_{temp}c_thr{HIGH_THRESHOLD}_mv = {trip * 1e3:.4f}")
         print(f"decisions = {bench.decisions}")
         print(f"repeats = {bench.repeats}")
     except SimulationError as error:
         print(f"drift: {error}", file=sys.stderr)
-        print("span_change_mv = failed" if not seeded else "residual_mv = failed")
+        if seeded:
+            print("residual_mv = failed")
+        else:
+            print("span_change_mv = failed")
+            print("thr_change_mv = failed")
         return 1
     return 0
 

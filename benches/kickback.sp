@@ -3,6 +3,7 @@ Horvik kickback at the input pins, analog top in operation
 * kickback.sp : input pin disturbance at the clock edges, 5 mV input
 * ------------------------------------------------------------------------------
 
+.include ../spice/horvik_dac.spice
 .include ../spice/horvik_analog.spice
 
 .param vcm=0.6 vin=5m
@@ -30,7 +31,7 @@ VINN INNS 0 {vcm - vin/2}
 RINP INPS INP 100k
 RINN INNS INN 100k
 
-XDUT INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DOUT VDD 0 horvik_analog
+XDUT INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 0 0 0 0 0 0 DOUT VDD 0 horvik_analog
 CDOUT DOUT 0 20f
 
 .tran 1n 30u 0 10n

@@ -20,6 +20,12 @@ OVERDRIVE = 1e-3
 PERIOD = 10e-6
 PROBE_MATCH = 1e-9
 
+# pins of the analog top, before and after THR[5:0], and the field of THR5
+# on the XDUT line
+OLD_TOP_PINS = 15
+TOP_PINS = 21
+THR5_FIELD = 13
+
 
 class ModelError(Exception):
     pass
@@ -144,8 +150,43 @@ echo "ivdd = $&ivdd_out"
 .endc"""
 
 
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def tie_threshold(circuit):
+    """The bench circuit with the analog top's THR[5:0] pins on ground.
+
+    drift's circuit may still carry the top's old port list without THR, in
+    which case the six pins are added after CODE0.
+    """
+    lines = circuit.splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == ["XDUT"]]
+    if len(found) != 1:
+        raise ModelError(f"{len(found)} XDUT lines in the bench circuit, expected one")
+    fields = lines[found[0]].split()
+    pins = len(fields) - 2
+    if fields[-1] != "horvik_analog" or pins not in (OLD_TOP_PINS, TOP_PINS):
+        raise ModelError(f"XDUT line not read as the analog top: {lines[found[0]]}")
+    end = THR5_FIELD + (6 if pins == TOP_PINS else 0)
+    fields[THR5_FIELD:end] = ["0"] * 6
+    lines[found[0]] = " ".join(fields)
+    return "\n".join(lines) + "\n"
+
+
 class ModelBench(drift.Bench):
     title = "Horvik model parameters"
+
+    def __init__(self, header, netlist, dac, top, folder, vdd, ngspice="ngspice"):
+        super().__init__(header, netlist, top, folder, vdd, ngspice)
+        self.dac = dac
+
+    # The DAC composite must come ahead of the analog top that instances it.
+    def _deck(self, title, temp, circuit, analysis):
+        return (f"{self.title}, {title}\n"
+                f".include {self.header}\n.include {self.netlist}\n"
+                f".include {self.dac}\n.include {self.top}\n"
+                f".temp {temp}\n\n{tie_threshold(circuit)}\n{analysis}\n.end\n")
 
     def references(self, temp):
         """REFP - REFN at codes 0, 32 and 63 with HALF high, 32 with HALF low,
@@ -214,9 +255,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    bench = ModelBench(os.environ["SIGNOFF_HEADER"], netlist,
-                       Path.cwd() / "spice" / "horvik_analog.spice", folder,
-                       float(os.environ["SIGNOFF_VDD"]))
+    spice = Path.cwd() / "spice"
+    bench = ModelBench(os.environ["SIGNOFF_HEADER"], netlist, spice / "horvik_dac.spice",
+                       spice / "horvik_analog.spice", folder, float(os.environ["SIGNOFF_VDD"]))
     try:
         bench.probe = probe_device(netlist.read_text())
         values, code, probe_params, probe_search = measure(bench, temp)

@@ -3,6 +3,7 @@ Horvik input-referred noise estimate, comparator and sampled nodes
 * noise.sp : .noise estimate of the comparator and of its sampled inputs
 * ------------------------------------------------------------------------------
 
+.include ../spice/horvik_dac.spice
 .include ../spice/horvik_analog.spice
 
 .param vcm=0.6 vref=0.582
@@ -43,7 +44,7 @@ VINP    INPS  0 {vcm} ac 1
 VINN    INNS  0 {vcm}
 RINP    INPS  INP 100k
 RINN    INNS  INN 100k
-XDUT INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DOUT VDD 0 horvik_analog
+XDUT INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 0 0 0 0 0 0 DOUT VDD 0 horvik_analog
 CDOUT DOUT 0 20f
 
 .control

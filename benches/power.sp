@@ -3,6 +3,8 @@ Horvik supply current by block, operation at mid code
 * power.sp : supply current of each analog block after calibration
 * ------------------------------------------------------------------------------
 
+.include ../spice/horvik_dac.spice
+
 * The blocks are connected as in horvik_analog, with one ammeter in the VDD
 * line of each block, so the sum of the six currents is the analog top's. The
 * controller's share comes from the slicer bench.
@@ -17,7 +19,7 @@ VACLK VDD VDDCLK 0
 VABI  VDD VDDBI  0
 VADAC VDD VDDDAC 0
 
-* controls after calibration, mid code
+* controls after calibration, mid code, THR 0
 VCAL    CAL   0 0
 VHALF   HALF  0 0
 VCODE5  CODE5 0 {vdd}
@@ -45,7 +47,7 @@ XCMP  CLKI CINP CINN REFP REFN SB RB VDDCMP 0             horvik_comparator
 XLAT  SB RB DOUT VDDLAT 0                                 horvik_sr_latch
 XCLK  CLK CLKI VDDCLK 0                                   horvik_clock_buffer
 XBIAS VBN VDDBI 0                                         horvik_bias
-XDAC  CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF VBN VCM REFP REFN VDDDAC 0 horvik_trim_dac
+XDAC  CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF 0 0 0 0 0 0 CAL VBN VCM REFP REFN VDDDAC 0 horvik_dac
 XDCP  CINP  0 cap_cmim w=26u l=26u
 XDCN  CINN  0 cap_cmim w=26u l=26u
 XDRP  REFP  0 cap_cmim w=26u l=26u

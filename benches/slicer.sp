@@ -1,8 +1,9 @@
 Horvik slicer, whole circuit with its controller
 * ------------------------------------------------------------------------------
-* slicer.sp : calibration, residual, 5 mV pattern, supply and VCM moves
+* slicer.sp : calibration, residual, pattern, threshold, supply and VCM moves
 * ------------------------------------------------------------------------------
 
+.include ../spice/horvik_dac.spice
 .include ../spice/horvik_analog.spice
 
 .param vcm=0.6 lsb=0.05m
@@ -10,6 +11,12 @@ Horvik slicer, whole circuit with its controller
 * The held code is bisected again after a 5 % supply move towards 1.26 V, and
 * then after a 25 mV rise of VCM with the supply back at the corner's value.
 .param supply_move={vdd > 1.26 ? -60m : 60m} vcm_move=25m
+
+* Runs at seed 1 or 2, the run without mismatch among them, also bisect the
+* trip at THR +16 and take three set-up decisions between the pattern and the
+* supply move, which adds 100 us to their run. The control section sets
+* THR_CASES from the seed before the run, so the other samples keep 1040 us.
+VCASES THR_CASES 0 DC 0
 
 * ------------------------------------------------------------------------------
 * Supply, clock and reset
@@ -48,7 +55,7 @@ RINN INNS INN 100k
 * Macro
 * ------------------------------------------------------------------------------
 
-XDUT INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DOUT VDD 0 horvik_analog
+XDUT INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 THR5 THR4 THR3 THR2 THR1 THR0 DOUT VDD 0 horvik_analog
 CDOUT DOUT 0 20f
 
 * ------------------------------------------------------------------------------
@@ -74,20 +81,28 @@ RSTEP STEP 0 1g
 * Controller and stimulus in Icarus
 * ------------------------------------------------------------------------------
 
-ALOGIC [clk_d rst_d dout_d]
+ALOGIC [clk_d rst_d dout_d cases_d]
 + [cal_d half_d code5_d code4_d code3_d code2_d code1_d code0_d
-+  trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d phase2_d phase1_d phase0_d
-+  d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d supply_move_d vcm_move_d] logic
++  trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d phase3_d phase2_d phase1_d phase0_d
++  d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d supply_move_d vcm_move_d
++  thr5_d thr4_d thr3_d thr2_d thr1_d thr0_d] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/horvik_slicer_logic.vvp"]
 
 * pins into the logic
 AIN [CLK RST_N DOUT] [clk_d rst_d dout_d] pin_in
 .model pin_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=0.2n fall_delay=0.2n
 
+* case input, 0 or 1 V at every corner
+ACASES [THR_CASES] [cases_d] case_in
+.model case_in adc_bridge in_low=0.3 in_high=0.7 rise_delay=0.2n fall_delay=0.2n
+
 * controller outputs into the blocks' own input inverters
 ACTL [cal_d half_d code5_d code4_d code3_d code2_d code1_d code0_d]
 + [CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0] cell_out
 .model cell_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.3n t_fall=0.3n
+
+* threshold from the receiver's registers
+ATHR [thr5_d thr4_d thr3_d thr2_d thr1_d thr0_d] [THR5 THR4 THR3 THR2 THR1 THR0] cell_out
 
 * readback pins, 10 fF each
 AOUT [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d]
@@ -101,7 +116,8 @@ CTRIM0 TRIM0 0 10f
 CDONE  CAL_DONE 0 10f
 
 * stimulus bits, 1 us edges
-APHASE [phase2_d phase1_d phase0_d] [PHASE2 PHASE1 PHASE0] cell_out
+APHASE [phase3_d phase2_d phase1_d phase0_d] [PHASE3 PHASE2 PHASE1 PHASE0] cell_out
+CPHASE3 PHASE3 0 10f
 CPHASE2 PHASE2 0 10f
 CPHASE1 PHASE1 0 10f
 CPHASE0 PHASE0 0 10f
@@ -117,16 +133,21 @@ AMOVE [supply_move_d vcm_move_d] [SUPPLY_MOVE VCM_MOVE] move_out
 * kit's standard cells, which the post step simulates in a second ngspice run at
 * this corner, driven by the VDD, CLK, RST_N and DOUT recorded here. Inside this
 * deck the copy had not finished after 17 core-minutes, against 6 without it.
-.save v(clk) v(rst_n) v(dout) v(cal_done) v(phase2) v(phase1) v(phase0) v(inp) v(inn) i(vsupply) i(vvcm)
-+ v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd) v(vcm) v(xdut.refp) v(xdut.refn) v(xdut.vbn)
+.save v(clk) v(rst_n) v(dout) v(cal_done) v(phase3) v(phase2) v(phase1) v(phase0) v(inp) v(inn)
++ i(vsupply) i(vvcm) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd) v(vcm)
++ v(xdut.refp) v(xdut.refn) v(xdut.vbn) v(thr5) v(thr4) v(thr3) v(thr2) v(thr1) v(thr0) v(thr_cases)
+
 * The first step of a clock edge after a long quiet stretch can stop the run
 * with "timestep too small", so the step is held to 100 ns, which 21 runs at
 * three corners passed; 50 ns cost 29 % of the points for 4 % of the time.
-.tran 100n 1040u 0 100n
-
 .control
 set wr_singlescale
 set wr_vecnames
-run
-wrdata slicer_waves.txt v(clk) v(rst_n) v(dout) v(cal_done) v(phase2) v(phase1) v(phase0) v(inp) v(inn) i(vsupply) i(vvcm) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd) v(vcm) v(xdut.refp) v(xdut.refn) v(xdut.vbn)
+if $seed = 1 | $seed = 2
+  alter vcases dc = 1
+  tran 100n 1140u 0 100n
+else
+  tran 100n 1040u 0 100n
+end
+wrdata slicer_waves.txt v(clk) v(rst_n) v(dout) v(cal_done) v(phase3) v(phase2) v(phase1) v(phase0) v(inp) v(inn) i(vsupply) i(vvcm) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd) v(vcm) v(xdut.refp) v(xdut.refn) v(xdut.vbn) v(thr5) v(thr4) v(thr3) v(thr2) v(thr1) v(thr0) v(thr_cases)
 .endc

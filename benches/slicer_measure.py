@@ -16,18 +16,23 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 WAVES = "slicer_waves.txt"
-COLUMNS = ("time", "v(clk)", "v(rst_n)", "v(dout)", "v(cal_done)", "v(phase2)", "v(phase1)", "v(phase0)",
+COLUMNS = ("time", "v(clk)", "v(rst_n)", "v(dout)", "v(cal_done)",
+           "v(phase3)", "v(phase2)", "v(phase1)", "v(phase0)",
            "v(inp)", "v(inn)", "i(vsupply)", "i(vvcm)",
            "v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(vdd)",
-           "v(vcm)", "v(xdut.refp)", "v(xdut.refn)", "v(xdut.vbn)")
+           "v(vcm)", "v(xdut.refp)", "v(xdut.refn)", "v(xdut.vbn)",
+           "v(thr5)", "v(thr4)", "v(thr3)", "v(thr2)", "v(thr1)", "v(thr0)", "v(thr_cases)")
 BISECTION_DECISIONS = 10
 PATTERN_BITS = 16
 
 # phases of the stimulus logic in which decisions are read
+PHASE_PINS = 4
 BISECTION = 1
 PATTERN = 2
 SUPPLY_BISECTION = 4
 VCM_BISECTION = 6
+THRESHOLD_BISECTION = 8
+THRESHOLD_SETUP = 9
 
 # supply and common-mode moves with the code held
 HOLD_DECISIONS = 7
@@ -36,6 +41,30 @@ SUPPLY_MIDDLE = 1.26
 VCM_MOVE = 25e-3
 MOVE_TOLERANCE = 1e-3
 SETTLE_LIMIT = 20e-6
+
+# THR pins, two's complement, within LOGIC_MARGIN x VDD of a rail where read
+THRESHOLD_PINS = 6
+LOGIC_MARGIN = 0.2
+SEARCH_THRESHOLD = 31
+
+# threshold cases: a bisection at THR +16, then three set-up decisions at the
+# input where THR +30 trips, extrapolated from the first trip and that one
+CASE_SEEDS = (1, 2)
+CASE_LEVEL = 1.0
+CASE_TOLERANCE = 0.05
+THRESHOLD_CODE = 16
+SETUP_SCALE = 14 / 16
+SETUP_SET = (31, -32, -32)
+SETUP_DECIDED = (31, -32, 31)
+SETUP_EXPECTED = (0, 1, 0)
+SETUP_TIME = 2.5e-6
+SETUP_TIME_TOLERANCE = 20e-9
+SETUP_READ = 1e-6
+SETUP_INPUT_TOLERANCE = 0.15e-3
+
+# Step s of each corner in mV, input referred: the mean threshold step of the DAC
+# bench without mismatch times the trim bench's G at that corner (make threshold).
+THRESHOLD_STEP_MV = {"tt": 1.1285, "slow": 1.1755, "fast": 1.0535}
 
 # ------------------------------------------------------------------------------
 # Controller copy on standard cells
@@ -173,12 +202,16 @@ def cal_cycles(clock_rises, release, done):
     return int(np.sum((clock_rises > release) & (clock_rises <= done)))
 
 
+def phases(waves, at, vdd):
+    """Stimulus phase at the instants, from the PHASE pins."""
+    return sum((sample(waves["time"], waves[f"v(phase{bit})"], at) > vdd / 2).astype(int) << bit
+               for bit in range(PHASE_PINS))
+
+
 def decisions_in_phase(waves, rises, falls, vdd, phase):
     """Input at each rising edge of the phase, and DOUT at the falling edge that follows it."""
     half = vdd / 2
-    code = sum(weight * (sample(waves["time"], waves[f"v(phase{bit})"], rises) > half)
-               for bit, weight in ((2, 4), (1, 2), (0, 1)))
-    chosen = [edge for edge, value in zip(rises, code) if value == phase]
+    chosen = [edge for edge, value in zip(rises, phases(waves, rises, vdd)) if value == phase]
     inputs, results, reads = [], [], []
     for edge in chosen:
         later = falls[falls > edge]
@@ -199,6 +232,28 @@ def quiet_before(starts, falls):
             raise MeasureError(f"no falling CLK edge before the decision at {edge:.6g} s")
         before.append((earlier[-1] + edge) / 2)
     return np.array(before)
+
+
+def threshold_codes(waves, at, vdd):
+    """THR[5:0] at the instants, as two's-complement numbers."""
+    at = np.atleast_1d(np.asarray(at, float))
+    codes = np.zeros(len(at), dtype=int)
+    for bit in range(THRESHOLD_PINS):
+        level = sample(waves["time"], waves[f"v(thr{bit})"], at) / vdd
+        between = (level > LOGIC_MARGIN) & (level < 1 - LOGIC_MARGIN)
+        if np.any(between):
+            raise MeasureError(f"THR{bit} lies between the rails at {at[np.argmax(between)] * 1e6:.3f} us")
+        codes += (level > 0.5).astype(int) << bit
+    return codes - 2 ** THRESHOLD_PINS * (codes >= 2 ** (THRESHOLD_PINS - 1))
+
+
+def require_threshold(waves, at, vdd, wanted, what):
+    """THR must read wanted at every instant."""
+    codes = threshold_codes(waves, at, vdd)
+    if np.any(wrong := codes != wanted):
+        index = np.argmax(wrong)
+        raise MeasureError(f"THR reads {codes[index]} at {np.atleast_1d(at)[index] * 1e6:.3f} us in {what}, "
+                           f"not {wanted}")
 
 
 def supply_target(vdd):
@@ -224,6 +279,7 @@ def hold_row(waves, rises, falls, vdd, phase, name, supply, vcm):
     inputs, results, starts, _ = decisions_in_phase(waves, rises, falls, vdd, phase)
     if len(inputs) != HOLD_DECISIONS:
         raise MeasureError(f"the {name} bisection took {len(inputs)} decisions, not {HOLD_DECISIONS}")
+    require_threshold(waves, starts, vdd, 0, f"the {name} bisection")
     trip = trip_point(inputs, results)
     at = quiet_before(starts, falls)
     read_supply = read_back(waves, at, "v(vdd)", supply, f"the supply of the {name} bisection")
@@ -256,14 +312,78 @@ def hold_figures(waves, rises, falls, vdd, calibration_starts):
     return figures
 
 
+def threshold_cases(waves):
+    """Whether the deck set the case input, which must hold 0 or CASE_LEVEL throughout."""
+    level = waves["v(thr_cases)"]
+    for value, answer in ((0.0, False), (CASE_LEVEL, True)):
+        if np.all(np.abs(level - value) < CASE_TOLERANCE):
+            return answer
+    raise MeasureError(f"the case input reads {np.min(level):.3f} to {np.max(level):.3f} V, "
+                       f"neither 0 nor {CASE_LEVEL:g} V throughout")
+
+
+def search_threshold(waves, rises, release, done, vdd):
+    """THR must read +31 at every vote of the search but the last, and zero at the last."""
+    votes = rises[(rises > release) & (rises < done)]
+    if len(votes) < 2:
+        raise MeasureError(f"the search took {len(votes)} votes")
+    require_threshold(waves, votes[:-1], vdd, SEARCH_THRESHOLD, "the search")
+    require_threshold(waves, votes[-1:], vdd, 0, "the last vote of the search")
+
+
+def setup_lead(waves, fall, rise, vdd):
+    """Time from the last move of any THR pin between fall and rise to rise."""
+    moves = [crossings(waves["time"], waves[f"v(thr{bit})"], vdd / 2, edge)
+             for bit in range(THRESHOLD_PINS) for edge in ("rise", "fall")]
+    moves = np.concatenate(moves)
+    moves = moves[(moves > fall) & (moves < rise)]
+    if len(moves) == 0:
+        raise MeasureError(f"THR did not move before the decision at {rise * 1e6:.3f} us")
+    return rise - np.max(moves)
+
+
+def threshold_figures(waves, rises, falls, vdd, first_trip, corner):
+    """Trip at THR +16 against 16 steps of the corner, and the set-up decisions that went wrong."""
+    if corner not in THRESHOLD_STEP_MV:
+        raise MeasureError(f"no trim step is known for the corner {corner}")
+    inputs, results, starts, _ = decisions_in_phase(waves, rises, falls, vdd, THRESHOLD_BISECTION)
+    if len(inputs) != HOLD_DECISIONS:
+        raise MeasureError(f"the threshold bisection took {len(inputs)} decisions, not {HOLD_DECISIONS}")
+    require_threshold(waves, starts, vdd, THRESHOLD_CODE, "the threshold bisection")
+    trip = trip_point(inputs, results)
+
+    inputs, results, starts, _ = decisions_in_phase(waves, rises, falls, vdd, THRESHOLD_SETUP)
+    if len(inputs) != len(SETUP_EXPECTED):
+        raise MeasureError(f"the set-up cases took {len(inputs)} decisions, not {len(SETUP_EXPECTED)}")
+    wanted = trip + (trip - first_trip) * SETUP_SCALE
+    if np.max(np.abs(inputs - wanted)) > SETUP_INPUT_TOLERANCE:
+        raise MeasureError(f"a set-up input is {inputs[np.argmax(np.abs(inputs - wanted))] * 1e3:.3f} mV, "
+                           f"not {wanted * 1e3:.3f} mV")
+    for rise, set_code, decided_code in zip(starts, SETUP_SET, SETUP_DECIDED):
+        fall = falls[falls < rise][-1]
+        require_threshold(waves, fall + SETUP_READ, vdd, set_code, "a set-up case after its falling edge")
+        require_threshold(waves, rise, vdd, decided_code, "a set-up decision")
+        if set_code != decided_code:
+            lead = setup_lead(waves, fall + SETUP_READ, rise, vdd)
+            if abs(lead - SETUP_TIME) > SETUP_TIME_TOLERANCE:
+                raise MeasureError(f"THR moved {lead * 1e6:.4f} us before the set-up decision at "
+                                   f"{rise * 1e6:.3f} us, not {SETUP_TIME * 1e6:g} us")
+
+    step = THRESHOLD_STEP_MV[corner]
+    return {"threshold_trip_mv": trip * 1e3,
+            "threshold_error_mv": abs(trip * 1e3 - THRESHOLD_CODE * step),
+            "setup_wrong": int(np.sum(results != np.array(SETUP_EXPECTED)))}
+
+
 def trim_code(waves, vdd):
     """TRIM[5:0] at the end of the run, as a two's-complement number."""
     bits = [int(waves[f"v(trim{bit})"][-1] > vdd / 2) for bit in range(6)]
     return sum(bit << index for index, bit in enumerate(bits[:5])) - 32 * bits[5]
 
 
-def measure(waves, vdd, copy=None):
-    """Figures of a slicer run; the supply power and idd_na only with the controller copy's waves."""
+def measure(waves, vdd, copy=None, corner=None):
+    """Figures of a slicer run; the supply power and idd_na only with the controller copy's waves,
+    and the threshold figures only where the case input was set."""
     time, half = waves["time"], vdd / 2
     rises = crossings(time, waves["v(clk)"], half, "rise")
     falls = crossings(time, waves["v(clk)"], half, "fall")
@@ -275,10 +395,12 @@ def measure(waves, vdd, copy=None):
         raise MeasureError(f"CAL_DONE rose {len(done)} times, not once")
 
     figures = {"cal_cycles": cal_cycles(rises, release[0], done[0]), "trim_code": trim_code(waves, vdd)}
+    search_threshold(waves, rises, release[0], done[0], vdd)
 
     inputs, results, calibration_starts, _ = decisions_in_phase(waves, rises, falls, vdd, BISECTION)
     if len(inputs) != BISECTION_DECISIONS:
         raise MeasureError(f"the bisection took {len(inputs)} decisions, not {BISECTION_DECISIONS}")
+    require_threshold(waves, calibration_starts, vdd, 0, "the first bisection")
     trip = trip_point(inputs, results)
     figures["residual_mv"] = abs(trip) * 1e3
     figures["residual_signed_mv"] = trip * 1e3
@@ -288,6 +410,7 @@ def measure(waves, vdd, copy=None):
         raise MeasureError(f"the pattern has {len(inputs)} bits, not {PATTERN_BITS}")
     if np.min(np.abs(inputs)) < 2e-3:
         raise MeasureError(f"a pattern bit is only {np.min(np.abs(inputs)) * 1e3:.3g} mV from zero")
+    require_threshold(waves, starts, vdd, 0, "the pattern")
     figures["bit_errors"] = bit_errors(inputs, results)
     window = np.concatenate([starts, [reads[-1]]])
     figures["double_transitions"] = busy_cycles(time, waves["v(dout)"], window, half)
@@ -297,6 +420,16 @@ def measure(waves, vdd, copy=None):
     figures["analog_power_uw"] = analog * vdd * 1e6
     figures["ivcm_na"] = -average(time, waves["i(vvcm)"], start, stop) * 1e9
     figures |= hold_figures(waves, rises, falls, vdd, calibration_starts)
+
+    cases = threshold_cases(waves)
+    present = np.isin(phases(waves, rises, vdd), (THRESHOLD_BISECTION, THRESHOLD_SETUP)).any()
+    if cases and not present:
+        raise MeasureError("the case input is set, but the run has no threshold cases")
+    if present and not cases:
+        raise MeasureError("the run has threshold cases, but its case input is not set")
+    if cases:
+        figures |= threshold_figures(waves, rises, falls, vdd, trip, corner)
+
     if copy is not None:
         calibrating, idle = controller_currents(copy, release[0], done[0], figures["trim_code"], vdd)
         figures["controller_cal_na"] = calibrating * 1e9
@@ -603,6 +736,17 @@ def run_controller(folder, waves, vdd):
     return copy, restarts, reruns
 
 
+def check_case_input(waves, seed):
+    """The case input must be set in samples CASE_SEEDS alone, a run without mismatch being seed 1.
+    Without SIGNOFF_SEED, as when waves are measured again by hand, the waves are taken as they are."""
+    if seed is None:
+        return
+    number = int(seed) if seed else 1
+    wanted = number in CASE_SEEDS
+    if threshold_cases(waves) != wanted:
+        raise MeasureError(f"sample {number} ran with the case input {'clear' if wanted else 'set'}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of a slicer run")
     parser.add_argument("--copy-corners", default="tt",
@@ -613,16 +757,17 @@ def main(argv=None):
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         waves = load_waves(folder / WAVES)
+        corner = os.environ.get("SIGNOFF_CORNER")
+        check_case_input(waves, os.environ.get("SIGNOFF_SEED"))
         # The copy costs about 10 core-minutes, so it runs only without mismatch and by
         # default only at tt, where the power row binds. Other runs print the analog
         # blocks' power alone.
-        figures = measure(waves, vdd)
-        corner = os.environ.get("SIGNOFF_CORNER")
+        figures = measure(waves, vdd, corner=corner)
         if not os.environ.get("SIGNOFF_SEED") and corner in copy_corners:
             try:
                 copy, restarts, reruns = run_controller(folder, waves, vdd)
-                figures = measure(waves, vdd, copy) | {"controller_restarts": len(restarts),
-                                                       "controller_reruns": len(reruns)}
+                figures = measure(waves, vdd, copy, corner) | {"controller_restarts": len(restarts),
+                                                               "controller_reruns": len(reruns)}
             except MeasureError as error:
                 # Without a copy that ran as the bench's controller did, the run prints no
                 # supply power, so the power row fails as not measured while the run's other

@@ -3,10 +3,12 @@ Horvik bias start-up from a 10 us supply ramp
 * startup.sp : bias and trim DAC start-up from a supply ramp
 * ------------------------------------------------------------------------------
 
+.include ../spice/horvik_dac.spice
+
 * supply ramp from 0 V, and the final level for the reference operating point
 VSUPPLY VDD 0 DC {vdd} PWL(0 0 10u {vdd})
 
-* controls at CODE 100000 and HALF 0, through 1 kOhm
+* controls at CODE 100000, HALF 0 through 1 kOhm, CAL and THR at 0
 RCODE5 VDD   CODE5 1k
 RCODE4 CODE4 0     1k
 RCODE3 CODE3 0     1k
@@ -20,7 +22,7 @@ VVCM VCMS 0 0.6
 RVCM VCMS VCM 20k
 
 XBIAS VBN VDD 0 horvik_bias
-XDAC  CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF VBN VCM REFP REFN VDD 0 horvik_trim_dac
+XDAC  CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF 0 0 0 0 0 0 0 VBN VCM REFP REFN VDD 0 horvik_dac
 
 * comparator reference gates and wire
 CREFP REFP 0 10f

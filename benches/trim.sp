@@ -3,6 +3,7 @@ Horvik trim range and step, analog top at fixed codes
 * trim.sp : trim range by transient bisection, step by DC code sweep
 * ------------------------------------------------------------------------------
 
+.include ../spice/horvik_dac.spice
 .include ../spice/horvik_analog.spice
 
 .param vcm=0.6 vin=0
@@ -33,7 +34,7 @@ VINN INNS 0 {vcm - vin/2}
 RINP INPS INP 100k
 RINN INNS INN 100k
 
-XDUT INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DOUT VDD 0 horvik_analog
+XDUT INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 0 0 0 0 0 0 DOUT VDD 0 horvik_analog
 CDOUT DOUT 0 20f
 
 * The clock edge is taken in steps of at most 0.25 ns from 0.5 ns to 10 ns after

@@ -13,7 +13,9 @@ Horvik is the data slicer hard macro of a sub-GHz wake-up receiver on IHP SG13G2
 sg13_lv MOS at 1.2 V. It compares the envelope detector's differential baseband once per cycle
 of a 100 kHz clock and delivers one bit per cycle on DOUT. After power-on reset it shorts its
 comparator inputs to the detector's common mode, measures its own offset and trims it with a
-6-bit reference DAC, then releases the inputs and raises CAL_DONE.
+6-bit reference DAC, then releases the inputs and raises CAL_DONE. From then on DOUT is 1 when
+INP - INN exceeds THR x s plus the residual offset, where THR[5:0] is a static two's-complement
+input and s the trim step (section 13).
 
 The comparator is a Lewis-Gray dynamic comparator whose input pair and reference pair work in
 triode, so the trip point is G (REFP - REFN) with G close to 1 and no preamplifier. Skewed
@@ -33,8 +35,9 @@ calibration.
            |          | CAL         |    +---------^---------+             |
            |  +-------+------+ REFP,REFN           | CLKI                  |
            +->| rhigh loads  |------+        +-----+------+                |
-              | trim DAC 6 b |<- CODE, HALF -| clock buf. |<-- CLK         |
-              +------^-------+               +------------+                |
+              | trim array   |<- CODE, HALF -| clock buf. |<-- CLK         |
+     THR ---->| thresh. array|               +------------+                |
+              +------^-------+                                             |
                      | VBN       +-----------------------------------+     |
               +------+-------+   | controller                        |<----+
               | beta mult.   |   | wait 32, SAR 6 x 4 votes, release |<-- RST_N
@@ -57,10 +60,11 @@ Pin         Direction Description
 =========== ========= ================================================================
 VDD, VSS    supply    1.08 V to 1.32 V, ground
 INP, INN    input     detector baseband, 0.6 V common mode nominal
-VCM         input     detector common mode, returns the trim DAC loads
+VCM         input     detector common mode, returns the DAC loads
+THR[5:0]    input     slicing threshold in trim steps, two's complement, static
 CLK         input     100 kHz clock, 50 % duty, decisions on the rising edge
 RST_N       input     power-on reset, active low, asserted asynchronously
-DOUT        output    sliced bit, 1 when INP is above INN by more than the trip point
+DOUT        output    sliced bit, 1 when INP - INN exceeds THR x s plus the residual
 CAL_DONE    output    high once calibration has finished
 TRIM[5:0]   output    final trim code in two's complement, for test readback
 =========== ========= ================================================================
@@ -455,3 +459,76 @@ The curves below are made by doc/plots.py (``make datasheet``) from the CI run o
 .. figure:: layout_comparator.png
 
    Figure 6. Comparator layout.
+
+13 Programmable threshold
+=========================
+
+THR[5:0] sets the slicing threshold in steps of the trim step s, in two's complement from -32
+to +31. After calibration DOUT is 1 when INP - INN exceeds THR x s plus the residual offset. A
+second unit array, the same subcircuit as the trim array, steers into the same loads REFP and
+REFN, so one threshold step equals one trim step at every corner and temperature. THR is a
+static input. No clock is needed: the array follows THR at once, and a change made at least
+2.5 us before a rising CLK edge holds for that edge's decision. While CAL is high the array is
+held at mid scale whatever THR holds, so THR may take any value during calibration and need not
+be zero at power-up.
+
+13.1 Transfer
+-------------
+
+The transfer from THR to the trip point is listed below for each corner. It comes from the DAC
+bench without mismatch (``make threshold``, bias and DAC as schematics), which sweeps THR with
+the trim code at mid scale, and is referred to the input with the reference-to-input gain G of
+the trim bench at that corner (whole circuit, extracted core, no mismatch). INL is taken from
+the end-point line.
+
+================================== ========= ========= =========
+Figure                             tt        slow      fast
+================================== ========= ========= =========
+Step s                             1.1285 mV 1.1755 mV 1.0535 mV
+Range, THR -32 to 0                36.11 mV  37.62 mV  33.71 mV
+Range, THR 0 to +31                34.98 mV  36.44 mV  32.66 mV
+INL                                0.0014    0.0021    0.0007
+DNL                                0.0017    0.0024    0.0011
+G                                  0.918     0.898     0.921
+================================== ========= ========= =========
+
+INL and DNL are in steps. Mismatch dominates the real steps. The rows of the sign-off hold the
+largest step with mismatch to 1.6 mV and the ranges referred with G = 0.89 to at least 30 mV,
+over six seeds a corner (README, section 9).
+
+.. figure:: plot_threshold.png
+
+   Figure 9. Trip point shift against THR at tt, slow and fast, ``make threshold``, G of the
+   trim bench, schematic DAC.
+
+13.2 Set-up time and VC
+-----------------------
+
+A change from -32 to +31 turns on 63 switch gates, whose charge comes from the cascode level VC.
+A 2 pF reservoir holds VC within 5.3 mV, and 2.5 us after the change REFP - REFN lies within 0.1
+step of its settled value at every corner (threshold_move bench, bias and DAC with the four
+1 pF loads, no mismatch).
+
+=============================================== ========= ========= =========
+Figure                                          tt        slow      fast
+=============================================== ========= ========= =========
+VC drop, THR -32 to +31 or back                 4.18 mV   5.27 mV   2.97 mV
+REFP - REFN error 2.5 us after the move         0.021     0.092     0.047
+=============================================== ========= ========= =========
+
+The error is in steps. The whole-circuit slicer runs of seeds 1 and 2 move THR from -32 to +31
+2.5 us before a rising edge and check that decision and the two around it. In the run at slow
+without mismatch the decisions read 0, 1 and 0 as expected, and the trip at THR +16 after
+calibration read 19.30 mV, 0.49 mV above 16 steps, of which 0.475 mV is the residual at THR 0.
+
+13.3 VCM current and limits
+---------------------------
+
+The VCM pin now returns both arrays: 328 nA at tt (model bench) and 263 nA at slow (slicer bench),
+both without mismatch, against 165 nA and 132 nA with the trim array alone. The common mode of
+REFP and REFN sits about 40 mV lower at mid codes, so G is a few percent lower than before. At
+slow with VCM of 0.5 V and both arrays at +31, REFN sits 88 mV below the VCM source and G falls
+to 0.80. The threshold range there still reads 32.66 mV above and 33.70 mV below THR 0
+(threshold_ends bench of the crossing configuration, no mismatch), but the reference pair no
+longer keeps its drain voltage under half its overdrive there, which the architecture asks
+for. That check is open in the sign-off's pending list.

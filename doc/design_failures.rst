@@ -409,3 +409,60 @@ bench named in the note, except where a note says the drawn core was extracted.
    run of commit 849651a, ``make controller_corners`` ran the fast copy to the end without a
    restart, while the slow copy still stops 3.7 us into the supply ramp, before any clock edge,
    where a finer edge grid cannot help.
+
+7 Threshold array
+=================
+
+7.1 Half unit of 180 um pumped its drain above the supply
+   In a start-up run at slow, bias and both arrays with the 2 pF reservoir on VC, the half
+   cell's drain DH rose from 0.25 V to 2.79 V between 35 us and 37 us, while VBN rose from 0.09
+   to 0.2 V as the bias started. DH is then reached only by the half unit and two switches that
+   are off in both directions. The half unit was one device of 0.5 um by 180 um, and the same
+   deck with the half unit drawn as two 90 um units in series kept DH at or below 0.57 V. The
+   half unit is now those two units in series, each of the unit's own size.
+
+7.2 VC held at 0 V during start-up by its reservoir
+   With 2 pF on VC, four unit currents charge VC only after the bias has started, so at slow VC
+   sat at 6 mV until about 60 us and reached 0.12 V at 100 us, and every unit drain floated
+   with its switches off. A 1 pF capacitor from VDD to VC now lifts VC with the supply ramp to
+   about a third of the supply (0.34 V at slow), so the switches conduct from the start, and
+   the replica then sets VC. In the same deck the unit drains of both arrays stayed at or below
+   0.67 V through the ramp.
+
+7.3 Reference-to-input gain with both arrays
+   Both arrays sink their currents through the same loads, so the common mode of REFP and REFN
+   falls by about 40 mV at mid codes, and the reference pair conducts less than the input pair.
+   The gain G over the trim range fell from 0.962, 0.953 and 0.964 to 0.918, 0.898 and 0.921 at
+   tt, slow and fast (trim bench without mismatch), and the trim ranges from 37.9 and 36.7 mV to
+   36.1 and 35.0 mV at tt. The DAC bench therefore refers the threshold range to the input with
+   G = 0.89, not with the 0.95 first written there.
+
+7.4 Reference pair out of triode at slow with VCM of 0.5 V
+   At slow with VCM of 0.5 V and both arrays at +31, REFN sits 88 mV below the VCM source
+   (0.412 V), and the reference device's overdrive is 0.135 V. Its drain XS peaks at 0.417 V
+   about 1 ns after the clock edge and stays near 0.14 V while the decision develops, so the
+   overdrive is 0.32 times the peak drain voltage and about 0.96 times the later one, against
+   the 2 that the plan asks for (threshold_ends bench of the crossing configuration). G falls
+   to 0.80 there, and the threshold range still reads 32.7 and 33.7 mV against 30 mV. The row
+   reference_triode_margin stays open in signoff/pending. Raising the common mode of REFP and
+   REFN or a lower drain voltage of M1 to M4 would need a change of the loads or of the drawn
+   comparator.
+
+7.5 DAC operating points of about 140 Newton iterations
+   With the threshold sweep added, the DAC bench took 150 s a run at tt, against about 60 s for
+   the trim sweep alone, and 18 runs of it with mismatch are in CI. Every code's operating point
+   fell back to dynamic gmin stepping. The same sweep as one DC sweep of a source whose binary
+   value sets the code, so that each point starts from the one before, took as long, and so did
+   steps of a tenth of a code with the bits moving smoothly between codes. The unit array alone
+   with ideal VBN, VC and loads still needed about 138 iterations a point, and its decoder and
+   drivers alone 53. A stronger node shunt (1e7 Ohm), a looser reltol and a larger iteration
+   limit did not change that, and a transient through the codes cost more iterations than the DC
+   sweep. The bench keeps the two DC sweeps, which are the simpler form.
+
+7.6 Analog power at fast with the second array
+   With the threshold array's logic at the inverter widths of the trim array, the DAC drew
+   76.4 nA at fast against 48.9 nA for the trim array alone, and the analog blocks 1.197 uW
+   against the 1.2 uW of their row, whose mismatch spread had reached 0.021 uW over the
+   nominal. The logic of both arrays, the half cell's inverters and the sign inverter are now
+   drawn at the kit's least width (0.15 um NMOS, 0.3 um PMOS), and the DAC draws 56.7 nA and the
+   analog blocks 1.171 uW at fast (power bench, no mismatch).

@@ -417,19 +417,21 @@ more. The findings and their state are listed below.
        charge partition of the long sinks then pushes them far above the supply (DH at
        3.0 V near 16 us in a slicer run at tt), which a real drain would not follow.
      - minor
-     - None in the circuit yet. No stop of the sign-off runs has been traced to it. A start-up
-       path that holds VC above a switch threshold from the start of the supply ramp would
-       give every drain a path to REFP or REFN.
-     - Runs of the slicer netlist outside signoff with every node saved, and a deck of the
-       half unit alone (Horvik design failures, section 5.6).
+     - A 1 pF capacitor from VDD to VC lifts VC with the supply ramp, so the switches conduct
+       from the start, and the half unit is two unit-length devices in series, because the
+       single 180 um device still pumped its drain with VC defined.
+     - A start-up deck of the bias and both arrays at slow, in which every unit drain and DH
+       stay at or below 0.67 V (Horvik design failures, sections 7.1 and 7.2), and the startup
+       row in CI.
 
 6 Third round: threshold mode, power at every corner, whole macro
 ==================================================================
 
 The signed-off macro was read once more against the extended plan (Horvik architecture,
 sections 11 to 13), and the cases below were worked through it. The comparator half of section
-12 is built now. The threshold array, the controller's power gating and the drawing of the
-remaining blocks are later parts of the plan, and each finding names the part that covers it.
+12 and the threshold array of section 11 are built now. The controller's power gating and the
+drawing of the remaining blocks are later parts of the plan, and each finding names the part
+that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -447,15 +449,22 @@ remaining blocks are later parts of the plan, and each finding names the part th
      - margin
      - M1 to M4 are checked at REFN 88 mV below VCM at slow, and the crossing configuration
        gets a corner with VCM of 0.5 V at slow.
-     - Not built: the threshold part (architecture, section 11), with its threshold range row
-       at that corner.
+     - Corner slow_vcm05 of signoff/crossing.toml: rows threshold_range_pos_slow_vcm05 and
+       threshold_range_neg_slow_vcm05 (32.7 and 33.7 mV against 30 mV) and
+       reference_triode_margin, which misses. REFN sits 88.0 mV below the source there, and the
+       reference device's drain reaches 0.42 V at the clock edge and about 0.14 V while the
+       decision develops, against an overdrive of 0.135 V, so the overdrive is 0.32 times the
+       peak drain voltage. G falls to 0.80 and the range still holds. The row stays open in
+       signoff/pending (Horvik design failures, section 7.4).
    * - U2
      - A THR change from -32 to +31 at slow draws 55 to 90 fC from VC, which drops by about
        0.2 V, and both arrays lose current for 7 to 11 us.
      - serious
      - VC gets a reservoir of at least 2 pF of MIM or a buffer.
-     - Not built: the threshold part, with the set-up row that moves THR 2.5 us before an
-       edge at slow.
+     - A 2 pF reservoir on VC, over the arrays. A THR move from -32 to +31 at slow now
+       drops VC by 4.3 mV and leaves REFP - REFN 0.045 mV from its end value after 2.5 us
+       (bias and DAC deck with the four 1 pF loads). Row threshold_setup moves THR 2.5 us
+       before a rising edge in the slicer runs of seeds 1 and 2 at every corner.
    * - U3
      - The controller's transistor copy stops at slow and fast, so whole-circuit rows there
        would lose their figures if the copy replaced the co-simulation.
@@ -474,7 +483,12 @@ remaining blocks are later parts of the plan, and each finding names the part th
        345 s before, but the whole CI run measured 229.3 core-minutes on a machine that ran
        the earlier commit's slicer about 20 % slower than when its 174 core-minutes were
        recorded, so signoff/pending keeps the CI time open (README, section 8.5). The
-       threshold cases follow the same rule in the threshold part.
+       threshold range and step join the DAC bench's existing runs, every slicer run holds THR
+       at +31 through the search, and the THR +16 bisection and the set-up decisions run only
+       in the slicer runs of seeds 1 and 2. Each group of units is one device with a finger a
+       unit. The second array still adds its decoder and drivers to every whole-circuit run,
+       and a slicer run at slow takes 996 s against 611 s before on this machine (README,
+       section 8.5).
    * - U5
      - RST_N low after CAL_DONE with the controller's supply off lets CAL float mid-rail while
        the gated supply ramps.
@@ -535,4 +549,4 @@ section 8, and V4 belongs to the threshold part.
        because VC and the unit drains float.
      - minor
      - VC gets a defined level during the ramp.
-     - Not built: the threshold part (architecture, section 11), which redraws VC.
+     - As C7: the capacitor from VDD to VC and the half unit in two devices.

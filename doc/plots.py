@@ -12,6 +12,10 @@ import numpy as np
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 TRIP_LINE = re.compile(r"^trip at code (\d+) is (\S+) mV$")
+THRESHOLD_LINE = re.compile(r"^reference difference at THR (-?\d+) is (\S+) mV$")
+
+# reference-to-input gain of the trim bench without mismatch, both arrays in place
+GAIN = {"tt": 0.918, "slow": 0.898, "fast": 0.921}
 
 
 class PlotError(Exception):
@@ -56,6 +60,39 @@ def read_trips(path):
     if sorted(trips) != list(range(64)):
         raise PlotError(f"{path}: {len(trips)} of 64 codes have a trip point")
     return np.array([trips[code] for code in range(64)])
+
+
+def read_threshold(path):
+    """REFP - REFN in mV at THR -32 to +31, from a DAC run's log."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    levels = {}
+    for line in path.read_text().splitlines():
+        match = THRESHOLD_LINE.match(line.strip())
+        if match:
+            code = int(match.group(1))
+            if code in levels:
+                raise PlotError(f"{path}: THR {code} printed twice")
+            try:
+                levels[code] = float(match.group(2))
+            except ValueError:
+                raise PlotError(f"{path}: level of THR {code} is garbled") from None
+    if sorted(levels) != list(range(-32, 32)):
+        raise PlotError(f"{path}: {len(levels)} of 64 threshold codes have a level")
+    return np.array([levels[code] for code in range(-32, 32)])
+
+
+def linearity(levels):
+    """Largest INL and DNL in steps of the end-point line, and the mean step."""
+    levels = np.asarray(levels, float)
+    mean = (levels[-1] - levels[0]) / (len(levels) - 1)
+    if mean <= 0:
+        raise PlotError("the transfer does not rise from its first code to its last")
+    line = levels[0] + mean * np.arange(len(levels))
+    inl = np.max(np.abs(levels - line)) / mean
+    dnl = np.max(np.abs(np.diff(levels) / mean - 1))
+    return inl, dnl, mean
 
 
 def read_waves(path, names):
@@ -194,11 +231,33 @@ def plot_delay(plt, datasheet, out):
     fig.savefig(Path(out) / "plot_delay.png")
 
 
+def plot_threshold(plt, datasheet, out):
+    """Threshold shift against THR at each corner, input referred with the corner's G."""
+    fig, axis = figure(plt)
+    codes = np.arange(-32, 32)
+    rows = []
+    for corner, gain in GAIN.items():
+        levels = read_threshold(Path(datasheet) / "threshold" / "spec" / "dac_step" / corner / "run.log")
+        shift = gain * (levels - levels[32])
+        inl, dnl, mean = linearity(levels)
+        rows.append((corner, gain * mean, inl, dnl))
+        axis.plot(codes, shift, ".-", markersize=3, label=f"{corner}, INL {inl:.3f}, DNL {dnl:.3f} LSB")
+    axis.set_xlabel("THR code")
+    axis.set_ylabel("trip point shift (mV)")
+    axis.set_title("Threshold transfer, bias and DAC, G of the trim bench", fontsize=9)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(Path(out) / "plot_threshold.png")
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("signoff", help="folder of a sign-off run of the slicer configuration")
     parser.add_argument("datasheet", help="folder of the datasheet runs")
     parser.add_argument("out", help="folder for the PNG files")
+    parser.add_argument("--threshold-only", action="store_true",
+                        help="only the threshold transfer, from the datasheet runs")
     args = parser.parse_args(argv)
 
     import matplotlib
@@ -207,6 +266,10 @@ def main(argv=None):
 
     Path(args.out).mkdir(parents=True, exist_ok=True)
     try:
+        for corner, step, inl, dnl in plot_threshold(plt, args.datasheet, args.out):
+            print(f"plots: threshold at {corner}: step {step:.4f} mV, INL {inl:.4f} LSB, DNL {dnl:.4f} LSB")
+        if args.threshold_only:
+            return 0
         plot_trips(plt, args.datasheet, args.out)
         before, after = plot_offsets(plt, args.signoff, args.out)
         plot_calibration(plt, args.signoff, args.out)

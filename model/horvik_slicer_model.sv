@@ -25,6 +25,7 @@ module horvik_slicer_model #(
   input  logic       cal,
   input  logic       half,
   input  logic [5:0] code,
+  input  logic [5:0] thr,
   output logic       dout,
   output real        ivdd_na,
   output real        ivcm_na
@@ -52,12 +53,16 @@ module horvik_slicer_model #(
   // Trip point, input referred
   // -----------------------------------------------------------------------------
 
-  // CODE is offset binary, so 100000 sits at the offset. The half cell adds
-  // GAIN * HALF_MV when HALF leaves its calibration side.
-  function automatic real trip_mv(input logic [5:0] trial, input logic half_cell);
+  // CODE is offset binary, so 100000 sits at the offset. THR is two's
+  // complement on an array of the same step, held at mid scale while CAL is
+  // high. The half cell adds GAIN * HALF_MV when HALF leaves its calibration
+  // side.
+  function automatic real trip_mv(input logic [5:0] trial, input logic half_cell,
+                                  input logic calibrating, input logic [5:0] threshold);
     real trip;
 
     trip = offset_mv + gain * step_mv * (real'(trial) - 32.0);
+    if (!calibrating) trip = trip + gain * step_mv * real'($signed(threshold));
     if (!half_cell) trip = trip + gain * half_mv;
     return trip;
   endfunction
@@ -83,11 +88,11 @@ module horvik_slicer_model #(
       vdiff_mv = vdiff_mv + noise_mv * real'($dist_normal(seed, 0, 1000000)) / 1.0e6;
 
     // Icarus 13 gives $isunknown of some concatenations as 1, so the unknown test
-    // is a reduction XOR instead.
-    if ((^{cal, half, code}) === 1'bx)
+    // is a reduction XOR instead. THR counts only once CAL is low.
+    if ((^{cal, half, code}) === 1'bx || (cal === 1'b0 && (^thr) === 1'bx))
       decision = 1'bx;
     else
-      decision = (vdiff_mv > trip_mv(code, half));
+      decision = (vdiff_mv > trip_mv(code, half, cal, thr));
 
     dout <= #(delay_ns) decision;
   end

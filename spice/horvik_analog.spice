@@ -2,7 +2,8 @@
 * horvik_analog.spice : slicer analog top with estimated wire loads
 * ------------------------------------------------------------------------------
 
-.subckt horvik_analog INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DOUT VDD VSS
+.subckt horvik_analog INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
++ THR5 THR4 THR3 THR2 THR1 THR0 DOUT VDD VSS
 
 * signal path
 XSW   INP INN VCM CAL CINP CINN VDD VSS                 horvik_input_switch
@@ -10,9 +11,10 @@ XCMP  CLKI CINP CINN REFP REFN SB RB VDD VSS            horvik_comparator
 XLAT  SB RB DOUT VDD VSS                                horvik_sr_latch
 XCLK  CLK CLKI VDD VSS                                  horvik_clock_buffer
 
-* reference and trim
+* reference, trim and threshold
 XBIAS VBN VDD VSS                                       horvik_bias
-XDAC  CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF VBN VCM REFP REFN VDD VSS horvik_trim_dac
+XDAC  CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF THR5 THR4 THR3 THR2 THR1 THR0 CAL
++ VBN VCM REFP REFN VDD VSS horvik_dac
 
 * decoupling on the comparator gates, MIM placed over the DAC array
 * Every clock edge kicks about 0.1 V of gate charge into these 100 kOhm and
@@ -47,5 +49,11 @@ XCW18 CODE3 VSS cparasitic c=5f
 XCW19 CODE2 VSS cparasitic c=5f
 XCW20 CODE1 VSS cparasitic c=5f
 XCW21 CODE0 VSS cparasitic c=5f
+XCW22 THR5  VSS cparasitic c=5f                         $ threshold pins to DAC, 50 um
+XCW23 THR4  VSS cparasitic c=5f
+XCW24 THR3  VSS cparasitic c=5f
+XCW25 THR2  VSS cparasitic c=5f
+XCW26 THR1  VSS cparasitic c=5f
+XCW27 THR0  VSS cparasitic c=5f
 
 .ends horvik_analog

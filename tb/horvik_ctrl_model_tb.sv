@@ -36,6 +36,18 @@ module horvik_ctrl_model_tb;
   localparam int  ALTERNATE     = 1;
   localparam int  WINDOW        = 2;
 
+  // THR plans of a calibration
+  localparam int  HELD          = 0;
+  localparam int  STEPPED       = 1;
+  localparam int  UNKNOWN       = 2;
+
+  // first vote after a release while CLK is high
+  localparam int  FIRST_VOTE    = 35;
+
+  // THR codes of the trip sweep after CAL_DONE, and offsets calibrated under THR
+  int  thresholds [6]        = '{-32, -16, -1, 1, 16, 31};
+  real threshold_offsets [5] = '{-10.0, 10.0, -36.0, 17.3, 0.3};
+
   // release times after a rising edge, four within 1 ns of the fall
   real sweep_ns [13] = '{1.0, 1000.0, 2500.0, 4000.0, 4999.0, 4999.5, 4999.9,
                          5000.1, 5000.5, 5001.0, 6000.0, 8000.0, 9999.0};
@@ -52,6 +64,7 @@ module horvik_ctrl_model_tb;
   logic       cal_done;
   logic [5:0] code;
   logic [5:0] trim;
+  logic [5:0] thr;
   real        inp;
   real        inn;
   real        ivdd_na;
@@ -81,6 +94,7 @@ module horvik_ctrl_model_tb;
     .cal     (cal),
     .half    (half),
     .code    (code),
+    .thr     (thr),
     .dout    (dout),
     .ivdd_na (ivdd_na),
     .ivcm_na (ivcm_na)
@@ -130,6 +144,11 @@ module horvik_ctrl_model_tb;
     return calibration_trip_mv(trial) + GAIN * HALF_MV;
   endfunction
 
+  // shift of the operating trip by a two's-complement THR
+  function automatic real threshold_mv(input logic [5:0] threshold);
+    return STEP_IN_MV * real'($signed(threshold));
+  endfunction
+
   // largest code whose calibration trip lies below zero, 0 if none
   function automatic int expected_code();
     int best;
@@ -177,6 +196,31 @@ module horvik_ctrl_model_tb;
   end
 
   // -----------------------------------------------------------------------------
+  // THR during the calibration
+  // -----------------------------------------------------------------------------
+
+  // A stepped THR is +31 through the wait and -32 from the first vote, then
+  // alternates between -1 and +16 from the third vote of CODE[3]. Each value is
+  // set a quarter period after the rise before its own, while the controller
+  // still waits for that rise's decision. An unknown THR is replaced by -1 as
+  // CAL falls.
+  int threshold_plan;
+
+  function automatic logic [5:0] threshold_for_rise(input int rise);
+    if (rise < FIRST_VOTE)      return 6'(31);
+    if (rise < FIRST_VOTE + 10) return 6'(-32);
+    return (rise % 2 == 1) ? 6'(-1) : 6'(16);
+  endfunction
+
+  always @(posedge clk) begin
+    #(PERIOD_NS / 4.0);
+    if (threshold_plan == STEPPED && rst_n && !cal_done) thr = threshold_for_rise(rises + 1);
+  end
+
+  always @(negedge cal)
+    if (threshold_plan == UNKNOWN) thr = 6'(-1);
+
+  // -----------------------------------------------------------------------------
   // Record of rises, trial codes and decisions
   // -----------------------------------------------------------------------------
 
@@ -216,6 +260,15 @@ module horvik_ctrl_model_tb;
     decision = dout;
   endtask
 
+  // decision with a new THR, set at the falling edge together with the inputs
+  task automatic decide_with(input logic [5:0] threshold, input real vdiff_mv, output logic decision);
+    @(negedge clk);
+    thr = threshold;
+    apply_mv(vdiff_mv);
+    @(negedge clk);
+    decision = dout;
+  endtask
+
   // trip point at the pins by bisection, found low without a crossing
   task automatic bisect_trip(output real trip_mv, output bit found);
     logic decision;
@@ -239,6 +292,30 @@ module horvik_ctrl_model_tb;
     end
     trip_mv = 0.5 * (low_mv + high_mv);
     apply_mv(0.0);
+  endtask
+
+  // Half a step either side of the residual plus THR x GAIN x STEP_MV, with the
+  // decision below taken right after THR moves up the range.
+  task automatic sweep_thresholds();
+    logic [5:0] held;
+    logic       below;
+    logic       above;
+    logic       decision;
+    real        expected_mv;
+
+    held = thr;
+    foreach (thresholds[index]) begin
+      expected_mv = operating_trip_mv(int'(code)) + STEP_IN_MV * thresholds[index];
+      decide_with(6'(thresholds[index]), expected_mv - 0.5 * STEP_IN_MV, below);
+      decide_at(expected_mv + 0.5 * STEP_IN_MV, above);
+      check(below === 1'b0 && above === 1'b1,
+            $sformatf("THR %0d: DOUT %b and %b half a step either side of %0.4f mV",
+                      thresholds[index], below, above, expected_mv));
+    end
+
+    decide_with(6'b00x000, 200.0, decision);
+    check(decision === 1'bx, $sformatf("DOUT %b with THR[3] unknown", decision));
+    decide_with(held, 0.0, decision);
   endtask
 
   // -----------------------------------------------------------------------------
@@ -333,6 +410,8 @@ module horvik_ctrl_model_tb;
     bit         found;
     logic       decision;
     bit         follows;
+    logic [5:0] threshold;
+    real        operating_mv;
 
     expected       = expected_code();
     expected_rises = (release_ns < PERIOD_NS / 2.0) ? 58 : 59;
@@ -353,8 +432,10 @@ module horvik_ctrl_model_tb;
     check($signed(trim) == int'(code) - 32, $sformatf("signed TRIM %0d", $signed(trim)));
 
     // clock stopped while the slicer goes on deciding
-    held        = code;
-    gated_falls = 0;
+    held         = code;
+    threshold    = thr;
+    operating_mv = operating_trip_mv(int'(code)) + threshold_mv(threshold);
+    gated_falls  = 0;
     fork
       begin
         bisect_trip(trip_mv, found);
@@ -363,6 +444,7 @@ module horvik_ctrl_model_tb;
           decide_at(cycle % 2 == 0 ? 200.0 : -200.0, decision);
           if (decision !== (cycle % 2 == 0)) follows = 1'b0;
         end
+        sweep_thresholds();
       end
       forever @(negedge dut.clock_gated) gated_falls++;
     join_any
@@ -370,18 +452,20 @@ module horvik_ctrl_model_tb;
 
     check(follows, "DOUT follows a +/-200 mV input after release");
     check(found, "trip point found after CAL_DONE");
-    check(found && trip_mv > operating_trip_mv(int'(code)) - TRIP_TOL_MV
-                && trip_mv < operating_trip_mv(int'(code)) + TRIP_TOL_MV,
-          $sformatf("operating trip %0.4f mV, CODE and HALF give %0.4f mV", trip_mv, operating_trip_mv(int'(code))));
+    check(found && trip_mv > operating_mv - TRIP_TOL_MV && trip_mv < operating_mv + TRIP_TOL_MV,
+          $sformatf("operating trip %0.4f mV, CODE, HALF and THR %0d give %0.4f mV",
+                    trip_mv, $signed(threshold), operating_mv));
 
     // residual within half an input-referred step wherever the range reaches
     if (exact && expected != 0 && expected != 63)
-      check(found && trip_mv >= -0.5 * STEP_IN_MV - TRIP_TOL_MV && trip_mv <= 0.5 * STEP_IN_MV + TRIP_TOL_MV,
-            $sformatf("residual %0.4f mV", trip_mv));
+      check(found && trip_mv - threshold_mv(threshold) >= -0.5 * STEP_IN_MV - TRIP_TOL_MV
+                  && trip_mv - threshold_mv(threshold) <= 0.5 * STEP_IN_MV + TRIP_TOL_MV,
+            $sformatf("residual %0.4f mV", trip_mv - threshold_mv(threshold)));
 
     check(gated_falls == 0, $sformatf("%0d gated clock falls after CAL_DONE", gated_falls));
     check(dut.clock_gated === 1'b1, "gated clock parked high");
     check(code === held && cal_done === 1'b1, "CODE and CAL_DONE held");
+    check(cal === 1'b0 && half === 1'b0, "CAL and HALF held low through the THR sweep");
   endtask
 
   task automatic run_case(input string name, input real trip_offset_mv, input real release_ns,
@@ -392,6 +476,8 @@ module horvik_ctrl_model_tb;
     offset_mv        = trip_offset_mv;
     mode             = stand_in;
     flip_phase       = phase;
+    threshold_plan   = HELD;
+    thr              = 6'b000000;
     slicer.noise_mv  = 0.0;
     slicer.delay_ns  = DELAY_NS;
     apply_mv(0.0);
@@ -408,6 +494,8 @@ module horvik_ctrl_model_tb;
     offset_mv        = trip_offset_mv;
     mode             = TRIP;
     flip_phase       = -1;
+    threshold_plan   = HELD;
+    thr              = 6'b000000;
     slicer.noise_mv  = sigma_mv;
     slicer.seed      = seed;
     slicer.delay_ns  = DELAY_NS;
@@ -418,21 +506,39 @@ module horvik_ctrl_model_tb;
     if (finished) check_done(2500.0, 1'b0);
   endtask
 
+  // calibration at the offset of the case before, under a held or changing THR
+  task automatic run_threshold_case(input string name, input int plan, input logic [5:0] held,
+                                    input logic [5:0] reference);
+    bit finished;
+
+    case_name      = $sformatf("%s, offset %+0.1f mV", name, offset_mv);
+    threshold_plan = plan;
+    thr            = (plan == STEPPED) ? threshold_for_rise(1) : held;
+    apply_mv(0.0);
+    calibrate(2500.0, 0, finished);
+    check(finished, "CAL_DONE reached");
+    check(code === reference, $sformatf("CODE %b, THR 0 gave %b", code, reference));
+    if (finished) check_done(2500.0, 1'b1);
+  endtask
+
   // -----------------------------------------------------------------------------
   // Cases
   // -----------------------------------------------------------------------------
 
   initial begin
-    bit finished;
-    int ties_before;
+    bit         finished;
+    int         ties_before;
+    logic [5:0] reference;
 
-    rst_n        = 1'b0;
-    offset_mv    = 0.0;
-    mode         = TRIP;
-    flip_phase   = -1;
-    window_first = 0;
-    rises        = 0;
-    falls        = 0;
+    rst_n          = 1'b0;
+    thr            = 6'b000000;
+    threshold_plan = HELD;
+    offset_mv      = 0.0;
+    mode           = TRIP;
+    flip_phase     = -1;
+    window_first   = 0;
+    rises          = 0;
+    falls          = 0;
     apply_mv(0.0);
 
     // offsets of the plan, in range and beyond both ends
@@ -503,6 +609,21 @@ module horvik_ctrl_model_tb;
     // release swept across one period
     foreach (sweep_ns[index])
       run_case($sformatf("release %0.1f ns after rise", sweep_ns[index]), -6.5, sweep_ns[index], TRIP, -1);
+
+    // THR held or changed through the calibration, against THR 0 at the same offset
+    foreach (threshold_offsets[index]) begin
+      run_case($sformatf("THR 0, offset %+0.1f mV", threshold_offsets[index]),
+               threshold_offsets[index], 2500.0, TRIP, -1);
+      reference = code;
+      run_threshold_case("THR +31", HELD, 6'(31), reference);
+      run_threshold_case("THR -32", HELD, 6'(-32), reference);
+      run_threshold_case("THR -1", HELD, 6'(-1), reference);
+      run_threshold_case("THR +16", HELD, 6'(16), reference);
+      run_threshold_case("THR stepped", STEPPED, 6'b000000, reference);
+      run_threshold_case("THR unknown until CAL falls", UNKNOWN, 6'bxxxxxx, reference);
+    end
+    threshold_plan = HELD;
+    thr            = 6'b000000;
 
     // reset during the wait, the search and after CAL_DONE
     case_name  = "reset in wait";

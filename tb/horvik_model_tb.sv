@@ -58,6 +58,7 @@ module horvik_model_tb;
     .cal     (cal),
     .half    (half),
     .code    (code),
+    .thr     (6'b000000),
     .dout    (dout),
     .ivdd_na (ivdd_na),
     .ivcm_na (ivcm_na)

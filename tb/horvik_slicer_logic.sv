@@ -8,10 +8,10 @@
 // The shim builds one digital vector of the input ports and one of the output
 // ports, each in declaration order, and lays every bus on it MSB first:
 //
-//   inputs   0 clk      1 rst_n     2 dout
+//   inputs   0 clk      1 rst_n     2 dout        3 threshold_cases
 //   outputs  0 cal      1 half      2-7 code[5:0]     8-13 trim[5:0]
-//            14 cal_done            15-17 phase[2:0]  18-28 diff_code[10:0]
-//            29 supply_move         30 vcm_move
+//            14 cal_done            15-18 phase[3:0]  19-29 diff_code[10:0]
+//            30 supply_move         31 vcm_move       32-37 thr[5:0]
 //
 // so the instance lists code5 before code0 and d10 before d0. The inputs start
 // at 0 before the first bridge event, and this module must stay the only root
@@ -26,29 +26,33 @@ module horvik_slicer_logic (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        dout,
+  input  logic        threshold_cases,
   output logic        cal,
   output logic        half,
   output logic [5:0]  code,
   output logic [5:0]  trim,
   output logic        cal_done,
-  output logic [2:0]  phase,
+  output logic [3:0]  phase,
   output logic [10:0] diff_code,
   output logic        supply_move,
-  output logic        vcm_move
+  output logic        vcm_move,
+  output logic [5:0]  thr
 );
 
   // -----------------------------------------------------------------------------
   // Stimulus constants, diff_code LSB 0.05 mV
   // -----------------------------------------------------------------------------
 
-  localparam logic [2:0]  IDLE           = 3'd0;
-  localparam logic [2:0]  BISECT         = 3'd1;
-  localparam logic [2:0]  PATTERN        = 3'd2;
-  localparam logic [2:0]  SUPPLY_SETTLE  = 3'd3;
-  localparam logic [2:0]  SUPPLY_BISECT  = 3'd4;
-  localparam logic [2:0]  VCM_SETTLE     = 3'd5;
-  localparam logic [2:0]  VCM_BISECT     = 3'd6;
-  localparam logic [2:0]  FINISHED       = 3'd7;
+  localparam logic [3:0]  IDLE             = 4'd0;
+  localparam logic [3:0]  BISECT           = 4'd1;
+  localparam logic [3:0]  PATTERN          = 4'd2;
+  localparam logic [3:0]  SUPPLY_SETTLE    = 4'd3;
+  localparam logic [3:0]  SUPPLY_BISECT    = 4'd4;
+  localparam logic [3:0]  VCM_SETTLE       = 4'd5;
+  localparam logic [3:0]  VCM_BISECT       = 4'd6;
+  localparam logic [3:0]  FINISHED         = 4'd7;
+  localparam logic [3:0]  THRESHOLD_BISECT = 4'd8;
+  localparam logic [3:0]  THRESHOLD_SETUP  = 4'd9;
 
   localparam int          DECISIONS      = 10;
   localparam logic [10:0] FIRST_STEP     = 11'd256;
@@ -64,6 +68,26 @@ module horvik_slicer_logic (
   localparam logic [10:0] HOLD_STEP      = 11'd64;
   localparam int          SETTLE_PERIODS = 1;
 
+  // threshold codes, two's complement
+  localparam logic [5:0]  THR_ZERO       = 6'b000000;
+  localparam logic [5:0]  THR_HIGH       = 6'b011111;
+  localparam logic [5:0]  THR_CASE       = 6'b010000;
+  localparam logic [5:0]  THR_LOW        = 6'b100000;
+
+  // threshold bisection from 16 steps of 24 codes above the first trip, and
+  // the set-up input at 14/16 of that distance above its result
+  localparam logic [10:0] THRESHOLD_OFFSET = 11'd384;
+  localparam int          SETUP_SCALE      = 14;
+  localparam int          SETUP_DIVISOR    = 16;
+  localparam int          SETUP_DECISIONS  = 3;
+
+  // low phase of the deck's clock, and the set-up time before the rising edge
+  localparam int          CLOCK_LOW_NS   = 5000;
+  localparam int          SETUP_NS       = 2500;
+
+  // controller state that runs the search
+  localparam logic [1:0]  SEARCH_STATE   = 2'd2;
+
   // -----------------------------------------------------------------------------
   // Inputs held through the bridge's unknown band
   // -----------------------------------------------------------------------------
@@ -73,10 +97,12 @@ module horvik_slicer_logic (
   logic clk_level;
   logic rst_n_level;
   logic dout_level;
+  logic threshold_cases_level;
 
-  always_latch if (!$isunknown(clk))   clk_level   = clk;
-  always_latch if (!$isunknown(rst_n)) rst_n_level = rst_n;
-  always_latch if (!$isunknown(dout))  dout_level  = dout;
+  always_latch if (!$isunknown(clk))             clk_level             = clk;
+  always_latch if (!$isunknown(rst_n))           rst_n_level           = rst_n;
+  always_latch if (!$isunknown(dout))            dout_level            = dout;
+  always_latch if (!$isunknown(threshold_cases)) threshold_cases_level = threshold_cases;
 
   // -----------------------------------------------------------------------------
   // Outputs one clock-to-output delay after the edge
@@ -92,20 +118,23 @@ module horvik_slicer_logic (
   logic        cal_done_now;
   logic [5:0]  code_now;
   logic [5:0]  trim_now;
-  logic [2:0]  phase_now;
+  logic [3:0]  phase_now;
   logic [10:0] diff_code_now;
   logic        supply_move_now;
   logic        vcm_move_now;
+  logic [5:0]  thr_now;
+  logic        late_move;
 
-  assign #1 cal       = cal_now;
-  assign #1 half      = half_now;
-  assign #1 cal_done  = cal_done_now;
-  assign #1 code      = code_now;
-  assign #1 trim      = trim_now;
-  assign #1 phase     = phase_now;
-  assign #1 diff_code = diff_code_now;
+  assign #1 cal         = cal_now;
+  assign #1 half        = half_now;
+  assign #1 cal_done    = cal_done_now;
+  assign #1 code        = code_now;
+  assign #1 trim        = trim_now;
+  assign #1 phase       = phase_now;
+  assign #1 diff_code   = diff_code_now;
   assign #1 supply_move = supply_move_now;
   assign #1 vcm_move    = vcm_move_now;
+  assign #1 thr         = late_move ? THR_HIGH : thr_now;
 
   // -----------------------------------------------------------------------------
   // Controller
@@ -122,8 +151,15 @@ module horvik_slicer_logic (
     .trim     (trim_now)
   );
 
+  // At a falling edge that sees this, the next one takes the last vote of
+  // CODE[0] and drops CAL.
+  logic last_vote_next;
+
+  assign last_vote_next = controller.state == SEARCH_STATE && controller.bit_index == 3'd0
+                          && controller.count[1:0] == 2'd2;
+
   // -----------------------------------------------------------------------------
-  // Bisection, pattern, then the supply and common-mode moves
+  // Bisection, pattern, threshold cases, then the supply and common-mode moves
   // -----------------------------------------------------------------------------
 
   // Every value is set at a falling edge, decided at the next rising edge and
@@ -134,9 +170,25 @@ module horvik_slicer_logic (
   logic [10:0] step;
   logic [10:0] hold_step;
   logic [10:0] center;
+  logic [10:0] held_next;
+  int          threshold_trip;
+  int          setup_code;
 
   assign step      = FIRST_STEP >> decision;
   assign hold_step = HOLD_STEP >> decision;
+  assign held_next = dout_level ? diff_code_now - hold_step : diff_code_now + hold_step;
+
+  // The last decision of the threshold bisection halves its bracket of 2 codes.
+  assign threshold_trip = $signed(diff_code_now) + (dout_level ? -1 : 1);
+  assign setup_code     = threshold_trip + (threshold_trip - $signed(center)) * SETUP_SCALE / SETUP_DIVISOR;
+
+  // supply moved, the input held at the first trip point
+  task automatic start_supply_move;
+    phase_now       <= SUPPLY_SETTLE;
+    decision        <= '0;
+    diff_code_now   <= center;
+    supply_move_now <= 1'b1;
+  endtask
 
   always_ff @(negedge clk_level or negedge rst_n_level)
     if (!rst_n_level) begin
@@ -147,16 +199,20 @@ module horvik_slicer_logic (
       center          <= '0;
       supply_move_now <= 1'b0;
       vcm_move_now    <= 1'b0;
+      thr_now         <= THR_HIGH;
     end else begin
       case (phase_now)
 
-        // first falling edge that sees CAL_DONE
-        IDLE:
+        // THR at +31 through the search, back to zero one period before CAL
+        // falls, then the first falling edge that sees CAL_DONE
+        IDLE: begin
+          if (last_vote_next) thr_now <= THR_ZERO;
           if (cal_done_now) begin
             phase_now     <= BISECT;
             diff_code_now <= '0;
             decision      <= '0;
           end
+        end
 
         // ten decisions, moves of 256 down to 1 codes, none after the last
         BISECT: begin
@@ -173,41 +229,68 @@ module horvik_slicer_logic (
           end
         end
 
-        // one bit a period, first bit BITS[15]
+        // one bit a period, first bit BITS[15], and no settling period before
+        // the threshold bisection
         PATTERN: begin
           bit_number <= bit_number + 4'd1;
           if (bit_number == 4'd15) begin
-            phase_now       <= SUPPLY_SETTLE;
-            decision        <= '0;
-            diff_code_now   <= center;
-            supply_move_now <= 1'b1;
+            decision <= '0;
+            if (threshold_cases_level) begin
+              phase_now     <= THRESHOLD_BISECT;
+              thr_now       <= THR_CASE;
+              diff_code_now <= center + THRESHOLD_OFFSET;
+            end else begin
+              start_supply_move();
+            end
           end else begin
             diff_code_now <= BITS[4'd14 - bit_number] ? HIGH_LEVEL : LOW_LEVEL;
           end
         end
 
-        // supply moved, the input held at the first trip point
+        // seven decisions, moves of 64 down to 2 codes, none after the last
+        THRESHOLD_BISECT, SUPPLY_BISECT, VCM_BISECT: begin
+          decision <= decision + 4'd1;
+          if (decision != HOLD_DECISIONS - 1) begin
+            diff_code_now <= held_next;
+          end else begin
+            decision <= '0;
+            case (phase_now)
+              THRESHOLD_BISECT: begin
+                phase_now     <= THRESHOLD_SETUP;
+                thr_now       <= THR_HIGH;
+                diff_code_now <= 11'(setup_code);
+              end
+              SUPPLY_BISECT: begin
+                phase_now       <= VCM_SETTLE;
+                diff_code_now   <= center;
+                supply_move_now <= 1'b0;
+                vcm_move_now    <= 1'b1;
+              end
+              default: begin
+                phase_now     <= FINISHED;
+                diff_code_now <= '0;
+              end
+            endcase
+          end
+        end
+
+        // THR +31, then -32, then -32 moved to +31 late, one decision each
+        THRESHOLD_SETUP: begin
+          decision <= decision + 4'd1;
+          if (decision == SETUP_DECISIONS - 1) begin
+            thr_now <= THR_ZERO;
+            start_supply_move();
+          end else begin
+            thr_now <= THR_LOW;
+          end
+        end
+
+        // one settling period after the supply move
         SUPPLY_SETTLE: begin
           decision <= decision + 4'd1;
           if (decision == SETTLE_PERIODS - 1) begin
             phase_now <= SUPPLY_BISECT;
             decision  <= '0;
-          end
-        end
-
-        // seven decisions, moves of 64 down to 2 codes, none after the last
-        SUPPLY_BISECT: begin
-          decision <= decision + 4'd1;
-          if (decision == HOLD_DECISIONS - 1) begin
-            phase_now       <= VCM_SETTLE;
-            decision        <= '0;
-            diff_code_now   <= center;
-            supply_move_now <= 1'b0;
-            vcm_move_now    <= 1'b1;
-          end else if (dout_level) begin
-            diff_code_now <= diff_code_now - hold_step;
-          end else begin
-            diff_code_now <= diff_code_now + hold_step;
           end
         end
 
@@ -220,21 +303,24 @@ module horvik_slicer_logic (
           end
         end
 
-        VCM_BISECT: begin
-          decision <= decision + 4'd1;
-          if (decision == HOLD_DECISIONS - 1) begin
-            phase_now     <= FINISHED;
-            diff_code_now <= '0;
-          end else if (dout_level) begin
-            diff_code_now <= diff_code_now - hold_step;
-          end else begin
-            diff_code_now <= diff_code_now + hold_step;
-          end
-        end
-
         default: ;
 
       endcase
     end
+
+  // -----------------------------------------------------------------------------
+  // Late threshold move of the last set-up decision
+  // -----------------------------------------------------------------------------
+
+  // THR goes to +31 exactly SETUP_NS before the rising edge. The move is timed
+  // from the falling edge, so it holds for the deck's clock, whose low phase is
+  // CLOCK_LOW_NS, and the output delay supplies the last nanosecond.
+  always @(negedge clk_level or negedge rst_n_level)
+    if (!rst_n_level)
+      late_move <= 1'b0;
+    else if (phase_now == THRESHOLD_SETUP && decision == SETUP_DECISIONS - 2)
+      late_move <= #(CLOCK_LOW_NS - SETUP_NS - 1) 1'b1;
+    else
+      late_move <= 1'b0;
 
 endmodule

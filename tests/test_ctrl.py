@@ -11,6 +11,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CONTROLLER = ROOT / "rtl" / "horvik_ctrl.sv"
 SLICER_LOGIC = ROOT / "tb" / "horvik_slicer_logic.sv"
+MODEL = ROOT / "model" / "horvik_slicer_model.sv"
+CONTROL_BENCH = ROOT / "tb" / "horvik_ctrl_model_tb.sv"
 TIMEOUT = 300
 
 
@@ -62,14 +64,18 @@ def mutant(tmp_path, source, original, replacement):
 # Controller bench
 # ------------------------------------------------------------------------------
 
-def test_controller_bench_passes(tmp_path):
-    code, output = simulate([CONTROLLER, ROOT / "tb" / "horvik_ctrl_tb.sv"], "horvik_ctrl_tb", tmp_path)
+def assert_bench_passes(sources, top, tmp_path):
+    code, output = simulate(sources, top, tmp_path)
     passed, failed = summary(output)
     assert failed == 0, output
     assert passed >= 100
     assert figure(output, "checks") == passed
     assert figure(output, "failures") == 0
     assert code == 0
+
+
+def test_controller_bench_passes(tmp_path):
+    assert_bench_passes([CONTROLLER, ROOT / "tb" / "horvik_ctrl_tb.sv"], "horvik_ctrl_tb", tmp_path)
 
 
 @pytest.mark.parametrize("original, replacement", [
@@ -87,6 +93,41 @@ def test_controller_bench_catches_faults(tmp_path, original, replacement):
     assert failed > 0
     assert figure(output, "failures") == failed
     assert code != 0
+
+
+# ------------------------------------------------------------------------------
+# Controller bench around the model
+# ------------------------------------------------------------------------------
+
+def test_control_bench_passes(tmp_path):
+    assert_bench_passes([CONTROLLER, MODEL, CONTROL_BENCH], "horvik_ctrl_model_tb", tmp_path)
+
+
+# The bench exits 0 with failed checks, because sign-off reads its failures.
+@pytest.mark.parametrize("original, replacement", [
+    ("if (!calibrating) trip = trip + gain", "trip = trip + gain"),
+    ("real'($signed(threshold))", "real'(threshold)"),
+    ("trip = trip + gain * step_mv * real'", "trip = trip + 2.0 * gain * step_mv * real'"),
+    ("trip = trip + gain * step_mv * real'", "trip = trip - gain * step_mv * real'"),
+    ("decision = (vdiff_mv > trip_mv(code, half, cal, thr));",
+     "decision = (vdiff_mv > trip_mv(code, half, cal, 6'b000000));"),
+    (" || (cal === 1'b0 && (^thr) === 1'bx)", ""),
+    ("(cal === 1'b0 && (^thr) === 1'bx)", "((^thr) === 1'bx)"),
+])
+def test_control_bench_catches_threshold_faults(tmp_path, original, replacement):
+    broken = mutant(tmp_path, MODEL, original, replacement)
+    code, output = simulate([CONTROLLER, broken, CONTROL_BENCH], "horvik_ctrl_model_tb", tmp_path)
+    passed, failed = summary(output)
+    assert failed > 0
+    assert figure(output, "failures") == failed
+    assert figure(output, "checks") == passed + failed
+
+
+def test_control_bench_catches_a_controller_fault(tmp_path):
+    broken = mutant(tmp_path, CONTROLLER, "(votes >= 3'd2)", "(votes >= 3'd3)")
+    code, output = simulate([broken, MODEL, CONTROL_BENCH], "horvik_ctrl_model_tb", tmp_path)
+    assert summary(output)[1] > 0
+    assert figure(output, "failures") > 0
 
 
 # ------------------------------------------------------------------------------
@@ -128,8 +169,8 @@ def test_slicer_logic_catches_swapped_bisection(tmp_path):
 
 
 def test_slicer_logic_catches_a_move_left_on(tmp_path):
-    broken = mutant(tmp_path, SLICER_LOGIC, "            supply_move_now <= 1'b0;\n            vcm_move_now    <= 1'b1;",
-                    "            vcm_move_now    <= 1'b1;")
+    broken = mutant(tmp_path, SLICER_LOGIC, "                supply_move_now <= 1'b0;\n                vcm_move_now    <= 1'b1;",
+                    "                vcm_move_now    <= 1'b1;")
     code, output = simulate([CONTROLLER, broken, ROOT / "tb" / "horvik_slicer_logic_tb.sv"],
                             "horvik_slicer_logic_tb", tmp_path)
     assert "move out of its phases" in output
@@ -137,11 +178,27 @@ def test_slicer_logic_catches_a_move_left_on(tmp_path):
 
 
 def test_slicer_logic_catches_a_hold_row_from_zero(tmp_path):
-    broken = mutant(tmp_path, SLICER_LOGIC, "            diff_code_now   <= center;\n            supply_move_now <= 1'b1;",
-                    "            diff_code_now   <= '0;\n            supply_move_now <= 1'b1;")
+    broken = mutant(tmp_path, SLICER_LOGIC, "    diff_code_now   <= center;\n    supply_move_now <= 1'b1;",
+                    "    diff_code_now   <= '0;\n    supply_move_now <= 1'b1;")
     code, output = simulate([CONTROLLER, broken, ROOT / "tb" / "horvik_slicer_logic_tb.sv"],
                             "horvik_slicer_logic_tb", tmp_path)
     assert "row 0 starts at 0 codes" in output
+    assert code != 0
+
+
+@pytest.mark.parametrize("original, replacement, message", [
+    ("if (last_vote_next) thr_now <= THR_ZERO;", "", "THR 31 when CAL falls"),
+    ("controller.count[1:0] == 2'd2", "controller.count[1:0] == 2'd1", "2 votes of the search with THR zero"),
+    ("#(CLOCK_LOW_NS - SETUP_NS - 1)", "#(CLOCK_LOW_NS - SETUP_NS)", "THR moved 2499.000 ns before the edge"),
+    ("if (threshold_cases_level) begin", "if (1'b1) begin", "never wanted"),
+    ("thr_now       <= THR_CASE;", "thr_now       <= THR_HIGH;", "reads with another THR than their phase's"),
+    ("* SETUP_SCALE / SETUP_DIVISOR", "* (SETUP_SCALE + 1) / SETUP_DIVISOR", "set-up 0: input"),
+])
+def test_slicer_logic_catches_threshold_faults(tmp_path, original, replacement, message):
+    broken = mutant(tmp_path, SLICER_LOGIC, original, replacement)
+    code, output = simulate([CONTROLLER, broken, ROOT / "tb" / "horvik_slicer_logic_tb.sv"],
+                            "horvik_slicer_logic_tb", tmp_path)
+    assert message in output
     assert code != 0
 
 

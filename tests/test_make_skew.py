@@ -45,6 +45,14 @@ def test_deck_places_the_skewed_top():
     assert not re.search(r"\bhorvik_comparator\b", text)
 
 
+def test_includes_reach_the_product_files():
+    for side in make_skew.SKEWS:
+        names = re.findall(r"^\.include (\S+)", make_skew.deck(side), re.M)
+        assert "../../spice/horvik_dac.spice" in names
+        for name in names:
+            assert (ROOT / "benches" / "skew" / name).is_file(), name
+
+
 def test_committed_decks_are_current():
     for side in make_skew.SKEWS:
         assert (ROOT / f"benches/skew/slicer_{side}.sp").read_text() == make_skew.deck(side)

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
+import drift  # noqa: E402
 import model  # noqa: E402
 
 REFERENCES = {(0, 1): -0.0400, (32, 1): 0.0, (63, 1): 0.0378, (32, 0): 0.0006}
@@ -57,6 +58,53 @@ def test_model_trip_rises_with_code_and_with_half_low():
     assert model.model_trip(values, 35, 1) == pytest.approx(-4.0 + 3 * step)
     assert model.model_trip(values, 29, 1) == pytest.approx(-4.0 - 3 * step)
     assert model.model_trip(values, 32, 0) == pytest.approx(-4.0 + 0.9 * 0.6)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+TIED = ("XDUT INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 "
+        "0 0 0 0 0 0 DOUT VDD 0 horvik_analog")
+
+
+def xdut_lines(text):
+    return [line for line in text.splitlines() if line.startswith("XDUT")]
+
+
+def test_deck_includes_the_dac_ahead_of_the_top(tmp_path):
+    bench = model.ModelBench("corner.lib", "sample.spice", "horvik_dac.spice", "horvik_analog.spice",
+                             tmp_path, 1.2)
+    deck = bench._deck("decision 1", 27, drift.circuit(40, 1e-3, cal=1, half=1), ".op")
+    includes = [line.split()[1] for line in deck.splitlines() if line.startswith(".include")]
+    assert includes == ["corner.lib", "sample.spice", "horvik_dac.spice", "horvik_analog.spice"]
+    assert xdut_lines(deck) == [TIED]
+    assert deck.startswith("Horvik model parameters, decision 1\n")
+    assert "VCODE3  CODE3 0 {vdd*1}" in deck
+    assert ".temp 27\n" in deck and deck.endswith(".op\n.end\n")
+
+
+OLD_TOP = "XDUT INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DOUT VDD 0 horvik_analog"
+NEW_TOP = ("XDUT INP INN VCM CLK CAL HALF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 "
+           "THR5 THR4 THR3 THR2 THR1 THR0 DOUT VDD 0 horvik_analog")
+
+
+@pytest.mark.parametrize("line", [OLD_TOP, NEW_TOP])
+def test_tie_threshold_grounds_the_threshold_pins(line):
+    circuit = f"VCAL CAL 0 1.2\n{line}\nCDOUT DOUT 0 20f\n"
+    assert model.tie_threshold(circuit) == f"VCAL CAL 0 1.2\n{TIED}\nCDOUT DOUT 0 20f\n"
+
+
+@pytest.mark.parametrize("circuit", [
+    "VCAL CAL 0 1.2\n* " + NEW_TOP + "\n",
+    NEW_TOP + "\n" + NEW_TOP + "\n",
+    NEW_TOP.replace(" CODE0 ", " ") + "\n",
+    OLD_TOP.replace(" CODE0 ", " ") + "\n",
+    NEW_TOP.replace("horvik_analog", "horvik_top") + "\n",
+])
+def test_tie_threshold_refuses_an_unread_top(circuit):
+    with pytest.raises(model.ModelError):
+        model.tie_threshold(circuit)
 
 
 # ------------------------------------------------------------------------------

@@ -23,6 +23,10 @@ VCM_PIN = 0.5967
 # the slicer logic's settling periods after a move and its first step of a held bisection
 SETTLE_PERIODS = 1
 HOLD_STEP = 64
+# the slicer logic's threshold cases, and the trim step of the synthetic comparator
+THRESHOLD_OFFSET = 384
+CASE_PERIODS = 10
+STEP = 1.1755e-3
 
 
 # ------------------------------------------------------------------------------
@@ -31,29 +35,32 @@ HOLD_STEP = 64
 
 def synthetic(trip=1.23e-3, idd=500e-9, ivcm=158e-9, dout_start=0, glitch_bit=None, wrong_bits=(), trim=-6,
               vdd=VDD, supply_trip=2.71e-3, vcm_trip=-0.88e-3, tail=True, supply_moved=True, vcm_moved=True,
-              settle=0.0):
+              settle=0.0, cases=False, step=STEP, setup_lead=2.5e-6, wrong_setup=()):
     """A run that follows the bench protocol, with an ideal comparator whose trip point is known.
 
     After the pattern the supply moves and the trip becomes supply_trip, then the supply returns
     while VCM moves and the trip becomes vcm_trip. REFP - REFN drifts by settle over each of
-    these bisections.
+    these bisections. With cases, the threshold bisection and the set-up decisions come between
+    the pattern and the supply move, the trip moving by THR x step, and the late THR move lies
+    setup_lead before its rising edge.
     """
-    rises = 10e-6 + PERIOD * np.arange(112)
+    rises = 10e-6 + PERIOD * np.arange(112 + CASE_PERIODS * cases)
     release, done = 22.5e-6, 605e-6
     edges = []  # (time, input, phase) set at falling edges
+    thresholds = [(0.0, 31), (done - PERIOD, 0)]  # (time, THR)
     decisions = []
 
     falls = rises + PERIOD / 2
     start = falls[falls > done][0]
-    code, step = 0, 256
+    code, step_codes = 0, 256
     for index in range(sm.BISECTION_DECISIONS):
         set_at = start + index * PERIOD
         edges.append((set_at, code * LSB, 1))
         decision = int(code * LSB > trip)
         decisions.append((set_at + PERIOD / 2, decision))
         center = code
-        code += -step if decision else step
-        step //= 2
+        code += -step_codes if decision else step_codes
+        step_codes //= 2
     pattern_start = start + sm.BISECTION_DECISIONS * PERIOD
     for index, bit in enumerate(PATTERN):
         set_at = pattern_start + index * PERIOD
@@ -63,29 +70,59 @@ def synthetic(trip=1.23e-3, idd=500e-9, ivcm=158e-9, dout_start=0, glitch_bit=No
         if index in wrong_bits:
             decision = 1 - decision
         decisions.append((set_at + PERIOD / 2, decision))
-    end_pattern = pattern_start + len(PATTERN) * PERIOD
+    tail_start = pattern_start + len(PATTERN) * PERIOD
+
+    if cases:
+        code, step_codes = center + THRESHOLD_OFFSET, HOLD_STEP
+        thresholds.append((tail_start, 16))
+        for index in range(sm.HOLD_DECISIONS):
+            set_at = tail_start + index * PERIOD
+            edges.append((set_at, code * LSB, 8))
+            decision = int(code * LSB > trip + 16 * step)
+            decisions.append((set_at + PERIOD / 2, decision))
+            last = code
+            code += -step_codes if decision else step_codes
+            step_codes //= 2
+        # integer arithmetic of the logic, truncated towards zero
+        threshold = last + (-1 if decision else 1)
+        setup = threshold + int((threshold - center) * 14 / 16)
+        tail_start += sm.HOLD_DECISIONS * PERIOD
+        for index, (set_code, decided_code) in enumerate(zip(sm.SETUP_SET, sm.SETUP_DECIDED)):
+            set_at = tail_start + index * PERIOD
+            edges.append((set_at, setup * LSB, 9))
+            thresholds.append((set_at, set_code))
+            if decided_code != set_code:
+                thresholds.append((set_at + PERIOD / 2 - setup_lead, decided_code))
+            decision = int(setup * LSB > trip + decided_code * step)
+            if index in wrong_setup:
+                decision = 1 - decision
+            decisions.append((set_at + PERIOD / 2, decision))
+        tail_start += len(sm.SETUP_SET) * PERIOD
+        thresholds.append((tail_start, 0))
+
     rows = []
     if tail:
         for number, moved_trip in ((4, supply_trip), (6, vcm_trip)):
-            row_start = end_pattern + (len(rows) * (SETTLE_PERIODS + sm.HOLD_DECISIONS) + SETTLE_PERIODS) * PERIOD
+            row_start = tail_start + (len(rows) * (SETTLE_PERIODS + sm.HOLD_DECISIONS) + SETTLE_PERIODS) * PERIOD
             edges.append((row_start - SETTLE_PERIODS * PERIOD, center * LSB, number - 1))
-            code, step = center, HOLD_STEP
+            code, step_codes = center, HOLD_STEP
             for index in range(sm.HOLD_DECISIONS):
                 set_at = row_start + index * PERIOD
                 edges.append((set_at, code * LSB, number))
                 decision = int(code * LSB > moved_trip)
                 decisions.append((set_at + PERIOD / 2, decision))
-                code += -step if decision else step
-                step //= 2
+                code += -step_codes if decision else step_codes
+                step_codes //= 2
             rows.append((row_start - SETTLE_PERIODS * PERIOD, row_start + sm.HOLD_DECISIONS * PERIOD))
         edges.append((rows[-1][1], 0.0, 7))
     else:
-        edges.append((end_pattern, 0.0, 7))
+        edges.append((tail_start, 0.0, 7))
 
     time = np.unique(np.concatenate([
         np.linspace(0, rises[-1] + PERIOD / 4, 56001),
         np.concatenate([[edge - 3e-9, edge + 3e-9] for edge in np.concatenate([rises, falls])]),
         np.concatenate([[t - 3e-9, t + 20e-9, t + 25e-9, t + PERIOD / 4] for t, _ in decisions]),
+        np.concatenate([[t - 3e-9, t + 3e-9] for t, _ in thresholds]),
         [release - 3e-9, release + 3e-9, done - 3e-9, done + 3e-9],
     ]))
     phase_in_clock = (time - 10e-6) % PERIOD
@@ -98,6 +135,9 @@ def synthetic(trip=1.23e-3, idd=500e-9, ivcm=158e-9, dout_start=0, glitch_bit=No
     for set_at, value, number in edges:
         diff[time >= set_at] = value
         phase[time >= set_at] = number
+    threshold_code = np.zeros_like(time, dtype=int)
+    for set_at, value in sorted(thresholds):
+        threshold_code[time >= set_at] = value
     dout = np.full_like(time, VDD * dout_start)
     for decided_at, value in decisions:
         dout[time >= decided_at + 20e-9] = VDD * value
@@ -108,6 +148,8 @@ def synthetic(trip=1.23e-3, idd=500e-9, ivcm=158e-9, dout_start=0, glitch_bit=No
         dout[(time >= decided_at + 25e-9) & (time < decided_at + PERIOD / 4)] = VDD * (1 - value)
         dout[(time >= decided_at + PERIOD / 4) & (time < decided_at + PERIOD / 2)] = VDD * value
     bits = {f"v(trim{bit})": np.full_like(time, VDD * ((trim % 64) >> bit & 1)) for bit in range(6)}
+    bits |= {f"v(thr{bit})": VDD * (threshold_code % 64 >> bit & 1) for bit in range(6)}
+    bits |= {f"v(phase{bit})": VDD * (phase >> bit & 1) for bit in range(4)}
 
     supply = np.interp(time, [0, 10e-6, 1], [0, vdd, vdd])
     vcm = np.interp(time, [0, 10e-6, 1], [0, VCM_PIN, VCM_PIN])
@@ -123,11 +165,10 @@ def synthetic(trip=1.23e-3, idd=500e-9, ivcm=158e-9, dout_start=0, glitch_bit=No
             reference += np.interp(time, [on + SETTLE_PERIODS * PERIOD, off], [0, settle])
     return bits | {
         "time": time, "v(clk)": clk, "v(rst_n)": rst, "v(dout)": dout, "v(cal_done)": cal_done,
-        "v(phase2)": VDD * (phase // 4), "v(phase1)": VDD * (phase // 2 % 2), "v(phase0)": VDD * (phase % 2),
         "v(inp)": 0.6 + diff / 2, "v(inn)": 0.6 - diff / 2,
         "i(vsupply)": np.full_like(time, -idd), "i(vvcm)": np.full_like(time, -ivcm),
         "v(vdd)": supply, "v(vcm)": vcm, "v(xdut.refp)": 0.6 + reference / 2, "v(xdut.refn)": 0.6 - reference / 2,
-        "v(xdut.vbn)": np.full_like(time, 0.31),
+        "v(xdut.vbn)": np.full_like(time, 0.31), "v(thr_cases)": np.full_like(time, float(cases)),
     }
 
 
@@ -142,8 +183,8 @@ def copy_of(waves, calibrating=80e-9, idle=20e-9, done_shift=0.0, trim=-6):
     }
 
 
-def measured(waves, vdd=VDD, **copy):
-    return sm.measure(waves, vdd, copy_of(waves, **copy))
+def measured(waves, vdd=VDD, corner="slow", **copy):
+    return sm.measure(waves, vdd, copy_of(waves, **copy), corner)
 
 
 def write(waves, path):
@@ -315,6 +356,196 @@ def test_unknown_values_in_the_tail_fail(tmp_path):
     lines[-40] = lines[-40].replace("e-", "x-", 1)
     path.write_text("\n".join(lines))
     with pytest.raises(sm.MeasureError, match="not a number"):
+        sm.load_waves(path)
+
+
+# ------------------------------------------------------------------------------
+# Threshold cases
+# ------------------------------------------------------------------------------
+
+def test_threshold_cases_known_run(tmp_path):
+    waves = sm.load_waves(write(synthetic(cases=True), tmp_path / "w.txt"))
+    figures = sm.measure(waves, VDD, copy_of(waves), "slow")
+    # trip16 = 1.23 mV + 16 x 1.1755 mV, against 16 x 1.1755 mV at slow
+    assert figures["threshold_trip_mv"] == pytest.approx(20.038, abs=0.05)
+    assert figures["threshold_error_mv"] == pytest.approx(1.23, abs=0.05)
+    assert figures["setup_wrong"] == 0
+    # the rows before and after the cases keep their figures
+    assert figures["residual_signed_mv"] == pytest.approx(1.23, abs=0.05)
+    assert figures["bit_errors"] == 0
+    assert figures["ivcm_na"] == pytest.approx(158, rel=1e-3)
+    assert figures["hold_supply_signed_mv"] == pytest.approx(2.71, abs=0.05)
+    assert figures["hold_vcm_signed_mv"] == pytest.approx(-0.88, abs=0.05)
+
+
+def test_threshold_error_takes_the_corner_step():
+    waves = synthetic(cases=True, step=1.0535e-3)
+    assert measured(waves, corner="fast")["threshold_error_mv"] == pytest.approx(1.23, abs=0.05)
+    # 1.23 mV + 16 x 1.0535 mV against 16 x 1.1755 mV
+    assert measured(waves, corner="slow")["threshold_error_mv"] == pytest.approx(0.722, abs=0.05)
+    with pytest.raises(sm.MeasureError, match="no trim step is known for the corner ss_hot"):
+        measured(waves, corner="ss_hot")
+
+
+def test_step_table_covers_every_corner():
+    limits = (ROOT / "signoff" / "horvik.limits.toml").read_text()
+    corners = re.findall(r'^\[\[corner\]\]\s*\nname\s*=\s*"(\w+)"', limits, re.M)
+    assert corners and set(corners) == set(sm.THRESHOLD_STEP_MV)
+
+
+def test_negative_first_trip_keeps_the_threshold_sign():
+    figures = measured(synthetic(trip=-2.07e-3, cases=True))
+    assert figures["threshold_trip_mv"] == pytest.approx(-2.07 + 16 * 1.1755, abs=0.05)
+    assert figures["threshold_error_mv"] == pytest.approx(2.07, abs=0.05)
+
+
+def test_threshold_moving_the_wrong_way_fails():
+    with pytest.raises(sm.MeasureError, match="never crossed"):
+        measured(synthetic(cases=True, step=-STEP))
+
+
+def test_wrong_setup_decisions_are_counted():
+    assert measured(synthetic(cases=True, wrong_setup=(2,)))["setup_wrong"] == 1
+    assert measured(synthetic(cases=True, wrong_setup=(0, 1, 2)))["setup_wrong"] == 3
+
+
+def test_late_move_at_another_time_fails():
+    assert measured(synthetic(cases=True, setup_lead=2.51e-6))["setup_wrong"] == 0
+    with pytest.raises(sm.MeasureError, match=r"THR moved 2\.00\d* us before the set-up decision at \d+\.000 us, "
+                                              r"not 2\.5 us"):
+        measured(synthetic(cases=True, setup_lead=2.0e-6))
+    with pytest.raises(sm.MeasureError, match=r"THR moved (2\.99|3\.00)\d* us"):
+        measured(synthetic(cases=True, setup_lead=3.0e-6))
+
+
+def test_run_without_the_cases_prints_none_of_their_figures():
+    figures = measured(synthetic())
+    assert not {"threshold_trip_mv", "threshold_error_mv", "setup_wrong"} & set(figures)
+    assert figures["ivcm_na"] == pytest.approx(158, rel=1e-3)
+
+
+def test_case_input_without_the_cases_fails():
+    waves = synthetic()
+    waves["v(thr_cases)"][:] = 1.0
+    with pytest.raises(sm.MeasureError, match="case input is set, but the run has no threshold cases"):
+        measured(waves)
+
+
+def test_cases_without_the_case_input_fail():
+    waves = synthetic(cases=True)
+    waves["v(thr_cases)"][:] = 0.0
+    with pytest.raises(sm.MeasureError, match="has threshold cases, but its case input is not set"):
+        measured(waves)
+
+
+def test_garbled_case_input_fails():
+    waves = synthetic(cases=True)
+    waves["v(thr_cases)"][waves["time"] > 300e-6] = 0.5
+    with pytest.raises(sm.MeasureError, match="neither 0 nor 1 V"):
+        measured(waves)
+
+
+def set_threshold_pin(waves, bit, start, stop, level):
+    inside = (waves["time"] > start) & (waves["time"] < stop)
+    waves[f"v(thr{bit})"][inside] = level
+    return waves
+
+
+def decision_edges(waves, phase):
+    """Rising CLK edges of the decisions of one phase."""
+    rises = sm.crossings(waves["time"], waves["v(clk)"], VDD / 2, "rise")
+    return rises[sm.phases(waves, rises, VDD) == phase]
+
+
+@pytest.mark.parametrize("phase, where", [
+    (sm.BISECTION, "the first bisection"),
+    (sm.PATTERN, "the pattern"),
+    (sm.SUPPLY_BISECTION, "the supply bisection"),
+    (sm.VCM_BISECTION, "the VCM bisection"),
+])
+def test_threshold_not_zero_after_the_search_fails(phase, where):
+    waves = synthetic()
+    edges = decision_edges(waves, phase)
+    set_threshold_pin(waves, 0, edges[0] - PERIOD / 4, edges[-1] + PERIOD / 4, VDD)
+    with pytest.raises(sm.MeasureError, match=f"THR reads 1 at {edges[0] * 1e6:.3f} us in {where}, not 0"):
+        measured(waves)
+
+
+def test_threshold_through_the_search_is_checked():
+    waves = set_threshold_pin(synthetic(), 4, 297.5e-6, 322.5e-6, 0.0)
+    with pytest.raises(sm.MeasureError, match="THR reads 15 at 300.000 us in the search, not 31"):
+        measured(waves)
+    # zero one vote too soon
+    waves = synthetic()
+    for bit in range(6):
+        set_threshold_pin(waves, bit, 587.5e-6, 595e-6, 0.0)
+    with pytest.raises(sm.MeasureError, match="THR reads 0 at 590.000 us in the search"):
+        measured(waves)
+    # still +31 at the last vote
+    waves = synthetic()
+    for bit in range(5):
+        set_threshold_pin(waves, bit, 595e-6, 602.5e-6, VDD)
+    with pytest.raises(sm.MeasureError, match="THR reads 31 at 600.000 us in the last vote of the search, not 0"):
+        measured(waves)
+
+
+def test_threshold_of_the_cases_is_checked():
+    waves = synthetic(cases=True)
+    edges = decision_edges(waves, sm.THRESHOLD_BISECTION)
+    set_threshold_pin(waves, 5, edges[0] - PERIOD / 4, edges[-1] + PERIOD / 4, VDD)
+    with pytest.raises(sm.MeasureError, match=f"THR reads -16 at {edges[0] * 1e6:.3f} us in the threshold "
+                                              "bisection, not 16"):
+        measured(waves)
+    waves = synthetic(cases=True)
+    first, second, _ = decision_edges(waves, sm.THRESHOLD_SETUP)
+    read = first - PERIOD / 2 + sm.SETUP_READ
+    set_threshold_pin(waves, 0, read - 0.5e-6, read + 0.5e-6, 0.0)
+    with pytest.raises(sm.MeasureError, match=f"THR reads 30 at {read * 1e6:.3f} us in a set-up case after "
+                                              "its falling edge"):
+        measured(waves)
+    waves = synthetic(cases=True)
+    set_threshold_pin(waves, 5, second - PERIOD / 4, second + PERIOD / 4, 0.0)
+    with pytest.raises(sm.MeasureError, match=f"THR reads 0 at {second * 1e6:.3f} us in a set-up decision, not -32"):
+        measured(waves)
+
+
+def test_threshold_pin_between_the_rails_fails():
+    waves = synthetic(cases=True)
+    edges = decision_edges(waves, sm.THRESHOLD_BISECTION)
+    set_threshold_pin(waves, 2, edges[0] - PERIOD / 4, edges[-1] + PERIOD / 4, VDD / 2)
+    with pytest.raises(sm.MeasureError, match="THR2 lies between the rails"):
+        measured(waves)
+
+
+def test_setup_input_away_from_thirty_steps_fails():
+    waves = synthetic(cases=True)
+    edges = decision_edges(waves, sm.THRESHOLD_SETUP)
+    setup = (waves["time"] > edges[0] - PERIOD / 4) & (waves["time"] < edges[-1] + PERIOD / 4)
+    waves["v(inp)"][setup] += 0.4e-3
+    with pytest.raises(sm.MeasureError, match="a set-up input is"):
+        measured(waves)
+
+
+def test_missing_threshold_phases_fail():
+    # phase pins lost in the set-up cases, then in the threshold bisection too
+    waves = synthetic(cases=True)
+    for phase, pins, message in ((sm.THRESHOLD_SETUP, (3, 0), "set-up cases took 0 decisions, not 3"),
+                                 (sm.THRESHOLD_BISECTION, (3,), "case input is set, but the run has no threshold cases")):
+        edges = decision_edges(waves, phase)
+        inside = (waves["time"] > edges[0] - PERIOD / 4) & (waves["time"] < edges[-1] + PERIOD / 4)
+        for pin in pins:
+            waves[f"v(phase{pin})"][inside] = 0.0
+        with pytest.raises(sm.MeasureError, match=message):
+            measured(waves)
+
+
+def test_waves_without_the_threshold_pins_fail(tmp_path):
+    path = write(synthetic(), tmp_path / "w.txt")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    keep = [index for index, name in enumerate(names) if name != "v(thr3)"]
+    path.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines if line.strip()))
+    with pytest.raises(sm.MeasureError, match="no column v\\(thr3\\)"):
         sm.load_waves(path)
 
 
@@ -713,6 +944,45 @@ def test_mismatch_sample_runs_without_the_copy(tmp_path):
     assert done.returncode == 0
     assert "residual_mv = " in done.stdout and "analog_power_uw = 0.6" in done.stdout
     assert "\npower_uw" not in done.stdout
+
+
+def run_main(tmp_path, waves, seed=None, corner="slow"):
+    write(waves, tmp_path / sm.WAVES)
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": corner,
+                   "PATH": "/usr/bin:/bin"}
+    if seed is not None:
+        environment["SIGNOFF_SEED"] = seed
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "slicer_measure.py"), "--copy-corners", "none"],
+                          cwd=tmp_path, env=environment, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("seed", ["", "1", "2"])
+def test_first_samples_print_the_threshold_figures(tmp_path, seed):
+    done = run_main(tmp_path, synthetic(cases=True), seed)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(printed["threshold_error_mv"]) == pytest.approx(1.23, abs=0.05)
+    assert float(printed["threshold_trip_mv"]) == pytest.approx(20.038, abs=0.05)
+    assert printed["setup_wrong"] == "0" and float(printed["ivcm_na"]) == pytest.approx(158)
+
+
+@pytest.mark.parametrize("seed, cases, message", [
+    ("3", True, "sample 3 ran with the case input set"),
+    ("", False, "sample 1 ran with the case input clear"),
+    ("2", False, "sample 2 ran with the case input clear"),
+])
+def test_case_input_must_follow_the_seed(tmp_path, seed, cases, message):
+    done = run_main(tmp_path, synthetic(cases=cases), seed)
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert "residual_mv" not in done.stdout
+
+
+def test_later_samples_print_no_threshold_figures(tmp_path):
+    done = run_main(tmp_path, synthetic(), "4")
+    assert done.returncode == 0, done.stderr
+    assert "residual_mv = " in done.stdout
+    assert "threshold" not in done.stdout and "setup_wrong" not in done.stdout
 
 
 def test_edge_points_follow_both_edges():

@@ -65,6 +65,8 @@ def deck(side):
     )
     body = re.sub(r"^\* -+\n\* slicer\.sp : .*\n\* -+\n", "", body, count=1, flags=re.M)
     body = body.replace(include, f"{comparator}\n\n{analog}\n")
+    # the other includes are kept, one folder further up
+    body = re.sub(r"^\.include \.\./", ".include ../../", body, flags=re.M)
     body = body.replace(" horvik_analog\n", f" horvik_analog_{side}\n")
     return f"{title}\n{banner}{body}"
 

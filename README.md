@@ -4,6 +4,8 @@ Horvik is the data slicer hard macro of a sub-GHz wake-up receiver on IHP SG13G2
 sg13_lv MOS at 1.2 V. Once per cycle of a 100 kHz clock it compares the envelope detector's
 differential baseband and delivers one bit on DOUT. At power-up it shorts its inputs to the common
 mode, measures its own offset and trims it with a 6-bit reference DAC, then releases the inputs.
+A second array of the same units on the same loads then sets the slicing threshold from THR[5:0],
+a static two's-complement input, in steps of one trim step.
 
 The core is a Lewis-Gray dynamic comparator whose input pair (M1, M4) and reference pair (M2, M3)
 work in triode, so the trip point is G (REFP - REFN) with G close to 1. Skewed buffers and a NAND
@@ -23,8 +25,9 @@ from their extracted netlists. The datasheet is doc/datasheet.rst.
        |          | CAL         |    +---------^---------+             |
        |  +-------+------+ REFP,REFN           | CLKI                  |
        +->| rhigh loads  |------+        +-----+------+                |
-          | trim DAC 6 b |<- CODE, HALF -| clock buf. |<-- CLK         |
-          +------^-------+               +------------+                |
+          | trim array   |<- CODE, HALF -| clock buf. |<-- CLK         |
+ THR ---->| thresh. array|               +------------+                |
+          +------^-------+                                             |
                  | VBN       +-----------------------------------+     |
           +------+-------+   | controller (SystemVerilog)        |<----+
           | beta-mult.   |   | wait 32, SAR 6 x 4 votes, release |<-- RST_N
@@ -47,7 +50,8 @@ signoff's own table marks every whole-circuit row "met on the schematic". It doe
 the bias, the trim DAC and the clock buffer are not drawn yet and enter those runs as
 schematics. The comparator, the SR latch and the input switches are simulated from their
 extracted netlists in every one of those rows, and signoff's line "Schematic of
-horvik_clock_buffer, horvik_bias, horvik_trim_dac" under each run names the blocks that are not.
+horvik_clock_buffer, horvik_bias, horvik_unit_array, horvik_dac_loads" under each run names the
+blocks that are not.
 
 | Row of the specification                | Limit    | tt        | slow      | fast      | Status  |
 |-----------------------------------------|----------|-----------|-----------|-----------|---------|
@@ -142,7 +146,10 @@ run) against 66.3 nA at tt, so the macro draws 2.35 uW there. The datasheet
 ### 1.1 Run time
 
 One slicer run simulates 1040 us: power-up, calibration until CAL_DONE at 605 us, ten bisection
-decisions, the 16-bit pattern and the two held bisections (section 8.1), in 360 to 430 s of
+decisions, the 16-bit pattern and the two held bisections (section 8.1). The runs of seeds 1 and
+2 and the run without mismatch add the threshold bisection and the set-up decisions and run to
+1140 us (section 9). The figures of this paragraph were measured before the threshold array: a
+run took 360 to 430 s of
 wall time a run in the CI run, eight at a time, with the drawn core extracted. At tt without
 mismatch its post step then runs the controller copy up to 50 us past CAL_DONE, which took 717 s
 of core time with one restart in the CI run. The whole `.ci/run` on a fresh clone of commit
@@ -197,9 +204,25 @@ and the drawn blocks bring their own wiring from extraction.
 | input switch  | horvik_input_switch.spice  | series and shunt transmission gates, NMOS 1/0.5, PMOS 2/0.5            |
 | clock buffer  | horvik_clock_buffer.spice  | four inverters tapered by 3, output stage 7.5/0.13 and 16.9/0.2, PMOS at 0.2 um against leakage |
 | bias          | horvik_bias.spice          | K = 8 beta multiplier, R_B rhigh 1.25 MOhm, 50 nA at 27 C, CTAT loop on a 1.5/16 gate and 6 MOhm rhigh, start-ups, VBN boost |
-| trim DAC      | horvik_trim_dac.spice      | 2.6 nA units of 0.5/90, binary 1, 2, 4, seven thermometer groups of 8, half cell, rhigh loads to VCM |
+| unit array    | horvik_unit_array.spice    | 2.6 nA units of 0.5/90, binary 1, 2, 4, seven thermometer groups of 8, a group one device with a finger a unit, decoder forced to mid scale by MID |
+| DAC loads     | horvik_dac_loads.spice     | rhigh loads to VCM, cascode level VC with a 2 pF reservoir and a 1 pF lift from VDD, half cell of two units in series |
+| DAC           | horvik_dac.spice           | trim array on CODE, threshold array on THR with MID on CAL, both on the same loads |
 | analog top    | horvik_analog.spice        | the blocks above, 1 pF MIM on CINP, CINN, REFP and REFN, estimated wire loads |
 | controller    | rtl/horvik_ctrl.sv         | falling edge, two-flop reset synchroniser, 21 flip-flops and one clock-gate latch |
+
+The macro has the pins listed below.
+
+| Pin        | Direction | Description                                                        |
+|------------|-----------|--------------------------------------------------------------------|
+| VDD, VSS   | supply    | 1.08 V to 1.32 V, ground                                           |
+| INP, INN   | input     | detector baseband, 0.6 V common mode nominal                       |
+| VCM        | input     | detector common mode, returns the DAC loads                        |
+| CLK        | input     | 100 kHz clock, decisions on the rising edge                        |
+| RST_N      | input     | power-on reset, active low                                         |
+| THR[5:0]   | input     | slicing threshold in trim steps, two's complement, static          |
+| DOUT       | output    | 1 when INP - INN exceeds THR x s plus the residual offset          |
+| CAL_DONE   | output    | high once calibration has finished                                 |
+| TRIM[5:0]  | output    | final trim code in two's complement, for test readback             |
 
 The controller interface and its calibration sequence are as follows. Cycles count rising CLK
 edges after RST_N is released.
@@ -422,7 +445,9 @@ extracted core, the controller with its bench around the real-number model, its 
 stock flow and its transistor copy for the supply current, the model and its bench, the
 balanced-method bench, the datasheet and the four planted faults. Beyond the specification, the
 comparator re-sized for the trip change over supply, its held-trim rows, its analog power row
-and the noise of one decision are built (section 8).
+and the noise of one decision are built (section 8), and the programmable threshold with its
+rows (section 9). The reference-pair margin at slow with VCM of 0.5 V misses its row, which
+signoff/pending lists, so signoff/crossing.toml ends SIGNOFF OPEN.
 
 Whole-circuit runs used to stop now and then with 'timestep too small' at a clock edge. A step
 that failed its Newton iteration across the comparator's decision was never recovered, because
@@ -443,8 +468,9 @@ no controller current at slow. signoff/pending holds that row and the CI time (s
 
 The planted faults are a layout slip in signoff/core.toml (M10's gate on SB, caught by LVS), a
 CTAT start-up wired to the wrong net (caught by the loop-share row), DAC loads of the wrong
-length (caught by the trim range) and a controller tie that drops a bit (caught by the control
-bench), each a patch in tests/faults/ that signoff applies to a copy.
+length (caught by the trim range), a controller tie that drops a bit (caught by the control
+bench) and THR3 and THR4 crossed at the threshold array's input (caught by the threshold DNL),
+each a patch in tests/faults/ that signoff applies to a copy.
 
 The reviews of the plan, of the first cut and of the completed macro, with the run that covers
 each finding, are in doc/design_review.rst, and the failures met on the way, with their causes
@@ -622,3 +648,107 @@ runs in CI are the three decision-noise runs, 0.7 core-minutes, and the controll
 time as unmet with its figure of 229.3 core-minutes until it is measured under 200 again. The
 slicer runs still make 62 % of the sign-off, and the points through the clock edges, about 240
 an edge of which 40 fall in 0.5 ns where the clock buffer switches, make most of their time.
+
+## 9 Programmable threshold
+
+The receiver's RSSI path sets the slicing threshold through THR[5:0], a static two's-complement
+input. After calibration DOUT is 1 when INP - INN exceeds THR x s plus the residual, where s is
+the trim step. The trim DAC's unit array is one subcircuit (spice/horvik_unit_array.spice),
+instanced twice in spice/horvik_dac.spice: the trim array on CODE and the threshold array on THR,
+whose sign bit is inverted to offset binary. Both steer into the same loads, share VBN and VC,
+and so give the same step over temperature and corners without a second bias. The loads, the
+VC replica and the half cell sit in spice/horvik_dac_loads.spice. While CAL is high the
+threshold array's decoder is forced to mid scale through its MID input, so the calibration
+never sees THR, and after CAL falls the array follows THR without a clock.
+
+Each group of n units is one device with n fingers of the unit's width, and its switch pair is
+sized with it. Its single mismatch draw then has the group's gate area. The kit draws one width
+error for the whole device, so the group's width error is that of one unit spread over n
+fingers, which makes the width part of its spread about sqrt(n) times smaller than for n units
+drawn apart. The threshold change of a unit is the larger part of its spread. With this form
+both arrays together hold 20 unit devices against the 63 of the former single array.
+
+A change of THR from -32 to +31 turns on 63 switch gates, whose charge comes from VC. A 2 pF
+MIM reservoir holds VC within 5.3 mV, and a 1 pF MIM from VDD lifts VC with the supply ramp, so
+the switches conduct and every unit drain has a path to REFP or REFN from the start (design
+failures, sections 7.1 and 7.2). The logic of both arrays is drawn at the kit's least width,
+because at ff and 70 C its off devices set the arrays' supply current.
+
+### 9.1 Rows
+
+The threshold cases are folded into runs that CI makes anyway. The DAC bench (benches/dac_step.sp)
+sweeps THR beside the trim code in the same runs, the slicer runs hold THR at +31 through the
+search and return it to 0 one period before CAL falls, the runs of seeds 1 and 2 bisect the trip
+at THR +16 and decide around a THR move 2.5 us before a rising edge, the drift bench adds THR +31
+at 0 C and 70 C, and the crossing configuration has a corner at slow with VCM of 0.5 V.
+
+| Row                                                    | Limit     | Bench                    |
+|--------------------------------------------------------|-----------|--------------------------|
+| threshold_range_neg, threshold_range_pos, six seeds    | 30 mV min | dac_step, G = 0.89       |
+| threshold_step_mismatch, six seeds                     | 1.6 mV    | dac_step, G = 1          |
+| threshold_dnl, no mismatch, tt                         | 0.5 LSB   | dac_step                 |
+| threshold_move_vc, THR -32 to +31 and back             | 10 mV     | threshold_move           |
+| threshold_move_settle, 2.5 us after the move           | 0.5 LSB   | threshold_move           |
+| threshold_error, THR +16 after calibration, two seeds  | 2.5 mV    | slicer                   |
+| threshold_setup, THR moved 2.5 us before an edge       | 0 wrong   | slicer                   |
+| drift_threshold, THR +31, 0 C to 70 C, no mismatch     | 1.2 mV    | drift                    |
+| threshold_range_pos/neg_slow_vcm05, both arrays at ends| 30 mV min | threshold_ends, crossing |
+| reference_triode_margin, slow, VCM 0.5 V               | 2 min     | threshold_ends, crossing |
+
+The residual row itself covers a calibration with THR non-zero. The planted fault
+tests/faults/threshold_bits_crossed.patch crosses THR3 and THR4 where the bus enters the
+threshold array, and the row threshold_dnl catches it.
+
+### 9.2 Figures outside the CI run
+
+The figures below come from runs of this change without mismatch, each named, with the
+comparator, latch and switches extracted where the bench holds them.
+
+| Figure                                           | tt        | slow      | fast      | Run                         |
+|--------------------------------------------------|-----------|-----------|-----------|-----------------------------|
+| Threshold step s, input referred                 | 1.1285 mV | 1.1755 mV | 1.0535 mV | `make threshold`, G below   |
+| Threshold INL, end-point line                    | 0.0014 LSB| 0.0021 LSB| 0.0007 LSB| `make threshold`            |
+| Threshold DNL                                    | 0.0017 LSB| 0.0024 LSB| 0.0011 LSB| `make threshold`            |
+| Reference-to-input gain G over the trim range    | 0.918     | 0.898     | 0.921     | trim bench                  |
+| Trim range below and above mid code              | 36.08, 35.01 mV | 37.65, 36.43 mV | 33.69, 32.62 mV | trim bench |
+| VC drop after THR -32 to +31 or back             | 4.18 mV   | 5.27 mV   | 2.97 mV   | threshold_move bench        |
+| REFP - REFN 2.5 us after the move, from settled  | 0.021 LSB | 0.092 LSB | 0.047 LSB | threshold_move bench        |
+| Analog supply power after calibration            |           |           | 1.171 uW  | power bench                 |
+
+The trim array's own figures with mismatch were read before and after the groups became one
+device each, over the same six seeds a corner (`signoff sim signoff/horvik.toml dac_step --corner
+tt,slow,fast --samples 6`, commit 477db6f against this change). The sampling spread of the
+largest step over six seeds is about 0.04 mV.
+
+| Trim array, six seeds                   | tt before, after         | slow before, after       | fast before, after       |
+|-----------------------------------------|--------------------------|--------------------------|--------------------------|
+| Largest step, G = 1                     | 1.282-1.380, 1.231-1.338 mV | 1.372-1.489, 1.322-1.427 mV | 1.201-1.270, 1.161-1.244 mV |
+| Mean step, G = 1                        | 1.208-1.256, 1.205-1.259 mV | 1.274-1.336, 1.273-1.341 mV | 1.140-1.180, 1.111-1.176 mV |
+
+The mean step reads as before. The largest step reads about 0.05 mV lower on average, a little
+more than the sampling spread, as the smaller width error of a group of fingers predicts. In the
+same runs the threshold array's largest step reached 1.468 mV, and its ranges with G = 0.89
+were at least 31.54 mV below and 30.63 mV above THR 0 (fast, seed 6).
+
+With both arrays on the loads the common mode of REFP and REFN falls by about 40 mV, so G fell
+from 0.962, 0.953 and 0.964 (design failures, section 7.3). At slow with VCM of 0.5 V the
+threshold_ends bench reads 32.66 and 33.70 mV of range with G at 0.806, and REFN 87.96 mV below
+the VCM source with both arrays at +31. There the reference device's overdrive is 0.135 V while
+its drain reaches 0.42 V at the clock edge and about 0.14 V during the decision, a ratio of
+0.32 against the 2 that the plan asks for, so that row is open (section 6). The drift bench at
+tt reads 0.466 mV for the change of the THR +31 trip from 0 C to 70 C.
+
+### 9.3 Cost
+
+The second array brings its decoder and switch drivers into every whole-circuit run, about 190
+devices. The slicer run at slow without mismatch took 996 s of core time with both arrays against
+611 s for commit 477db6f, both run side by side on this machine, with 60848 and 60434 time
+points, so the cost a point rose by about 62 %. Two ways to cut it were tried on that run and
+not kept. A larger truncation-error factor (trtol of 20 and 50) gave exactly the same points,
+because the steps through a clock edge are set by its breakpoints, after each of which ngspice
+starts again from a short step. Breakpoints every 1 ns instead of every 0.5 ns through the first
+10 ns of an edge cut the points by 11 % but moved the bisected trip by 0.1 mV, two steps of the
+bisection, so the edges are still integrated on the 0.5 ns grid. The DAC bench takes about
+150 s a run for its two sweeps of 64 codes, because each code's point needs about 140 Newton
+iterations whether it comes from its own operating point or from a DC sweep (design failures,
+section 7.5).
