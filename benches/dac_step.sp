@@ -9,7 +9,7 @@ Horvik DAC steps over the 64 trim codes and the 64 threshold codes, bias and DAC
 
 * The threshold range is input referred with G = 0.89, below the lowest
 * reference-to-input gain that the trim bench measured with both arrays in place
-* (0.918, 0.898 and 0.921 at tt, slow and fast). The steps take G as 1, which
+* (0.912, 0.891 and 0.915 at tt, slow and fast). The steps take G as 1, which
 * lies above it at every corner.
 .param gain=0.89
 .csparam gain_low = {gain}

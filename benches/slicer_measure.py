@@ -64,7 +64,7 @@ SETUP_INPUT_TOLERANCE = 0.15e-3
 
 # Step s of each corner in mV, input referred: the mean threshold step of the DAC
 # bench without mismatch times the trim bench's G at that corner (make threshold).
-THRESHOLD_STEP_MV = {"tt": 1.1285, "slow": 1.1755, "fast": 1.0535}
+THRESHOLD_STEP_MV = {"tt": 1.2006, "slow": 1.2490, "fast": 1.1207}
 
 # ------------------------------------------------------------------------------
 # Controller copy on standard cells

@@ -484,12 +484,12 @@ the end-point line.
 ================================== ========= ========= =========
 Figure                             tt        slow      fast
 ================================== ========= ========= =========
-Step s                             1.1285 mV 1.1755 mV 1.0535 mV
-Range, THR -32 to 0                36.11 mV  37.62 mV  33.71 mV
-Range, THR 0 to +31                34.98 mV  36.44 mV  32.66 mV
-INL                                0.0014    0.0021    0.0007
-DNL                                0.0017    0.0024    0.0011
-G                                  0.918     0.898     0.921
+Step s                             1.2006 mV 1.2490 mV 1.1207 mV
+Range, THR -32 to 0                38.42 mV  39.96 mV  35.88 mV
+Range, THR 0 to +31                37.22 mV  38.71 mV  34.76 mV
+INL                                0.0014    0.0020    0.0008
+DNL                                0.0017    0.0024    0.0010
+G                                  0.912     0.891     0.915
 ================================== ========= ========= =========
 
 INL and DNL are in steps. Mismatch dominates the real steps. The rows of the sign-off hold the
@@ -505,21 +505,20 @@ over six seeds a corner (README, section 9).
 -----------------------
 
 A change from -32 to +31 turns on 63 switch gates, whose charge comes from the cascode level VC.
-A 2 pF reservoir holds VC within 5.3 mV, and 2.5 us after the change REFP - REFN lies within 0.1
-step of its settled value at every corner (threshold_move bench, bias and DAC with the four
-1 pF loads, no mismatch).
+A 2 pF reservoir holds VC within 5.3 mV, and 2.5 us after the change REFP - REFN lies within 0.14
+step of its settled value at every corner (threshold_move bench, bias and DAC with the two
+1 pF reference capacitors, no mismatch).
 
 =============================================== ========= ========= =========
 Figure                                          tt        slow      fast
 =============================================== ========= ========= =========
-VC drop, THR -32 to +31 or back                 4.18 mV   5.27 mV   2.97 mV
-REFP - REFN error 2.5 us after the move         0.021     0.092     0.047
+VC drop, THR -32 to +31 or back                 4.14 mV   5.21 mV   2.94 mV
+REFP - REFN error 2.5 us after the move         0.023     0.133     0.046
 =============================================== ========= ========= =========
 
 The error is in steps. The whole-circuit slicer runs of seeds 1 and 2 move THR from -32 to +31
-2.5 us before a rising edge and check that decision and the two around it. In the run at slow
-without mismatch the decisions read 0, 1 and 0 as expected, and the trip at THR +16 after
-calibration read 19.30 mV, 0.49 mV above 16 steps, of which 0.475 mV is the residual at THR 0.
+2.5 us before a rising edge and check that decision and the two around it (row threshold_setup,
+README, section 9).
 
 13.3 VCM current and limits
 ---------------------------

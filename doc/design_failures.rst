@@ -435,7 +435,15 @@ bench named in the note, except where a note says the drawn core was extracted.
    The gain G over the trim range fell from 0.962, 0.953 and 0.964 to 0.918, 0.898 and 0.921 at
    tt, slow and fast (trim bench without mismatch), and the trim ranges from 37.9 and 36.7 mV to
    36.1 and 35.0 mV at tt. The DAC bench therefore refers the threshold range to the input with
-   G = 0.89, not with the 0.95 first written there.
+   G = 0.89, not with the 0.95 first written there. At ff and 70 C with wcs passives, the corner
+   of the crossing configuration, the trim range fell from 31.45 and 30.42 mV to 29.49 and
+   28.61 mV (trim bench, no mismatch), below its 30 mV rows. The load segments are now 19.1 um
+   long instead of the 17.8 um of R_B's segments, 7.1 % more resistance, which scales every
+   step and range by the same factor. The largest threshold step with mismatch, 1.468 mV before
+   over the six seeds at slow, leaves about 2 % to its 1.6 mV row after it, so the loads could
+   not grow further. The segments no longer match R_B's in length, so the share of the
+   contact heads in R_L and R_B differs slightly between corners, while both keep the same
+   material and temperature coefficient.
 
 7.4 Reference pair out of triode at slow with VCM of 0.5 V
    At slow with VCM of 0.5 V and both arrays at +31, REFN sits 88 mV below the VCM source

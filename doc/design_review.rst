@@ -461,9 +461,9 @@ that covers it.
        0.2 V, and both arrays lose current for 7 to 11 us.
      - serious
      - VC gets a reservoir of at least 2 pF of MIM or a buffer.
-     - A 2 pF reservoir on VC, over the arrays. A THR move from -32 to +31 at slow now
-       drops VC by 4.3 mV and leaves REFP - REFN 0.045 mV from its end value after 2.5 us
-       (bias and DAC deck with the four 1 pF loads). Row threshold_setup moves THR 2.5 us
+     - A 2 pF reservoir on VC, over the arrays. A THR move from -32 to +31 or back at slow
+       now drops VC by 5.2 mV and leaves REFP - REFN 0.13 steps from its end value after
+       2.5 us (rows threshold_move_vc and threshold_move_settle, threshold_move bench). Row threshold_setup moves THR 2.5 us
        before a rising edge in the slicer runs of seeds 1 and 2 at every corner.
    * - U3
      - The controller's transistor copy stops at slow and fast, so whole-circuit rows there

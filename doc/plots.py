@@ -15,7 +15,7 @@ TRIP_LINE = re.compile(r"^trip at code (\d+) is (\S+) mV$")
 THRESHOLD_LINE = re.compile(r"^reference difference at THR (-?\d+) is (\S+) mV$")
 
 # reference-to-input gain of the trim bench without mismatch, both arrays in place
-GAIN = {"tt": 0.918, "slow": 0.898, "fast": 0.921}
+GAIN = {"tt": 0.912, "slow": 0.891, "fast": 0.915}
 
 
 class PlotError(Exception):

@@ -55,8 +55,11 @@ XSNH  REFN SHN DH  VSS sg13_lv_nmos w=0.3u l=0.52u ng=1
 * Loads to VCM
 * ------------------------------------------------------------------------------
 
-XRLP  VCM  REFP VSS rhigh w=0.5u l=17.8u b=3                $ R_L, 4 segments of the R_B segment
-XRLN  VCM  REFN VSS rhigh w=0.5u l=17.8u b=3
+* Both arrays sink through the loads, so REFP and REFN sit about 40 mV lower and
+* G fell by 5 %. Segments 7 % longer than R_B's restored the trim range at ff and
+* 70 C with wcs passives, where 17.8 um segments gave 28.6 mV against 30 mV.
+XRLP  VCM  REFP VSS rhigh w=0.5u l=19.1u b=3                $ R_L, 4 segments, 7 % longer than R_B's
+XRLN  VCM  REFN VSS rhigh w=0.5u l=19.1u b=3
 
 * wire loads
 XCW1  VC   VSS cparasitic c=10f                             $ VC to both arrays, 100 um

@@ -26,7 +26,7 @@ HOLD_STEP = 64
 # the slicer logic's threshold cases, and the trim step of the synthetic comparator
 THRESHOLD_OFFSET = 384
 CASE_PERIODS = 10
-STEP = 1.1755e-3
+STEP = 1.2487e-3
 
 
 # ------------------------------------------------------------------------------
@@ -366,8 +366,8 @@ def test_unknown_values_in_the_tail_fail(tmp_path):
 def test_threshold_cases_known_run(tmp_path):
     waves = sm.load_waves(write(synthetic(cases=True), tmp_path / "w.txt"))
     figures = sm.measure(waves, VDD, copy_of(waves), "slow")
-    # trip16 = 1.23 mV + 16 x 1.1755 mV, against 16 x 1.1755 mV at slow
-    assert figures["threshold_trip_mv"] == pytest.approx(20.038, abs=0.05)
+    # trip16 = 1.23 mV + 16 x 1.2487 mV, against 16 x 1.2487 mV at slow
+    assert figures["threshold_trip_mv"] == pytest.approx(21.209, abs=0.05)
     assert figures["threshold_error_mv"] == pytest.approx(1.23, abs=0.05)
     assert figures["setup_wrong"] == 0
     # the rows before and after the cases keep their figures
@@ -379,10 +379,10 @@ def test_threshold_cases_known_run(tmp_path):
 
 
 def test_threshold_error_takes_the_corner_step():
-    waves = synthetic(cases=True, step=1.0535e-3)
+    waves = synthetic(cases=True, step=1.1213e-3)
     assert measured(waves, corner="fast")["threshold_error_mv"] == pytest.approx(1.23, abs=0.05)
-    # 1.23 mV + 16 x 1.0535 mV against 16 x 1.1755 mV
-    assert measured(waves, corner="slow")["threshold_error_mv"] == pytest.approx(0.722, abs=0.05)
+    # 1.23 mV + 16 x 1.1213 mV against 16 x 1.2487 mV
+    assert measured(waves, corner="slow")["threshold_error_mv"] == pytest.approx(0.808, abs=0.05)
     with pytest.raises(sm.MeasureError, match="no trim step is known for the corner ss_hot"):
         measured(waves, corner="ss_hot")
 
@@ -395,7 +395,7 @@ def test_step_table_covers_every_corner():
 
 def test_negative_first_trip_keeps_the_threshold_sign():
     figures = measured(synthetic(trip=-2.07e-3, cases=True))
-    assert figures["threshold_trip_mv"] == pytest.approx(-2.07 + 16 * 1.1755, abs=0.05)
+    assert figures["threshold_trip_mv"] == pytest.approx(-2.07 + 16 * 1.2487, abs=0.05)
     assert figures["threshold_error_mv"] == pytest.approx(2.07, abs=0.05)
 
 
@@ -962,7 +962,7 @@ def test_first_samples_print_the_threshold_figures(tmp_path, seed):
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(printed["threshold_error_mv"]) == pytest.approx(1.23, abs=0.05)
-    assert float(printed["threshold_trip_mv"]) == pytest.approx(20.038, abs=0.05)
+    assert float(printed["threshold_trip_mv"]) == pytest.approx(21.209, abs=0.05)
     assert printed["setup_wrong"] == "0" and float(printed["ivcm_na"]) == pytest.approx(158)
 
 

@@ -706,19 +706,20 @@ comparator, latch and switches extracted where the bench holds them.
 
 | Figure                                           | tt        | slow      | fast      | Run                         |
 |--------------------------------------------------|-----------|-----------|-----------|-----------------------------|
-| Threshold step s, input referred                 | 1.1285 mV | 1.1755 mV | 1.0535 mV | `make threshold`, G below   |
-| Threshold INL, end-point line                    | 0.0014 LSB| 0.0021 LSB| 0.0007 LSB| `make threshold`            |
-| Threshold DNL                                    | 0.0017 LSB| 0.0024 LSB| 0.0011 LSB| `make threshold`            |
-| Reference-to-input gain G over the trim range    | 0.918     | 0.898     | 0.921     | trim bench                  |
-| Trim range below and above mid code              | 36.08, 35.01 mV | 37.65, 36.43 mV | 33.69, 32.62 mV | trim bench |
-| VC drop after THR -32 to +31 or back             | 4.18 mV   | 5.27 mV   | 2.97 mV   | threshold_move bench        |
-| REFP - REFN 2.5 us after the move, from settled  | 0.021 LSB | 0.092 LSB | 0.047 LSB | threshold_move bench        |
-| Analog supply power after calibration            |           |           | 1.171 uW  | power bench                 |
+| Threshold step s, input referred                 | 1.2006 mV | 1.2490 mV | 1.1207 mV | `make threshold`, G below   |
+| Threshold INL, end-point line                    | 0.0014 LSB| 0.0020 LSB| 0.0008 LSB| `make threshold`            |
+| Threshold DNL                                    | 0.0017 LSB| 0.0024 LSB| 0.0010 LSB| `make threshold`            |
+| Reference-to-input gain G over the trim range    | 0.912     | 0.891     | 0.915     | trim bench                  |
+| Trim range below and above mid code              | 38.43, 37.21 mV | 39.94, 38.72 mV | 35.84, 34.77 mV | trim bench |
+| Trim range at ff, 70 C, wcs passives             |           |           | 31.45, 30.42 mV | crossing trim bench |
+| VC drop after THR -32 to +31 or back             | 4.14 mV   | 5.21 mV   | 2.94 mV   | threshold_move bench        |
+| REFP - REFN 2.5 us after the move, from settled  | 0.023 LSB | 0.133 LSB | 0.046 LSB | threshold_move bench        |
+| Analog supply power after calibration            |           |           | 1.171 uW  | power bench, 17.8 um loads  |
 
 The trim array's own figures with mismatch were read before and after the groups became one
 device each, over the same six seeds a corner (`signoff sim signoff/horvik.toml dac_step --corner
-tt,slow,fast --samples 6`, commit 477db6f against this change). The sampling spread of the
-largest step over six seeds is about 0.04 mV.
+tt,slow,fast --samples 6`, commit 477db6f against this change with the loads still at 17.8 um
+segments). The sampling spread of the largest step over six seeds is about 0.04 mV.
 
 | Trim array, six seeds                   | tt before, after         | slow before, after       | fast before, after       |
 |-----------------------------------------|--------------------------|--------------------------|--------------------------|
@@ -728,10 +729,13 @@ largest step over six seeds is about 0.04 mV.
 The mean step reads as before. The largest step reads about 0.05 mV lower on average, a little
 more than the sampling spread, as the smaller width error of a group of fingers predicts. In the
 same runs the threshold array's largest step reached 1.468 mV, and its ranges with G = 0.89
-were at least 31.54 mV below and 30.63 mV above THR 0 (fast, seed 6).
+were at least 31.54 mV below and 30.63 mV above THR 0 (fast, seed 6). With the longer loads the
+largest threshold step at slow reads 1.572 mV on the same seed (DAC bench, slow and fast, six
+seeds).
 
 With both arrays on the loads the common mode of REFP and REFN falls by about 40 mV, so G fell
-from 0.962, 0.953 and 0.964 (design failures, section 7.3). At slow with VCM of 0.5 V the
+from 0.962, 0.953 and 0.964, and the load segments were made 7.1 % longer to keep the trim range
+at ff and 70 C with wcs passives (design failures, section 7.3). At slow with VCM of 0.5 V the
 threshold_ends bench reads 32.66 and 33.70 mV of range with G at 0.806, and REFN 87.96 mV below
 the VCM source with both arrays at +31. There the reference device's overdrive is 0.135 V while
 its drain reaches 0.42 V at the clock edge and about 0.14 V during the decision, a ratio of
