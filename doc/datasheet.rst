@@ -505,15 +505,15 @@ over six seeds a corner (README, section 9).
 -----------------------
 
 A change from -32 to +31 turns on 63 switch gates, whose charge comes from the cascode level VC.
-A 2 pF reservoir holds VC within 5.3 mV, and 2.5 us after the change REFP - REFN lies within 0.14
+A 2 pF reservoir holds VC within 7 mV, and 2.5 us after the change REFP - REFN lies within 0.15
 step of its settled value at every corner (threshold_move bench, bias and DAC with the two
 1 pF reference capacitors, no mismatch).
 
 =============================================== ========= ========= =========
 Figure                                          tt        slow      fast
 =============================================== ========= ========= =========
-VC drop, THR -32 to +31 or back                 4.14 mV   5.21 mV   2.94 mV
-REFP - REFN error 2.5 us after the move         0.023     0.133     0.046
+VC drop, THR -32 to +31 or back                 5.52 mV   6.92 mV   4.10 mV
+REFP - REFN error 2.5 us after the move         0.032     0.144     0.066
 =============================================== ========= ========= =========
 
 The error is in steps. The whole-circuit slicer runs of seeds 1 and 2 move THR from -32 to +31
@@ -526,8 +526,9 @@ README, section 9).
 The VCM pin now returns both arrays: 328 nA at tt (model bench) and 263 nA at slow (slicer bench),
 both without mismatch, against 165 nA and 132 nA with the trim array alone. The common mode of
 REFP and REFN sits about 40 mV lower at mid codes, so G is a few percent lower than before. At
-slow with VCM of 0.5 V and both arrays at +31, REFN sits 88 mV below the VCM source and G falls
-to 0.80. The threshold range there still reads 32.66 mV above and 33.70 mV below THR 0
-(threshold_ends bench of the crossing configuration, no mismatch), but the reference pair no
+slow with VCM of 0.5 V and both arrays at +31, REFN sits 93.8 mV below the VCM source and G
+falls to 0.79. The threshold range there still reads 34.40 mV above and 35.52 mV below THR 0
+(threshold_ends bench of the crossing configuration in the CI run of commit 27d1bbb, no
+mismatch), but the reference pair no
 longer keeps its drain voltage under half its overdrive there, which the architecture asks
 for. That check is open in the sign-off's pending list.

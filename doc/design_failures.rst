@@ -421,13 +421,18 @@ bench named in the note, except where a note says the drawn core was extracted.
    deck with the half unit drawn as two 90 um units in series kept DH at or below 0.57 V. The
    half unit is now those two units in series, each of the unit's own size.
 
-7.2 VC held at 0 V during start-up by its reservoir
+7.2 A lift of VC from the supply moved the held trim
    With 2 pF on VC, four unit currents charge VC only after the bias has started, so at slow VC
-   sat at 6 mV until about 60 us and reached 0.12 V at 100 us, and every unit drain floated
-   with its switches off. A 1 pF capacitor from VDD to VC now lifts VC with the supply ramp to
-   about a third of the supply (0.34 V at slow), so the switches conduct from the start, and
-   the replica then sets VC. In the same deck the unit drains of both arrays stayed at or below
-   0.67 V through the ramp.
+   sits at 6 mV until about 60 us and reaches 0.47 V at 200 us, and the unit drains float with
+   their switches off meanwhile. A 1 pF capacitor from VDD to VC lifted VC with the supply ramp
+   to about a third of the supply, but it also coupled the 60 mV supply move of the slicer runs
+   into VC, whose replica recovers over tens of microseconds. REFP - REFN then moved by 22 to
+   94 uV during a held bisection, over the bench's 20 uV, in six of the 18 slicer runs with
+   mismatch of the CI run of commit 27d1bbb, and by 85 uV from 10 to 80 us after the move in a
+   bias and DAC deck at fast against 3.8 uV without the capacitor. The capacitor is gone. With
+   the half unit of section 7.1 the drains stay at or below 0.39 V through the ramp at slow,
+   and the reference current settles in 151 us at slow against the 200 us of its row (start-up
+   bench).
 
 7.3 Reference-to-input gain with both arrays
    Both arrays sink their currents through the same loads, so the common mode of REFP and REFN
@@ -446,12 +451,14 @@ bench named in the note, except where a note says the drawn core was extracted.
    material and temperature coefficient.
 
 7.4 Reference pair out of triode at slow with VCM of 0.5 V
-   At slow with VCM of 0.5 V and both arrays at +31, REFN sits 88 mV below the VCM source
-   (0.412 V), and the reference device's overdrive is 0.135 V. Its drain XS peaks at 0.417 V
-   about 1 ns after the clock edge and stays near 0.14 V while the decision develops, so the
-   overdrive is 0.32 times the peak drain voltage and about 0.96 times the later one, against
-   the 2 that the plan asks for (threshold_ends bench of the crossing configuration). G falls
-   to 0.80 there, and the threshold range still reads 32.7 and 33.7 mV against 30 mV. The row
+   At slow with VCM of 0.5 V and both arrays at +31, REFN sat 88 mV below the VCM source
+   (0.412 V) with the first loads, and the reference device's overdrive was 0.135 V. Its drain
+   XS peaks at 0.417 V about 1 ns after the clock edge and stays near 0.14 V while the decision
+   develops, so the overdrive was 0.32 times the peak drain voltage and about 0.96 times the
+   later one, against the 2 that the plan asks for (threshold_ends bench of the crossing
+   configuration). With the longer loads of section 7.3 REFN sits 93.8 mV below the source and
+   the ratio reads 0.31 (CI run of commit 27d1bbb). G falls to 0.79 there, and the threshold
+   range still reads 34.4 and 35.5 mV against 30 mV. The row
    reference_triode_margin stays open in signoff/pending. Raising the common mode of REFP and
    REFN or a lower drain voltage of M1 to M4 would need a change of the loads or of the drawn
    comparator.

@@ -417,11 +417,11 @@ more. The findings and their state are listed below.
        charge partition of the long sinks then pushes them far above the supply (DH at
        3.0 V near 16 us in a slicer run at tt), which a real drain would not follow.
      - minor
-     - A 1 pF capacitor from VDD to VC lifts VC with the supply ramp, so the switches conduct
-       from the start, and the half unit is two unit-length devices in series, because the
-       single 180 um device still pumped its drain with VC defined.
+     - The half unit is two unit-length devices in series, because the single 180 um device
+       pumped its drain while VBN rose. A 1 pF capacitor from VDD that held VC up during the
+       ramp was tried and removed, because it coupled the supply moves into the held trim.
      - A start-up deck of the bias and both arrays at slow, in which every unit drain and DH
-       stay at or below 0.67 V (Horvik design failures, sections 7.1 and 7.2), and the startup
+       stay at or below 0.39 V (Horvik design failures, sections 7.1 and 7.2), and the startup
        row in CI.
 
 6 Third round: threshold mode, power at every corner, whole macro
@@ -450,19 +450,19 @@ that covers it.
      - M1 to M4 are checked at REFN 88 mV below VCM at slow, and the crossing configuration
        gets a corner with VCM of 0.5 V at slow.
      - Corner slow_vcm05 of signoff/crossing.toml: rows threshold_range_pos_slow_vcm05 and
-       threshold_range_neg_slow_vcm05 (32.7 and 33.7 mV against 30 mV) and
-       reference_triode_margin, which misses. REFN sits 88.0 mV below the source there, and the
-       reference device's drain reaches 0.42 V at the clock edge and about 0.14 V while the
-       decision develops, against an overdrive of 0.135 V, so the overdrive is 0.32 times the
-       peak drain voltage. G falls to 0.80 and the range still holds. The row stays open in
-       signoff/pending (Horvik design failures, section 7.4).
+       threshold_range_neg_slow_vcm05 (34.4 and 35.5 mV against 30 mV, CI run of commit
+       27d1bbb) and reference_triode_margin, which misses. REFN sits 93.8 mV below the source
+       there, and the reference device's drain reaches 0.42 V at the clock edge and about
+       0.14 V while the decision develops, against an overdrive of about 0.13 V, so the
+       overdrive is 0.31 times the peak drain voltage. G falls to 0.79 and the range still
+       holds. The row stays open in signoff/pending (Horvik design failures, section 7.4).
    * - U2
      - A THR change from -32 to +31 at slow draws 55 to 90 fC from VC, which drops by about
        0.2 V, and both arrays lose current for 7 to 11 us.
      - serious
      - VC gets a reservoir of at least 2 pF of MIM or a buffer.
      - A 2 pF reservoir on VC, over the arrays. A THR move from -32 to +31 or back at slow
-       now drops VC by 5.2 mV and leaves REFP - REFN 0.13 steps from its end value after
+       now drops VC by 6.9 mV and leaves REFP - REFN 0.14 steps from its end value after
        2.5 us (rows threshold_move_vc and threshold_move_settle, threshold_move bench). Row threshold_setup moves THR 2.5 us
        before a rising edge in the slicer runs of seeds 1 and 2 at every corner.
    * - U3
@@ -549,4 +549,5 @@ section 8, and V4 belongs to the threshold part.
        because VC and the unit drains float.
      - minor
      - VC gets a defined level during the ramp.
-     - As C7: the capacitor from VDD to VC and the half unit in two devices.
+     - As C7. The drain that rose above the supply was the half unit's, which is now two
+       devices, and VC stays near 0 V until the bias starts, with every drain below 0.4 V.

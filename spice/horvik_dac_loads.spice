@@ -12,9 +12,10 @@
 * VC is one switch VGS above a diode-connected unit, so every unit drain sits at
 * VBN, as the 20-unit diode in the bias does, whatever REFP and REFN are.
 *
-* Four unit currents charge the reservoir only after the bias has started, and
-* the unit drains floated meanwhile. XCVU lifts VC with the supply ramp, so the
-* switches conduct and tie every drain to REFP or REFN from the start.
+* VC charges only once the bias runs, about 150 us after the supply ramp at
+* slow. A 1 pF lift from VDD that held VC up during the ramp also coupled every
+* supply move into VC, and REFP - REFN then drifted by 85 uV over the next 70 us
+* at fast, so VC has no capacitor to VDD.
 XMUR PR   VBN VSS VSS sg13_lv_nmos w=0.5u l=90u  ng=1     $ one unit
 XMPR PR   PR  VDD VDD sg13_lv_pmos w=1u   l=20u  ng=1     $ mirror diode
 XMPC VC   PR  VDD VDD sg13_lv_pmos w=1u   l=20u  ng=1 m=4 $ four units, so pass leakage moves VC by under 2 mV
@@ -25,7 +26,6 @@ XMRB Z    Z   VSS VSS sg13_lv_nmos w=0.5u l=90u  ng=1 m=4 $ replica of four unit
 * their charge comes from VC, which four unit currents refill in microseconds.
 * The reservoir holds VC within 10 mV through that change.
 XCVC VC   VSS cap_cmim w=37u l=37u                         $ 2 pF reservoir over the arrays
-XCVU VDD  VC  cap_cmim w=26u l=26u                         $ 1 pF, a third of the supply ramp on VC
 
 * ------------------------------------------------------------------------------
 * Half cell, HALF high puts it on REFP

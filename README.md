@@ -205,7 +205,7 @@ and the drawn blocks bring their own wiring from extraction.
 | clock buffer  | horvik_clock_buffer.spice  | four inverters tapered by 3, output stage 7.5/0.13 and 16.9/0.2, PMOS at 0.2 um against leakage |
 | bias          | horvik_bias.spice          | K = 8 beta multiplier, R_B rhigh 1.25 MOhm, 50 nA at 27 C, CTAT loop on a 1.5/16 gate and 6 MOhm rhigh, start-ups, VBN boost |
 | unit array    | horvik_unit_array.spice    | 2.6 nA units of 0.5/90, binary 1, 2, 4, seven thermometer groups of 8, a group one device with a finger a unit, decoder forced to mid scale by MID |
-| DAC loads     | horvik_dac_loads.spice     | rhigh loads to VCM, cascode level VC with a 2 pF reservoir and a 1 pF lift from VDD, half cell of two units in series |
+| DAC loads     | horvik_dac_loads.spice     | rhigh loads to VCM, 4 segments of 19.1 um, cascode level VC with a 2 pF reservoir, half cell of two units in series |
 | DAC           | horvik_dac.spice           | trim array on CODE, threshold array on THR with MID on CAL, both on the same loads |
 | analog top    | horvik_analog.spice        | the blocks above, 1 pF MIM on CINP, CINN, REFP and REFN, estimated wire loads |
 | controller    | rtl/horvik_ctrl.sv         | falling edge, two-flop reset synchroniser, 21 flip-flops and one clock-gate latch |
@@ -669,9 +669,10 @@ drawn apart. The threshold change of a unit is the larger part of its spread. Wi
 both arrays together hold 20 unit devices against the 63 of the former single array.
 
 A change of THR from -32 to +31 turns on 63 switch gates, whose charge comes from VC. A 2 pF
-MIM reservoir holds VC within 5.3 mV, and a 1 pF MIM from VDD lifts VC with the supply ramp, so
-the switches conduct and every unit drain has a path to REFP or REFN from the start (design
-failures, sections 7.1 and 7.2). The logic of both arrays is drawn at the kit's least width,
+MIM reservoir holds VC within 7 mV. VC has no capacitor to VDD, because one that lifted it
+during the supply ramp also coupled the supply moves of the held bisections into the trim, and
+the half unit is two units in series, which keeps every drain below 0.4 V through the ramp
+(design failures, sections 7.1 and 7.2). The logic of both arrays is drawn at the kit's least width,
 because at ff and 70 C its off devices set the arrays' supply current.
 
 ### 9.1 Rows
@@ -712,8 +713,9 @@ comparator, latch and switches extracted where the bench holds them.
 | Reference-to-input gain G over the trim range    | 0.912     | 0.891     | 0.915     | trim bench                  |
 | Trim range below and above mid code              | 38.43, 37.21 mV | 39.94, 38.72 mV | 35.84, 34.77 mV | trim bench |
 | Trim range at ff, 70 C, wcs passives             |           |           | 31.45, 30.42 mV | crossing trim bench |
-| VC drop after THR -32 to +31 or back             | 4.14 mV   | 5.21 mV   | 2.94 mV   | threshold_move bench        |
-| REFP - REFN 2.5 us after the move, from settled  | 0.023 LSB | 0.133 LSB | 0.046 LSB | threshold_move bench        |
+| VC drop after THR -32 to +31 or back             | 5.52 mV   | 6.92 mV   | 4.10 mV   | threshold_move bench        |
+| REFP - REFN 2.5 us after the move, from settled  | 0.032 LSB | 0.144 LSB | 0.066 LSB | threshold_move bench        |
+| Reference current settled within 10 %            | 95.6 us   | 151.4 us  | 56.0 us   | start-up bench              |
 | Analog supply power after calibration            |           |           | 1.171 uW  | power bench, 17.8 um loads  |
 
 The trim array's own figures with mismatch were read before and after the groups became one
@@ -736,11 +738,10 @@ seeds).
 With both arrays on the loads the common mode of REFP and REFN falls by about 40 mV, so G fell
 from 0.962, 0.953 and 0.964, and the load segments were made 7.1 % longer to keep the trim range
 at ff and 70 C with wcs passives (design failures, section 7.3). At slow with VCM of 0.5 V the
-threshold_ends bench reads 32.66 and 33.70 mV of range with G at 0.806, and REFN 87.96 mV below
-the VCM source with both arrays at +31. There the reference device's overdrive is 0.135 V while
-its drain reaches 0.42 V at the clock edge and about 0.14 V during the decision, a ratio of
-0.32 against the 2 that the plan asks for, so that row is open (section 6). The drift bench at
-tt reads 0.466 mV for the change of the THR +31 trip from 0 C to 70 C.
+threshold_ends bench reads 34.40 and 35.52 mV of range with G at 0.792, and REFN 93.8 mV below
+the VCM source with both arrays at +31 (CI run of commit 27d1bbb). There the reference device's
+overdrive is 0.13 V while its drain reaches 0.42 V at the clock edge and about 0.14 V during the
+decision, a ratio of 0.31 against the 2 that the plan asks for, so that row is open (section 6).
 
 ### 9.3 Cost
 
