@@ -481,3 +481,14 @@ bench named in the note, except where a note says the drawn core was extracted.
    nominal. The logic of both arrays, the half cell's inverters and the sign inverter are now
    drawn at the kit's least width (0.15 um NMOS, 0.3 um PMOS), and the DAC draws 56.7 nA and the
    analog blocks 1.171 uW at fast (power bench, no mismatch).
+
+7.7 Trip span drift at slow with both arrays
+   In the CI run of commit 893c710 the drift bench at slow read 1.344 mV for the change of
+   trip(k) - trip(mid) from 0 C to 70 C at the low trim end and 1.254 mV at the high end and at
+   THR +31, against 1.2 mV rows, where the trim array alone had given 0.467 mV. Both arrays
+   sink through the loads, so REFP and REFN sit about 40 mV lower, the reference pair works
+   closer to saturation at 0 C, and G changes more with temperature, while the DAC step falls
+   by the same 1 % as before. tt (0.466 and 0.499 mV) and fast (0.062 mV) hold. The rows
+   drift_span and drift_threshold stay open in signoff/pending. A common mode of REFP and REFN
+   back near VCM, by a current that returns the arrays' common share to the loads, would
+   answer this and the reference-pair margin of section 7.4 together, and has not been tried.

@@ -37,8 +37,9 @@ from their extracted netlists. The datasheet is doc/datasheet.rst.
 
 ## 1 Results
 
-The figures below come from one whole `.ci/run` on a fresh clone (commit 849651a; the commits
-after it changed documentation only), with the corners of the specification: tt (1.2 V, 27 C),
+The tables of this section come from one whole `.ci/run` on a fresh clone of commit 849651a,
+before the threshold array of section 9, whose own CI run (commit 893c710) is summarised in
+section 9.4. They use the corners of the specification: tt (1.2 V, 27 C),
 slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). Every
 whole-circuit figure simulates the extracted comparator, SR latch and input switches with the
 bias, trim DAC and clock buffer as schematics (hand-written transistor netlists with estimated
@@ -447,7 +448,10 @@ balanced-method bench, the datasheet and the four planted faults. Beyond the spe
 comparator re-sized for the trip change over supply, its held-trim rows, its analog power row
 and the noise of one decision are built (section 8), and the programmable threshold with its
 rows (section 9). The reference-pair margin at slow with VCM of 0.5 V misses its row, which
-signoff/pending lists, so signoff/crossing.toml ends SIGNOFF OPEN.
+signoff/pending lists, so signoff/crossing.toml ends SIGNOFF OPEN. In the CI run of commit
+893c710 signoff/horvik.toml ended SIGNOFF FAIL on two rows of the project's own, drift_span and
+drift_threshold at slow (1.344 and 1.254 mV against 1.2 mV), which signoff/pending has listed
+since. The whole CI run has not been repeated with them listed.
 
 Whole-circuit runs used to stop now and then with 'timestep too small' at a clock edge. A step
 that failed its Newton iteration across the comparator's decision was never recovered, because
@@ -757,3 +761,47 @@ bisection, so the edges are still integrated on the 0.5 ns grid. The DAC bench t
 150 s a run for its two sweeps of 64 codes, because each code's point needs about 140 Newton
 iterations whether it comes from its own operating point or from a DC sweep (design failures,
 section 7.5).
+
+### 9.4 CI run of commit 893c710
+
+The whole `.ci/run` on a fresh clone of commit 893c710 ran every configuration. signoff/core.toml
+ended SIGNOFF PASS, signoff/crossing.toml SIGNOFF OPEN on the reference-pair margin, and
+signoff/horvik.toml SIGNOFF FAIL on drift_span and drift_threshold at slow, with every other row
+met. The figures below are from that run, the extracted core with the other blocks as
+schematics, worst over the seeds where a row has them.
+
+| Row                                           | Limit     | tt        | slow      | fast      |
+|-----------------------------------------------|-----------|-----------|-----------|-----------|
+| Residual offset, six seeds                    | 2.5 mV    | 0.575 mV  | 0.575 mV  | 0.477 mV  |
+| Offset sigma before trim, 30 seeds            | 4.0 mV    | 3.77 mV   |           |           |
+| Trim range below and above mid code           | 30 mV     | 38.43, 37.21 mV | 39.94, 38.72 mV | 35.84, 34.77 mV |
+| Largest trim step                             | 1.6 mV    | 1.201 mV  | 1.250 mV  | 1.121 mV  |
+| Reference current settled                     | 200 us    | 95.6 us   | 151.4 us  | 56.0 us   |
+| Delay at 1 mV overdrive                       | 20 ns     |           | 10.82 ns  |           |
+| Supply power after calibration                | 1.5 uW    | 0.642 uW  |           |           |
+| Threshold range below THR 0, six seeds, G = 0.89 | 30 mV min | 36.88 mV | 39.25 mV | 34.01 mV |
+| Threshold range above THR 0, six seeds, G = 0.89 | 30 mV min | 35.84 mV | 38.21 mV | 33.02 mV |
+| Largest threshold step, six seeds, G = 1      | 1.6 mV    | 1.457 mV  | 1.575 mV  | 1.341 mV  |
+| Largest trim step, six seeds, G = 1           | 1.6 mV    | 1.447 mV  | 1.544 mV  | 1.345 mV  |
+| Threshold DNL, no mismatch                    | 0.5 LSB   | 0.0017    |           |           |
+| VC drop after a THR move                      | 10 mV     | 5.52 mV   | 6.92 mV   | 4.10 mV   |
+| REFP - REFN 2.5 us after a THR move           | 0.5 LSB   | 0.032     | 0.144     | 0.066     |
+| Threshold error at THR +16, seeds 1 and 2     | 2.5 mV    | 0.411 mV  | 0.384 mV  | 0.439 mV  |
+| Wrong decisions around a THR move 2.5 us ahead| 0         | 0         | 0         | 0         |
+| Trip span drift 0 C to 70 C                   | 1.2 mV    | 0.466 mV  | 1.344 mV, missed | 0.062 mV |
+| Threshold drift at THR +31, 0 C to 70 C       | 1.2 mV    | 0.499 mV  | 1.254 mV, missed | 0.062 mV |
+| Residual after a supply move, six seeds       | 2.5 mV    | 0.90 mV   | 1.00 mV   | 0.70 mV   |
+| Residual after a VCM move, six seeds          | 2.5 mV    | 0.60 mV   | 1.00 mV   | 0.70 mV   |
+| Analog supply power, six seeds                | 1.2 uW    | 0.563 uW  | 0.375 uW  | 1.189 uW  |
+| Threshold range at slow, VCM 0.5 V            | 30 mV min |           | 34.40, 35.52 mV |     |
+| Reference overdrive against drain voltage     | 2 min     |           | 0.31, missed |        |
+
+The calibration took 58 cycles and every bit-error case read 0 in every run, the model's code
+matched the transistors' on all nine seeds, and the control bench made 5234 checks without a
+failure. All four planted faults of signoff/horvik.toml were caught, the threshold array's by
+threshold_dnl.
+
+The run took 79.9 minutes on 8 cores and 467.9 core-minutes (465.6 user, 2.3 system), with an
+empty HOME, against the 200 core-minutes that CI allows and 229.3 recorded for commit 849651a on
+a faster machine. signoff/horvik.toml alone took 62 minutes of it (3731 s for its rows and
+587 s for its faults). signoff/pending keeps the CI time open with these figures.
