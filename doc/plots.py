@@ -44,43 +44,35 @@ def read_figure(path, name):
     return values[0]
 
 
-def read_trips(path):
-    """Trip point in mV of each of the 64 codes, from a trim run's log."""
+def read_coded(path, pattern, codes, what):
+    """The value in mV printed once for each code by lines matching pattern, in code order."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path} is missing")
-    trips = {}
+    values = {}
     for line in path.read_text().splitlines():
-        match = TRIP_LINE.match(line.strip())
+        match = pattern.match(line.strip())
         if match:
+            code = int(match.group(1))
+            if code in values:
+                raise PlotError(f"{path}: {what} of code {code} printed twice")
             try:
-                trips[int(match.group(1))] = float(match.group(2))
+                values[code] = float(match.group(2))
             except ValueError:
-                raise PlotError(f"{path}: trip of code {match.group(1)} is garbled") from None
-    if sorted(trips) != list(range(64)):
-        raise PlotError(f"{path}: {len(trips)} of 64 codes have a trip point")
-    return np.array([trips[code] for code in range(64)])
+                raise PlotError(f"{path}: {what} of code {code} is garbled") from None
+    if sorted(values) != list(codes):
+        raise PlotError(f"{path}: {len(values)} of {len(codes)} codes have a {what}")
+    return np.array([values[code] for code in codes])
+
+
+def read_trips(path):
+    """Trip point in mV of each of the 64 codes, from a trim run's log."""
+    return read_coded(path, TRIP_LINE, range(64), "trip point")
 
 
 def read_threshold(path):
     """REFP - REFN in mV at THR -32 to +31, from a DAC run's log."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path} is missing")
-    levels = {}
-    for line in path.read_text().splitlines():
-        match = THRESHOLD_LINE.match(line.strip())
-        if match:
-            code = int(match.group(1))
-            if code in levels:
-                raise PlotError(f"{path}: THR {code} printed twice")
-            try:
-                levels[code] = float(match.group(2))
-            except ValueError:
-                raise PlotError(f"{path}: level of THR {code} is garbled") from None
-    if sorted(levels) != list(range(-32, 32)):
-        raise PlotError(f"{path}: {len(levels)} of 64 threshold codes have a level")
-    return np.array([levels[code] for code in range(-32, 32)])
+    return read_coded(path, THRESHOLD_LINE, range(-32, 32), "threshold level")
 
 
 def linearity(levels):
