@@ -154,7 +154,7 @@ Largest DAC step, six seeds, G = 1 1.380 mV  1.489 mV  1.270 mV  1.6 mV    dac_s
 Reference-to-input gain G          0.962     0.953     0.964               trim, extracted
 Trip drift, 0 C to 70 C, trim ends 0.151 mV  0.467 mV  0.037 mV  1.2 mV    drift, extracted (1)
 Residual at 70 C after trim at 0 C 0.91 mV   0.77 mV   1.20 mV   2.5 mV    drift, three seeds (1)
-Reference current within 10 %      53.1 us   84.6 us   36.4 us   200 us    startup, schematic
+DAC current from VCM within 10 %   95.6 us   151.4 us  56.0 us   200 us    startup, schematic (5)
 Calibration cycles                 58        58        58        64        slicer, extracted
 Delay, 1 mV overdrive, 20 fF       9.35 ns   10.82 ns  9.87 ns   20 ns     delay at slow, extracted,
                                                                            1 pF network; tt and fast
@@ -163,7 +163,7 @@ Noise of one decision, estimate    0.501 mV  0.518 mV  0.532 mV  0.8 mV    decis
 Bit errors, 5 mV pattern           0         0         0         0         slicer, extracted
 Supply power after calibration     0.641 uW  n/a (4)   2.35 uW   1.5 uW    slicer, extracted (2)
 Analog power after calibration     0.562 uW  0.374 uW  1.171 uW  1.2 uW    slicer, six seeds (1)
-Current from VCM                   165 nA    134 nA    231 nA              slicer, extracted
+Current from VCM                   328 nA    263 nA    n/a (6)             section 7.2
 Energy per decision, 1 mV          0.97 pJ   at slow                       delay, extracted
 ================================== ========= ========= ========= ========= ==========================
 
@@ -174,7 +174,10 @@ CI run of commit 849651a, whose controller draws 903 nA after CAL_DONE (section 
 three seeds, from its own two-period transient without the delay bench's 1 mV overdrive set-up.
 (4) The controller copy at slow
 stopped during the supply ramp (design failures, section 5.7), so slow has no figure with the
-controller. The analog blocks alone draw 0.370 to 0.374 uW there.
+controller. The analog blocks alone draw 0.370 to 0.374 uW there. (5) The reference current is
+read as the current that the DAC draws from VCM with both unit arrays, in the start-up bench of
+the CI run of commit 893c710. (6) The fast figure with both arrays is not given, because no record of a run
+holds it.
 
 6 Supply current by block
 =========================
@@ -247,19 +250,22 @@ sees the comparator as a quiet load.
 7.2 VCM current
 ---------------
 
-The trim DAC sinks its current from VCM through the two rhigh loads, so the detector must
-supply it. The figures come from the power bench after calibration at mid code, and from the
-model bench with mismatch.
+Both unit arrays of the DAC sink their current from VCM through the two rhigh loads, so the
+detector must supply it. Each array steers a fixed total whatever its code, so the current is
+the same in calibration and in operation. The figures below come from runs without mismatch
+made for commit e9afebc, whose loads were 7 % shorter than now. The tt figure is from the model
+bench at mid code, and the slow figure from the slicer bench over the data pattern after
+calibration.
 
 =================================== ========= ========= =========
 Condition                           tt        slow      fast
 =================================== ========= ========= =========
-Mid code, power bench               165.2 nA  132.2 nA  229.8 nA
-Three seeds, model bench            165-170   132-136   229-236
+Current from VCM                    328 nA    263 nA    not given
+Drop across the 20 kOhm source      6.6 mV    5.3 mV    not given
 =================================== ========= ========= =========
 
-Across the 20 kOhm of the bench's VCM source this current lowers the common mode by 2.6 to
-4.6 mV, the same in calibration and in operation.
+The fast figure with both arrays is not given, because no record of a run holds it. The drop
+is the current times the 20 kOhm of the bench's VCM source.
 
 8 Noise
 =======
@@ -523,12 +529,10 @@ README, section 9).
 13.3 VCM current and limits
 ---------------------------
 
-The VCM pin now returns both arrays: 328 nA at tt (model bench) and 263 nA at slow (slicer bench),
-both without mismatch, against 165 nA and 132 nA with the trim array alone. The common mode of
-REFP and REFN sits about 40 mV lower at mid codes, so G is a few percent lower than before. At
-slow with VCM of 0.5 V and both arrays at +31, REFN sits 93.8 mV below the VCM source and G
-falls to 0.79. The threshold range there still reads 34.40 mV above and 35.52 mV below THR 0
-(threshold_ends bench of the crossing configuration in the CI run of commit 27d1bbb, no
-mismatch), but the reference pair no
-longer keeps its drain voltage under half its overdrive there, which the architecture asks
-for. That check is open in the sign-off's pending list.
+The loads carry the current of both arrays (section 7.2), which lowers the common mode of REFP
+and REFN by about 40 mV at mid codes and G by a few percent. At slow with VCM of 0.5 V and both
+arrays at +31, REFN sits 93.8 mV below the VCM source and G falls to 0.79. The threshold range
+there still reads 34.40 mV above and 35.52 mV below THR 0 (threshold_ends bench of the crossing
+configuration in the CI run of commit 27d1bbb, no mismatch), but the reference pair no longer
+keeps its drain voltage under half its overdrive there, which the architecture asks for. That
+check is open in the sign-off's pending list.

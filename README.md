@@ -61,7 +61,7 @@ blocks that are not.
 | Trim range below mid code               | 30 mV    | 37.89 mV  | 39.94 mV  | 35.60 mV  | met     |
 | Trim range above mid code               | 30 mV    | 36.72 mV  | 38.67 mV  | 34.52 mV  | met     |
 | Largest trim step                       | 1.6 mV   | 1.185 mV  | 1.249 mV  | 1.113 mV  | met     |
-| Reference current settled (10 %)        | 200 us   | 53.1 us   | 84.6 us   | 36.4 us   | met, schematic |
+| Reference current settled (10 %)        | 200 us   | 95.6 us   | 151.4 us  | 56.0 us   | met, schematic, 893c710 |
 | Calibration cycles                      | 64       | 58        | 58        | 58        | met     |
 | Delay at 1 mV overdrive into 20 fF      | 20 ns    |           | 10.82 ns  |           | met, 1 pF network |
 | Supply power after calibration          | 1.5 uW   | 0.641 uW  |           |           | met, controller included |
@@ -80,7 +80,9 @@ blocks that are not.
 The residual, calibration-cycle and bit-error figures with mismatch are the worst of six fixed
 seeds a corner, and every one of the 18 runs finishes. The model row
 is the largest difference between the model's final code and that of a transistor search on the
-same netlist and seed, three seeds a corner. The power row binds at tt, where the analog blocks
+same netlist and seed, three seeds a corner. The reference current row alone comes from the CI
+run of commit 893c710 (section 9.4), whose start-up bench reads it as the current that the DAC
+draws from VCM with both arrays. The power row binds at tt, where the analog blocks
 draw 0.561 uW and the controller 66.3 nA after CAL_DONE (0.080 uW); the controller draws 154 nA
 during calibration. The balanced method reads M5/M6 of the re-sized comparator 19 % low on the
 bench's 12 seeds, and 8 % low over 36 seeds (section 8.3).
@@ -129,7 +131,7 @@ More figures are listed below.
 | Analog supply power with mismatch, six seeds          | 0.556 to 0.562 uW (tt), 0.370 to 0.374 uW (slow), 1.158 to 1.171 uW (fast) | slicer bench in CI |
 | Controller current, calibration and after CAL_DONE    | 154 nA and 66.3 nA (tt) | slicer bench in CI, standard cells   |
 | Controller current at fast, calibration and after CAL_DONE | 1009 nA and 903 nA, no restart; slow: the copy stopped in the supply ramp | `make controller_corners` on sample 1 of the CI run of commit 849651a |
-| Current drawn from VCM by the DAC loads               | 165 nA (tt), 127 to 134 nA (slow), 224 to 231 nA (fast) | slicer bench in CI |
+| Current drawn from VCM by both arrays, no mismatch    | 328 nA (tt), 263 nA (slow), fast not given | model bench (tt) and slicer bench (slow) of commit e9afebc, datasheet section 7.2 |
 | Cycles with more than one DOUT transition             | 0 in every run        | slicer bench in CI                     |
 | Final TRIM code without mismatch                      | -1 (tt)               | slicer bench in CI, tt                 |
 | Offset before trim, 30 seeds                          | -6.41 to +11.22 mV    | offset bench in CI, tt                 |
