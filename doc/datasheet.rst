@@ -163,7 +163,7 @@ Noise of one decision, estimate    0.501 mV  0.518 mV  0.532 mV  0.8 mV    decis
 Bit errors, 5 mV pattern           0         0         0         0         slicer, extracted
 Supply power after calibration     0.641 uW  n/a (4)   2.35 uW   1.5 uW    slicer, extracted (2)
 Analog power after calibration     0.562 uW  0.374 uW  1.171 uW  1.2 uW    slicer, six seeds (1)
-Current from VCM                   328 nA    263 nA    n/a (6)             section 7.2
+Current from VCM                   328 nA    263 nA    n/a                 section 7.2
 Energy per decision, 1 mV          0.97 pJ   at slow                       delay, extracted
 ================================== ========= ========= ========= ========= ==========================
 
@@ -176,8 +176,7 @@ three seeds, from its own two-period transient without the delay bench's 1 mV ov
 stopped during the supply ramp (design failures, section 5.7), so slow has no figure with the
 controller. The analog blocks alone draw 0.370 to 0.374 uW there. (5) The reference current is
 read as the current that the DAC draws from VCM with both unit arrays, in the start-up bench of
-the CI run of commit 893c710. (6) The fast figure with both arrays is not given, because no record of a run
-holds it.
+the CI run of commit 893c710.
 
 6 Supply current by block
 =========================
@@ -255,7 +254,7 @@ detector must supply it. Each array steers a fixed total whatever its code, so t
 the same in calibration and in operation. The figures below come from runs without mismatch
 made for commit e9afebc, whose loads were 7 % shorter than now. The tt figure is from the model
 bench at mid code, and the slow figure from the slicer bench over the data pattern after
-calibration.
+calibration, both with the extracted core and the other blocks as schematics.
 
 =================================== ========= ========= =========
 Condition                           tt        slow      fast
